@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# make_cases.py   Writes the records in tests/cases
+# ------------------------------------------------------------------
+"""Type out the CSV records that the lin and enob tests read. The outputs are committed."""
+
+import math
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+LSB = 0.6 / 272
+
+
+def ramp(errors=None):
+    errors = errors or {}
+    return [(code, 0.2 + (code + errors.get(code, 0.0)) * LSB) for code in range(256)]
+
+
+def write(name, header, rows, cut=None):
+    lines = [header] + [f"{index},{value:.12g}" for index, value in rows]
+    text = "\n".join(lines) + "\n"
+    (HERE / name).write_text(text[:cut] if cut else text)
+
+
+def sine(harmonic=0.0, bits=None, points=1024, cycles=31):
+    rows = []
+    for sample in range(points):
+        phase = 2 * math.pi * cycles * sample / points
+        value = math.sin(phase) + harmonic * math.sin(3 * phase)
+        if bits:
+            half = 2 ** (bits - 1)
+            value = (math.floor(value * (half - 0.5) + half) - half + 0.5) / (half - 0.5)
+        rows.append((sample, 0.48 + 0.28 * value))
+    return rows
+
+
+if __name__ == "__main__":
+    header = "code,out_v"
+    write("ramp_ideal.csv", header, ramp())
+    write("ramp_code100_up.csv", header, ramp({100: 1.0}))
+    write("ramp_code100_up_descending.csv", header, ramp({100: 1.0})[::-1])
+    write("ramp_worst_late.csv", header, ramp({40: 0.3, 200: -0.6}))
+    write("ramp_worst_early.csv", header, ramp({40: -0.6, 200: 0.3}))
+    write("ramp_truncated.csv", header, ramp(), cut=2000)
+    garbled = ramp()
+    write("ramp_garbled.csv", header, garbled[:50] + [(50, float("nan"))] + garbled[51:])
+    write("sine_8bit.csv", "sample,out_v", sine(bits=8))
+    write("sine_third_harmonic.csv", "sample,out_v", sine(harmonic=0.01))
+    write("sine_third_harmonic_reversed.csv", "sample,out_v", sine(harmonic=0.01)[::-1])
+    write("sine_truncated.csv", "sample,out_v", sine(), cut=9000)
