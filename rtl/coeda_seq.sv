@@ -19,9 +19,9 @@ module coeda_seq (
     // ------------------------------------------------------------------
 
     // TEST low clears the test path without a clock, so a test restarted
-    // while the clock is gated still begins at code 0. Both clears are
-    // formed in always_comb, which runs once at time zero after the flops
-    // wait, so a clear held from time zero still reaches them in simulation.
+    // while the clock is gated begins at code 0. The clears are formed in
+    // always_comb, which runs once at time zero after the flops start
+    // waiting, to let a clear held from time zero reach them in simulation.
     logic reset_n;
     logic test_clear_n;
 
@@ -39,7 +39,7 @@ module coeda_seq (
 
     always_ff @(posedge CLK or negedge reset_n)
         if (!reset_n) pd_sync <= '0;
-        else        pd_sync <= {pd_sync[0], PD};
+        else          pd_sync <= {pd_sync[0], PD};
 
     // The gate's enable comes from the synchroniser, never from PD itself,
     // so it only changes just after a rising edge while the latch is closed.
@@ -62,7 +62,7 @@ module coeda_seq (
 
     always_ff @(posedge gated_clock or negedge reset_n)
         if (!reset_n) code_register <= '0;
-        else        code_register <= CODE;
+        else          code_register <= CODE;
 
     // ------------------------------------------------------------------
     // Test counter

@@ -7,8 +7,8 @@ yosys -import
 set liberty  $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set netlist  build/seq/coeda_seq.v
 
-# Cells with extra supplies or no logic function stay out of the netlist,
-# because the SPICE writer ties only VGND, VNB, VPB and VPWR.
+# Keep out cells with extra supplies, because the SPICE writer ties only
+# VGND, VNB, VPB and VPWR, and keep out the probe, spare and delay cells.
 set dont_use {}
 foreach pattern {
     sky130_fd_sc_hd__lpflow_*

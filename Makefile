@@ -1,0 +1,73 @@
+# ------------------------------------------------------------------
+# Makefile   Coeda build, benches and sign-off
+# ------------------------------------------------------------------
+
+SHELL   := /bin/bash
+CONFIG  := signoff/coeda.toml
+SIM     := signoff sim $(CONFIG)
+SEQ     := build/seq/coeda_seq.spice
+RUNS    := build/signoff
+PYTHON  ?= python3
+
+.PHONY: all seq typ corners mc testmode test check clean
+
+all: seq
+
+# ------------------------------------------------------------------
+# Sources to netlists
+# ------------------------------------------------------------------
+
+seq: $(SEQ)
+
+$(SEQ): rtl/coeda_seq.sv rtl/coeda_seq.tcl scripts/seq_spice.py
+	mkdir -p build/seq
+	TMPDIR=/tmp yosys -q -c rtl/coeda_seq.tcl
+	$(PYTHON) scripts/seq_spice.py
+
+# ------------------------------------------------------------------
+# Bench runs, through the sign-off command
+# ------------------------------------------------------------------
+
+typ: seq
+	mkdir -p out
+	$(SIM) function --corner tt | tee out/function_tt.log
+	$(SIM) sweep --corner tt --samples 0 | tee out/sweep_tt.log
+	cp $(RUNS)/coeda.sim.sweep/spec/sweep/tt/sweep.csv out/sweep_tt.csv
+	$(PYTHON) -m coeda.lin out/sweep_tt.csv
+
+corners: seq
+	mkdir -p out
+	$(SIM) sweep --corner tt,ss,ff --samples 0 | tee out/sweep_corners.log
+	for corner in tt ss ff; do \
+	  cp $(RUNS)/coeda.sim.sweep/spec/sweep/$$corner/sweep.csv out/sweep_$$corner.csv; \
+	done
+
+mc: seq
+	mkdir -p out
+	$(SIM) sweep --corner tt --samples 30 | tee out/mc_tt.log
+	grep -E '^row (dnl|inl) ' out/mc_tt.log > out/mc_tt_worst.txt
+
+testmode: seq
+	mkdir -p out
+	$(SIM) testmode --corner tt | tee out/testmode_tt.log
+	cp $(RUNS)/coeda.sim.testmode/spec/testmode/tt/testmode.csv out/testmode_tt.csv
+
+# ------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: seq test
+	cat signoff/pending
+	status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 || status=1; \
+	  tail -n 40 build/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$status
+
+clean:
+	rm -rf build out

@@ -1,0 +1,125 @@
+.. ------------------------------------------------------------------
+.. design_review.rst   Review findings and where they are covered
+.. ------------------------------------------------------------------
+
+=====================
+Coeda design review
+=====================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan, and again later by reading the plan against the
+specification. The table below lists every fault that was shown, with the
+fix taken and the sign-off row or run that covers it, named as in the
+sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss a 1.41 um wide unit of 80 kohm gives a network time constant
+       of 164 to 185 ns, and a full-scale step moves the whole Rs line,
+       so the network alone needs 0.85 to 0.94 us of the 1 us step.
+     - high
+     - Unit is res_high_po_2p85 at L = 240 um (27.5 kohm at tt), which
+       keeps the network time constant near 90 ns at ss with wiring.
+     - Rows settle_rise and settle_fall at every corner. The step bench
+       prints ``tau_net_ns`` beside them.
+   * - R2
+     - A model of eight weights measured one bit at a time misses the
+       quadratic droop of the code-dependent reference current by
+       0.21 LSB of INL against the 0.15 LSB row.
+     - high
+     - The Verilog-A model writes out the 41 unit conductances and the
+       switch branches and carries a cubic buffer curve.
+     - Row model_inl at every corner (model not built yet, listed in
+       ``signoff/pending``).
+   * - R3
+     - 20 ohm on each reference gives 0.16 LSB INL and 0.07 LSB DNL at
+       28 kohm, more than the plan's shares.
+     - medium
+     - Budget carries the reference share. The sweep bench feeds both
+       references through 20 ohm.
+     - Rows dnl and inl, 10 mismatch samples at every corner.
+   * - R4
+     - With a 1 MHz clock left running in power-down, 18 reset
+       flip-flops draw 0.45 to 0.73 uA at ff and 85 C, and the bench held
+       CLK low.
+     - medium
+     - An integrated clock gate stops every register but the PD
+       synchroniser while PD is high. The current bench keeps the clock
+       running.
+     - Row idd_pd at ff.
+   * - R5
+     - Against ATEST's own DC value a 60 kohm mux still passes, and a
+       2 kohm mux drops 0.69 LSB into the tester's 1 Mohm.
+     - medium
+     - The testmode bench compares ATEST with OUT's DC value from a
+       coeda_analog instance swept in the same deck. The mux is 0.55 kohm
+       at its worst corner.
+     - Row testmode at every corner.
+   * - R6
+     - At ff and OUT = 0.2 V a low-resistance mux puts the 24 pF tester
+       capacitance almost directly on OUT, and the phase margin falls to
+       51 degrees.
+     - medium
+     - The buffer is compensated for the tester load, with slew sized at
+       the ss bias current. The stability bench checks both loads at
+       three input levels.
+     - Rows pm_load and pm_tester at every corner.
+   * - R7
+     - The plan's run times, multiplied out by corners, samples and
+       planted faults, need 120 to 130 CPU minutes, not 60.
+     - medium
+     - Budget restated. Faults aim at short benches.
+     - The CI log of each landing.
+   * - P1
+     - The macro wakes with the bias in its zero state and OUT held near
+       VREFL. Timed against the run's own final value, the wake-up and
+       bias start figures are near 0 us and pass.
+     - high
+     - The wake-up time is only defined after OUT leaves its band, and
+       the settled level is held to 3 LSB of the ideal 0.482 V. The bias
+       start time needs the final current inside an absolute window.
+     - Rows wakeup and wake_level, and bias_start, at every corner.
+   * - P2
+     - The pins allow CLK up to 50 MHz in power-down, and at 1.98 V each
+       10 fF of toggled clock capacitance costs 0.99 uA.
+     - medium
+     - The datasheet limits CLK in power-down to 1 MHz or stopped. The
+       current bench also runs a second macro at 50 MHz in power-down and
+       prints its current.
+     - Row idd_pd at ff, figure ``idd_pd_50mhz_ua`` of the current bench.
+   * - P3
+     - A test restarted while PD gates the clock starts with DONE set and
+       code 255 held, because the synchroniser and counter never saw TEST
+       low.
+     - medium
+     - TEST low or RST_N low clears the TEST synchroniser, the counter
+       and DONE asynchronously, and the synchroniser shifts in a 1.
+     - The sequencer's self-checking bench (not built yet, listed in
+       ``signoff/pending``).
+   * - P4
+     - PD is asynchronous but was the enable of the clock gate, whose
+       latch can emit a runt pulse when PD falls near a rising edge and
+       leave the code register partly loaded.
+     - medium
+     - PD passes a two-flop synchroniser on the free-running clock before
+       it reaches the gate's enable. PDA and the forcing of D to 0 still
+       follow PD without a clock.
+     - The sequencer's self-checking bench (not built yet), and the wakeup
+       bench, which releases PD between clock edges.
+   * - B1
+     - The ladder's listed ports have no supply for the gates of the two
+       always-on termination switches, which must match a low leg.
+     - low
+     - coeda_ladder has a VDD port, which drives those two gates.
+     - Rows dnl and inl.
