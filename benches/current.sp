@@ -10,10 +10,7 @@ Coeda supply current awake and in power-down
 * Supplies and references
 * ------------------------------------------------------------------
 
-* The second macro runs a 50 MHz clock through power-down alone and
-* has its own supply source.
 VDD    vdd    0      PWL(0 0 1u {vdd})
-VDDF   vddf   0      PWL(0 0 1u {vdd})
 VREFH  refh   0      0.8
 RREFH  refh   vrefh  20
 VREFL  refl   0      0.2
@@ -23,20 +20,17 @@ RREFL  refl   vrefl  20
 * Clock, reset, code 128 and power-down
 * ------------------------------------------------------------------
 
-VCLK   sclk   0      PULSE(0 {vdd} 1u 1n 1n 0.499u 1u)
+* The 1 MHz clock stops after 39 pulses, and a 50 MHz clock in series
+* with it runs from 40 us, still in power-down.
+VCLK   sclk   sfast  PULSE(0 {vdd} 1u 1n 1n 0.499u 1u 39)
+VCLKF  sfast  0      PULSE(0 {vdd} 40u 1n 1n 9n 20n)
 RCLK   sclk   clk    1k
-VCLKF  sclkf  0      PULSE(0 {vdd} 1u 1n 1n 9n 20n)
-RCLKF  sclkf  clkf   1k
 VRST   srst   0      PWL(0 0 2.3u 0 2.301u {vdd})
 RRST   srst   rst_n  1k
-RRSTF  srst   rst_nf 1k
 VPD    spd    0      PWL(0 0 20.3u 0 20.301u {vdd})
 RPD    spd    pd     1k
-VPDF   spdf   0      PWL(0 0 10.3u 0 10.301u {vdd})
-RPDF   spdf   pdf    1k
 VTEST  stest  0      0
 RTEST  stest  test   1k
-RTESTF stest  testf  1k
 VHIGH  shigh  0      {vdd}
 VLOW   slow   0      0
 RC7    shigh  code7  1k
@@ -49,7 +43,7 @@ RC1    slow   code1  1k
 RC0    slow   code0  1k
 
 * ------------------------------------------------------------------
-* Macros and loads
+* Macro and loads
 * ------------------------------------------------------------------
 
 XDUT   vdd 0 vrefh vrefl clk rst_n pd test code7 code6 code5 code4 code3 code2 code1 code0 out atest done coeda
@@ -57,17 +51,12 @@ CLOAD  out    0      2p
 RATE   atest  0      1meg
 CATE   atest  0      24p
 
-XFAST  vddf 0 vrefh vrefl clkf rst_nf pdf testf code7 code6 code5 code4 code3 code2 code1 code0 outf atestf donef coeda
-CLOADF outf   0      2p
-RATEF  atestf 0      1meg
-CATEF  atestf 0      24p
-
 .control
-save i(VDD) i(VDDF)
-tran 1n 40u 0 2n
+save i(VDD)
+tran 20n 44u
 meas tran active avg i(VDD) from=15u to=20u
-meas tran asleep avg i(VDD) from=32u to=40u
-meas tran asleep_fast avg i(VDDF) from=32u to=40u
+meas tran asleep avg i(VDD) from=32u to=39.9u
+meas tran asleep_fast avg i(VDD) from=41u to=44u
 let idd_active_ua = -active * 1e6
 let idd_pd_ua = -asleep * 1e6
 let idd_pd_50mhz_ua = -asleep_fast * 1e6

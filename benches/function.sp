@@ -65,7 +65,7 @@ CATE   atest  0      24p
 
 .control
 save v(out)
-tran 2n 29u
+tran 20n 29u
 let lsb = 0.6 / 272
 let codes = vector(8)
 let codes[1] = 1

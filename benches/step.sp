@@ -50,7 +50,7 @@ CATE   atest  0      24p
 
 .control
 save v(out) v(xdut.xanalog.vlad)
-tran 1n 20u 0 2n
+tran 10n 20u
 let lsb = 0.6 / 272
 let rise_edge = 10e-6
 let fall_edge = 15e-6

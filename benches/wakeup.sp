@@ -51,7 +51,7 @@ CATE   atest  0      24p
 
 .control
 save v(out)
-tran 2n 30u 0 5n
+tran 10n 30u
 let lsb = 0.6 / 272
 let release = 20.3e-6
 meas tran asleep avg v(out) from=19u to=20u

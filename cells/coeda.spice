@@ -3,7 +3,6 @@
 * ------------------------------------------------------------------
 
 .include coeda_analog.spice
-.include ../build/seq/coeda_seq.spice
 
 .subckt coeda VDD VSS VREFH VREFL CLK RST_N PD TEST CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 OUT ATEST DONE
 XSEQ    VDD VSS CLK RST_N PD TEST CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
