@@ -39,18 +39,17 @@ save i(vddb) v(vddb)
 tran 2n 85u 0 5n
 let ibias = -i(vddb)
 
-* Accepted final current, nominal +/-30 % at each corner
+* Accepted final current, design value +/-30 % at each corner
 meas tran vdd_end find v(vddb) at=85u
-let window_low  = 3.4e-6
-let window_high = 6.3e-6
+let nominal = 4.85e-6
 if vdd_end < 1.7
-  let window_low  = 2.3e-6
-  let window_high = 4.4e-6
+  let nominal = 3.35e-6
 end
 if vdd_end > 1.9
-  let window_low  = 4.8e-6
-  let window_high = 8.8e-6
+  let nominal = 6.8e-6
 end
+let window_low  = 0.7 * nominal
+let window_high = 1.3 * nominal
 
 * Supply ramp, at its final value from 50 us
 meas tran ramp_final avg ibias from=66u to=70u
@@ -99,5 +98,9 @@ let t_release_us = t_release * 1e6
 let ib_end_ua    = release_final * 1e6
 let ib_ramp_ua   = ramp_final * 1e6
 let pd_ua        = pd_current * 1e6
-print t_start_us t_ramp_us t_release_us ib_end_ua ib_ramp_ua pd_ua
+let ib_error_pct = abs(release_final - nominal) / nominal * 100
+if abs(ramp_final - nominal) / nominal * 100 > ib_error_pct
+  let ib_error_pct = abs(ramp_final - nominal) / nominal * 100
+end
+print t_start_us t_ramp_us t_release_us ib_end_ua ib_ramp_ua ib_error_pct pd_ua
 .endc

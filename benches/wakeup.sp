@@ -61,6 +61,12 @@ let awake = time gt release
 let last_out = vecmax(band * awake * time)
 let t_wake_us = (last_out - release) * 1e6
 let wake_level_lsb = abs(final - 0.2 - 128 * lsb) / lsb
+
+* A macro that settles at the wrong level never woke, so its time is the
+* whole window after release rather than the short approach to that level.
+if wake_level_lsb > 3
+  let t_wake_us = (30e-6 - release) * 1e6
+end
 let sleep_level_lsb = abs(asleep - 0.2) / lsb
 print t_wake_us wake_level_lsb sleep_level_lsb
 .endc

@@ -1,0 +1,71 @@
+.. ------------------------------------------------------------------
+.. failures.rst   Design failures met and their fixes
+.. ------------------------------------------------------------------
+
+=======================
+Coeda design failures
+=======================
+
+1 Circuits
+==========
+
+1.1 Buffer gain at the fast corner
+----------------------------------
+
+The first buffer had a plain current-mirror first stage. At ff, 85 C and an
+input of 0.2 V its open-loop gain fell to about 50 dB, which leaves a static
+error near 1 LSB at the bottom of the range. The first stage was changed to a
+folded cascode, which keeps the gain above 83 dB at every corner in the
+stability bench.
+
+1.2 Power-down current with a fast clock
+----------------------------------------
+
+With CLK at 50 MHz in power-down, the current bench measured 1.35 uA at tt on
+the schematic, over the 1 uA power-down limit. The PD synchroniser and the
+clock gate's latch must see the free-running clock, so about 15 fF still
+toggles. The datasheet allows CLK in power-down at 1 MHz or stopped, and the
+figure stays printed by the current bench and listed in ``signoff/pending``.
+
+2 Logic
+=======
+
+2.1 Unknown outputs at time zero
+--------------------------------
+
+In the first sequencer the asynchronous clears were continuous assignments.
+In simulation a clear held low from time zero could reach the flip-flops
+before they waited on its edge, so the registers stayed unknown. The clears
+are now formed in an ``always_comb`` block, which runs once at time zero
+after the flip-flops start waiting.
+
+3 Benches and netlists
+======================
+
+3.1 Function bench run time
+---------------------------
+
+At a 2 ns maximum step the function bench ran 5.4 minutes at tt. The step is
+now 20 ns, which leaves the error figure unchanged within 0.01 LSB and runs in
+about 1.1 minutes. The test-mode bench also uses the KLU solver, which is about
+25 % faster on its 256 us run.
+
+3.2 Duplicate subcircuit definitions
+------------------------------------
+
+The two upper levels first included the leaf cells, which the sign-off
+configuration also supplies, so ngspice warned of a second
+``coeda_drv_chain``. The upper levels now include only each other and take
+the leaf cells from the configuration.
+
+3.3 Rows met by a dead macro
+----------------------------
+
+The wake-up and bias start times were first taken against the run's own final
+value. A macro whose bias never restarts after power-down leaves OUT at VREFL
+and the bias current near zero, which both benches read as settled at once.
+With the start-up injection removed in a scratch copy, the wake-up bench at ss
+gave 0.028 us and the settled-level row caught it at 126 LSB. The wake-up time
+now spans the whole window when the settled level is more than 3 LSB from the
+ideal, and the start-up bench voids its run when the bias current falls
+outside 70 % to 130 % of its design value.
