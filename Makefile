@@ -9,7 +9,7 @@ SEQ     := build/seq/coeda_seq.spice
 RUNS    := build/signoff
 PYTHON  ?= python3
 
-.PHONY: all seq typ corners mc testmode test check clean
+.PHONY: all seq typ corners mc testmode plots test check clean
 
 all: seq
 
@@ -51,6 +51,13 @@ testmode: seq
 	mkdir -p out
 	$(SIM) testmode --corner tt | tee out/testmode_tt.log
 	cp $(RUNS)/coeda.sim.testmode/spec/testmode/tt/testmode.csv out/testmode_tt.csv
+
+plots: typ
+	$(SIM) wakeup --corner tt | tee out/wakeup_tt.log
+	cp $(RUNS)/coeda.sim.wakeup/spec/wakeup/tt/wakeup.txt out/wakeup_tt.txt
+	$(SIM) step --corner tt | tee out/step_tt.log
+	cp $(RUNS)/coeda.sim.step/spec/step/tt/step.txt out/step_tt.txt
+	$(PYTHON) scripts/plots.py
 
 # ------------------------------------------------------------------
 # Checks

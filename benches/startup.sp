@@ -34,18 +34,22 @@ XBIAS  vddb 0 pd ib                    coeda_bias
 XAMP   vdd 0 inp out out ib pd vrefl   coeda_opamp
 CLOAD  out    0      2p
 
+* Temperature as a voltage, for the window below
+BTEMP  tsense 0      V = temper
+
 .control
-save i(vddb) v(vddb)
+save i(vddb) v(vddb) v(tsense)
 tran 2n 85u 0 5n
 let ibias = -i(vddb)
 
-* Accepted final current, design value +/-30 % at each corner
-meas tran vdd_end find v(vddb) at=85u
+* Accepted final current, design value +/-30 % at each corner. The
+* corner is told by its temperature, which a supply crossing leaves alone.
+meas tran temp_now find v(tsense) at=85u
 let nominal = 4.85e-6
-if vdd_end < 1.7
+if temp_now < 0
   let nominal = 3.35e-6
 end
-if vdd_end > 1.9
+if temp_now > 50
   let nominal = 6.8e-6
 end
 let window_low  = 0.7 * nominal

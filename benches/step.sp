@@ -73,4 +73,5 @@ meas tran lad_cross when v(xdut.xanalog.vlad)=lad_mark rise=1 td=10u
 let tau_net_ns = (lad_cross - rise_edge) * 1e9
 let span_v = high - low
 print t_rise_us t_fall_us tau_net_ns span_v
+wrdata step.txt v(out)
 .endc

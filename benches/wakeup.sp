@@ -56,6 +56,7 @@ let lsb = 0.6 / 272
 let release = 20.3e-6
 meas tran asleep avg v(out) from=19u to=20u
 meas tran final avg v(out) from=29u to=30u
+meas tran peak max v(out) from=20.3u to=25u
 let band = abs(v(out) - final) gt 0.5 * lsb
 let awake = time gt release
 let last_out = vecmax(band * awake * time)
@@ -68,5 +69,7 @@ if wake_level_lsb > 3
   let t_wake_us = (30e-6 - release) * 1e6
 end
 let sleep_level_lsb = abs(asleep - 0.2) / lsb
-print t_wake_us wake_level_lsb sleep_level_lsb
+let overshoot_lsb = (peak - final) / lsb
+print t_wake_us wake_level_lsb sleep_level_lsb overshoot_lsb
+wrdata wakeup.txt v(out)
 .endc

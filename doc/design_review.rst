@@ -86,18 +86,23 @@ sign-off configuration.
        VREFL. Timed against the run's own final value, the wake-up and
        bias start figures are near 0 us and pass.
      - high
-     - The wake-up time is only defined after OUT leaves its band, and
-       the settled level is held to 3 LSB of the ideal 0.482 V. The bias
-       start time needs the final current inside an absolute window.
-     - Rows wakeup and wake_level, and bias_start, at every corner.
+     - The settled level is held to 3 LSB of the ideal 0.482 V, and a
+       wake-up that settles anywhere else counts the whole 9.7 us window.
+       The bias start time needs the final current within 30 % of its
+       design value at the corner, or the run gives no figure.
+     - Rows wakeup, wake_level, bias_start and bias_level at every
+       corner. With the start-up injection removed in a scratch copy, the
+       wakeup bench at ss gave 9.7 us and 126 LSB and the start-up bench
+       gave no figure.
    * - P2
      - The pins allow CLK up to 50 MHz in power-down, and at 1.98 V each
        10 fF of toggled clock capacitance costs 0.99 uA.
      - medium
      - The datasheet limits CLK in power-down to 1 MHz or stopped. The
-       current bench also runs a second macro at 50 MHz in power-down and
-       prints its current.
-     - Row idd_pd at ff, figure ``idd_pd_50mhz_ua`` of the current bench.
+       current bench switches CLK to 50 MHz for its last 4 us in
+       power-down and prints that current too.
+     - Row idd_pd at ff. The 50 MHz figure ``idd_pd_50mhz_ua`` (1.35 uA
+       at tt) is listed in ``signoff/pending``.
    * - P3
      - A test restarted while PD gates the clock starts with DONE set and
        code 255 held, because the synchroniser and counter never saw TEST
@@ -106,7 +111,9 @@ sign-off configuration.
      - TEST low or RST_N low clears the TEST synchroniser, the counter
        and DONE asynchronously, and the synchroniser shifts in a 1.
      - The sequencer's self-checking bench (not built yet, listed in
-       ``signoff/pending``).
+       ``signoff/pending``). A scratch Icarus run of the synthesised
+       netlist restarted the test during power-down and saw code 0 and
+       DONE low after release.
    * - P4
      - PD is asynchronous but was the enable of the clock gate, whose
        latch can emit a runt pulse when PD falls near a rising edge and

@@ -69,3 +69,18 @@ gave 0.028 us and the settled-level row caught it at 126 LSB. The wake-up time
 now spans the whole window when the settled level is more than 3 LSB from the
 ideal, and the start-up bench voids its run when the bias current falls
 outside 70 % to 130 % of its design value.
+
+1.3 Output overshoot at wake-up
+-------------------------------
+
+At PD release the output stage's current source turns on with the bias,
+about 50 ns after PD falls, while the first stage still pulls STAGE1 low and
+its PMOS mirror is still off. OUT then rises with the full 60 uA of the
+output stage, and Cc lifts STAGE1 only as OUT rises, so OUT overshoots to
+about 0.77 V at tt before it settles at 0.482 V (wakeup bench, schematic,
+``overshoot_lsb``). The settling time still meets the wake-up row. A slow
+start of the current source's gate through 100 kohm to 800 kohm of
+res_high_po was tried in a scratch copy and lowered the peak only to 0.67 to
+0.71 V, so it was not taken. The overshoot stays open and listed in
+``signoff/pending``, because a power ramp DAC should not step its load towards
+full scale on every wake-up.
