@@ -81,6 +81,10 @@ about 0.77 V at tt before it settles at 0.482 V (wakeup bench, schematic,
 ``overshoot_lsb``). The settling time still meets the wake-up row. A slow
 start of the current source's gate through 100 kohm to 800 kohm of
 res_high_po was tried in a scratch copy and lowered the peak only to 0.67 to
-0.71 V, so it was not taken. The overshoot stays open and listed in
-``signoff/pending``, because a power ramp DAC should not step its load towards
-full scale on every wake-up.
+0.71 V. It showed the cause: STAGE1 must rise about 0.45 V from ground once
+the first stage turns round, and that edge reaches OUT through Rz and Cc.
+Compensation onto the folding node (Cc from OUT to FOLD2, no Rz) was tried
+next and left the loop crossing unity more than once, with 11 degrees into
+the tester load at ff. Neither was taken. The overshoot stays open and listed
+in ``signoff/pending``, because a power ramp DAC should not step its load
+towards full scale on every wake-up.
