@@ -52,13 +52,17 @@ RATE   atest  0      1meg
 CATE   atest  0      24p
 
 .control
-save i(VDD)
+save i(VDD) i(VREFL)
 tran 20n 44u
 meas tran active avg i(VDD) from=15u to=20u
 meas tran asleep avg i(VDD) from=32u to=39.9u
 meas tran asleep_fast avg i(VDD) from=41u to=44u
+meas tran refl_asleep avg i(VREFL) from=32u to=39.9u
 let idd_active_ua = -active * 1e6
 let idd_pd_ua = -asleep * 1e6
 let idd_pd_50mhz_ua = -asleep_fast * 1e6
-print idd_active_ua idd_pd_ua idd_pd_50mhz_ua
+* Reference current is not counted in VDD, but the power-down draw from
+* VREFL (XM6 held at Vgs = VREFL) is printed so the datasheet can state it.
+let irefl_pd_ua = -refl_asleep * 1e6
+print idd_active_ua idd_pd_ua idd_pd_50mhz_ua irefl_pd_ua
 .endc

@@ -53,7 +53,7 @@ XCC     ZERO OUT             sky130_fd_pr__cap_mim_m3_1 w=31 l=31               
 * ------------------------------------------------------------------
 
 XMPG    IB    PDB  VDD  VDD  sky130_fd_pr__pfet_01v8     W=1    L=0.15 nf=1  ad=0.29  as=0.29  pd=2.58 ps=2.58  $ gate line to VDD turns every mirror off
-XMPS    STAGE1 PDA VSS  VSS  sky130_fd_pr__nfet_01v8     W=1    L=0.15 nf=1  ad=0.29  as=0.29  pd=2.58 ps=2.58  $ holds XM6 off
+XMPS    STAGE1 PDA VREFL VSS sky130_fd_pr__nfet_01v8     W=1    L=0.15 nf=1  ad=0.29  as=0.29  pd=2.58 ps=2.58  $ parks XM6's gate at VREFL, nearer its working Vgs than VSS, so OUT races less far ahead at wake-up
 XMPO    OUT   PDA  VREFL VSS sky130_fd_pr__nfet_01v8     W=2    L=0.15 nf=1  ad=0.58  as=0.58  pd=4.58 ps=4.58  $ parks OUT at VREFL
 
 * ------------------------------------------------------------------

@@ -22,8 +22,9 @@ terminated in 2R, are joined by a series resistor Rs of 15 units, so the LSB
 ladder is divided by 17 and full scale is 255/272 of the reference span. Each
 leg has an NMOS switch to VREFL and a low-threshold PMOS switch to VREFH whose
 n-well sits at VREFH. The buffer is biased by a beta-multiplier reference with
-start-up. In power-down every leg and OUT are parked at VREFL, so the macro
-draws no reference current and wakes from a known state.
+start-up. In power-down every leg, OUT and the gate of the buffer's output
+device are parked at VREFL, so the macro wakes from a known state and draws
+from VREFL only the leakage of that device (section 4.4).
 
 2 Pins
 ======
@@ -173,6 +174,29 @@ edge adds one to the counter, so code n is presented from clock edge n + 2
 after TEST rises. After code 255 the counter holds and DONE rises on the next
 edge. TEST low, or RST_N low, clears the synchroniser, the counter and DONE
 without a clock, so a test restarted after power-down begins at code 0.
+
+4.4 Wake-up
+-----------
+
+When PD falls the bias restarts, the legs leave VREFL for the registered
+code and the buffer settles OUT within 0.5 LSB in 0.25 us at tt and
+mid-scale (wakeup bench, schematic). In power-down the gate of the buffer's
+output NMOS is held at VREFL rather than at ground, which starts it near its
+working point. Its subthreshold current at that gate voltage flows from VREFL
+in power-down: 0.034 uA at tt on the current bench, and 0.50 uA at ff and
+85 C from the same bench run alone at that corner (schematic). It is not
+counted in VDD.
+
+OUT still overshoots once after PD release, because the output stage's
+current source comes up before the first stage has set the output device's
+gate. At tt the peak is 28 LSB above the final value at code 128 (wakeup
+bench, ``overshoot_lsb``) and 155 LSB at code 0, none at code 255 (scratch
+copies of the same bench with the code changed, schematic), for some
+100 ns. A load that must not see this pulse should be enabled after the
+wake-up time. The fix is open (section 6).
+
+.. image:: plots/wakeup_tt.png
+   :width: 480
 
 5 Electrical characteristics
 ============================
