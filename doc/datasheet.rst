@@ -183,9 +183,8 @@ code and the buffer settles OUT within 0.5 LSB in 0.25 us at tt and
 mid-scale (wakeup bench, schematic). In power-down the gate of the buffer's
 output NMOS is held at VREFL rather than at ground, which starts it near its
 working point. Its subthreshold current at that gate voltage flows from VREFL
-in power-down: 0.034 uA at tt on the current bench, and 0.50 uA at ff and
-85 C from the same bench run alone at that corner (schematic). It is not
-counted in VDD.
+in power-down: 0.034 uA at tt and 0.50 uA at ff (``irefl_pd_ua`` of the
+current bench in the sign-off run, schematic). It is not counted in VDD.
 
 OUT still overshoots once after PD release, because the output stage's
 current source comes up before the first stage has set the output device's
@@ -201,7 +200,183 @@ wake-up time. The fix is open (section 6).
 5 Electrical characteristics
 ============================
 
-RESULTS
+Conditions are those of section 3, with VREFH 0.8 V and VREFL 0.2 V through
+20 ohm and OUT into 2 pF, at three corners: tt (1.8 V, 27 C), ss (1.62 V,
+-40 C, high resistance and capacitance) and ff (1.98 V, 85 C, low resistance
+and capacitance). The figures below come from one run of
+``signoff run signoff/coeda.toml`` on the schematic (every block as
+transistors with estimated wire loads, no extracted layout), in a clean clone
+of revision 267ed49. Each figure is the worst at its corner, over the ten
+mismatch samples for the linearity rows. A row judged at one corner only has
+one figure. The table was typed out from the run's ``spec/values.csv`` by
+``scripts/results_table.py``. The row named extracted core (dnl_fine) is
+judged on the schematic until the core is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 14 10
+
+   * - Row
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Unit
+   * - DNL, largest magnitude, endpoint fit, every corner and mismatch sample (dnl)
+     - 0.205
+     - 0.216
+     - 0.217
+     - at most 0.5
+     - LSB
+   * - INL, largest magnitude, endpoint fit, every corner and mismatch sample (inl)
+     - 0.226
+     - 0.2
+     - 0.267
+     - at most 1
+     - LSB
+   * - DNL within 0.25 LSB, extracted core (dnl_fine)
+     - 0.205
+     - 0.216
+     - 0.217
+     - at most 0.25
+     - LSB
+   * - total unadjusted error over the function codes, typical corner (function_typ)
+     - 0.229
+     -
+     -
+     - at most 3
+     - LSB
+   * - total unadjusted error over the function codes, every corner (function)
+     - 0.229
+     - 0.17
+     - 0.479
+     - at most 3
+     - LSB
+   * - power-down release to within 0.5 LSB of the final value at code 128 (wakeup)
+     - 0.251
+     - 0.41
+     - 0.207
+     - at most 2
+     - us
+   * - full-scale rising step to within 0.5 LSB into 2 pF (settle_rise)
+     - 0.336
+     - 0.459
+     - 0.243
+     - at most 1
+     - us
+   * - full-scale falling step to within 0.5 LSB into 2 pF (settle_fall)
+     - 0.337
+     - 0.457
+     - 0.246
+     - at most 1
+     - us
+   * - test mode at 1 MHz, every code at ATEST against its DC value at step end (testmode)
+     - 0.0548
+     - 0.207
+     - 0.038
+     - at most 1
+     - LSB
+   * - buffer phase margin into 2 pF (pm_load)
+     - 108
+     - 109
+     - 105
+     - at least 55
+     - deg
+   * - buffer phase margin into 2 pF and the tester load through the mux (pm_tester)
+     - 68.1
+     - 70.2
+     - 64.3
+     - at least 55
+     - deg
+   * - bias within 10 % of its final current after a slow VDD ramp and after PD release (bias_start)
+     - 0.119
+     - 0.165
+     - 0.0892
+     - at most 1
+     - us
+   * - active VDD current, code 128, clock running (idd_active)
+     - 93.6
+     -
+     -
+     - at most 120
+     - uA
+   * - power-down VDD current with the 1 MHz clock running (idd_pd)
+     -
+     -
+     - 0.882
+     - at most 1
+     - uA
+   * - largest INL difference between the Verilog-A model and the transistors (model_inl)
+     - not measured
+     -
+     -
+     - at most 0.15
+     - LSB
+   * - model ENOB from SINAD, coherently sampled 1024-point sine (model_enob)
+     - not measured
+     -
+     -
+     - at least 7.5
+     - bits
+   * - failed checks of the self-checking sequencer bench (seq_failures)
+     - not measured
+     -
+     -
+     - at most 0
+     - count
+   * - unknown output bits after reset (seq_reset_x)
+     - not measured
+     -
+     -
+     - at most 0
+     - count
+   * - worst setup slack over the slow and fast corners (flow_setup)
+     - not measured
+     -
+     -
+     - at least 0
+     - ns
+   * - worst hold slack over the slow and fast corners (flow_hold)
+     - not measured
+     -
+     -
+     - at least 0
+     - ns
+   * - violations after detailed routing (flow_violations)
+     - not measured
+     -
+     -
+     - at most 0
+     - count
+   * - OUT settled after wake-up, against the ideal 0.482 V at code 128 (wake_level)
+     - 0.127
+     - 0.0512
+     - 0.356
+     - at most 3
+     - LSB
+   * - bias current after the supply ramp and after PD release, against its design value at the corner (bias_level)
+     - 0.308
+     - 0.417
+     - 0.00278
+     - at most 30
+     - %
+
+In power-down the VDD current rises with the clock rate through the PD
+synchroniser and the clock gate: with CLK at 50 MHz it is 1.35 uA at tt and
+3.53 uA at ff (``idd_pd_50mhz_ua`` of the current bench in the same run),
+which is why CLK is limited to 1 MHz or stopped in power-down. VREFL supplies
+0.034 uA at tt and 0.50 uA at ff in power-down (section 4.4). The active
+VDD current at ff is 135 uA in the same bench; the limit is set at tt.
+
+The transfer curve, INL and DNL at tt (sweep bench, schematic):
+
+.. image:: plots/linearity_tt.png
+   :width: 480
+
+Full-scale steps at tt into 2 pF (step bench, schematic):
+
+.. image:: plots/step_tt.png
+   :width: 480
 
 6 Status
 ========
