@@ -102,7 +102,8 @@ sign-off configuration.
        current bench switches CLK to 50 MHz for its last 4 us in
        power-down and prints that current too.
      - Row idd_pd at ff. The 50 MHz figure ``idd_pd_50mhz_ua`` (1.35 uA
-       at tt) is listed in ``signoff/pending``.
+       at tt and 3.53 uA at ff in the sign-off run, schematic) is listed
+       in ``signoff/pending``.
    * - P3
      - A test restarted while PD gates the clock starts with DONE set and
        code 255 held, because the synchroniser and counter never saw TEST
