@@ -17,14 +17,14 @@ network voltage onto OUT. The output spans 0.2 to 0.7625 V with the
 references at 0.8 V and 0.2 V, and one LSB is 0.6 V / 272 = 2.206 mV.
 
 The network is built from a single unit resistor (res_high_po, 2.85 um wide
-and 240 um long, about 27.5 kohm at tt). Two 4-bit R-2R ladders, each
+and 240 um long, about 27.4 kohm at tt, from an ngspice operating point of one unit on the kit's model at 0.5 V). Two 4-bit R-2R ladders, each
 terminated in 2R, are joined by a series resistor Rs of 15 units, so the LSB
 ladder is divided by 17 and full scale is 255/272 of the reference span. Each
 leg has an NMOS switch to VREFL and a low-threshold PMOS switch to VREFH whose
 n-well sits at VREFH. The buffer is biased by a beta-multiplier reference with
 start-up. In power-down every leg, OUT and the gate of the buffer's output
 device are parked at VREFL, so the macro wakes from a known state and draws
-from VREFL only the leakage of that device (section 4.4).
+from VREFL only the subthreshold current of that device (section 4.4).
 
 2 Pins
 ======
@@ -180,19 +180,23 @@ without a clock, so a test restarted after power-down begins at code 0.
 
 When PD falls the bias restarts, the legs leave VREFL for the registered
 code and the buffer settles OUT within 0.5 LSB in 0.25 us at tt and
-mid-scale (wakeup bench, schematic). In power-down the gate of the buffer's
+mid-scale (wakeup bench in the sign-off run of section 5, schematic). In power-down the gate of the buffer's
 output NMOS is held at VREFL rather than at ground, which starts it near its
 working point. Its subthreshold current at that gate voltage flows from VREFL
 in power-down: 0.034 uA at tt and 0.50 uA at ff (``irefl_pd_ua`` of the
-current bench in the sign-off run, schematic). It is not counted in VDD.
+current bench in the sign-off run of section 5, schematic). It is not counted in VDD.
 
 OUT still overshoots once after PD release, because the output stage's
 current source comes up before the first stage has set the output device's
-gate. At tt the peak is 28 LSB above the final value at code 128 (wakeup
-bench, ``overshoot_lsb``) and 155 LSB at code 0, none at code 255 (scratch
-copies of the same bench with the code changed, schematic), for some
-100 ns. A load that must not see this pulse should be enabled after the
+gate. At code 128 the peak is 28 LSB above the final value at tt, 51 LSB
+at ss and 15 LSB at ff (``overshoot_lsb`` of the wakeup bench in the
+sign-off run of section 5, schematic). At tt it is 155 LSB at code 0 and
+none at code 255, for some 100 ns (scratch copies of the same bench with the
+code changed, schematic). A load that must not see this pulse should be enabled after the
 wake-up time. The fix is open (section 6).
+
+OUT after PD release at code 128 and tt, with the 0.5 LSB band about the
+final value (wakeup bench run by ``make plots``, schematic):
 
 .. image:: plots/wakeup_tt.png
    :width: 480
@@ -368,12 +372,14 @@ which is why CLK is limited to 1 MHz or stopped in power-down. VREFL supplies
 0.034 uA at tt and 0.50 uA at ff in power-down (section 4.4). The active
 VDD current at ff is 135 uA in the same bench; the limit is set at tt.
 
-The transfer curve, INL and DNL at tt (sweep bench, schematic):
+INL and DNL at tt, endpoint fit (sweep bench run by ``make plots``, no
+mismatch, schematic):
 
 .. image:: plots/linearity_tt.png
    :width: 480
 
-Full-scale steps at tt into 2 pF (step bench, schematic):
+Full-scale steps at tt into 2 pF (step bench run by ``make plots``,
+schematic):
 
 .. image:: plots/step_tt.png
    :width: 480
@@ -385,4 +391,6 @@ This revision is the first transistor-level circuit of every block, judged on
 the schematic with estimated wire loads. The layout of the core, the
 Verilog-A model, the sequencer's self-checking bench and its OpenROAD flow are
 not built yet, and the rows that need them are listed as pending in the
-sign-off configuration.
+sign-off configuration. The overshoot of OUT after power-down release
+(section 4.4) is open and listed there too, as is the power-down current
+with CLK at 50 MHz (section 5).

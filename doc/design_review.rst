@@ -29,8 +29,10 @@ sign-off configuration.
        of 164 to 185 ns, and a full-scale step moves the whole Rs line,
        so the network alone needs 0.85 to 0.94 us of the 1 us step.
      - high
-     - Unit is res_high_po_2p85 at L = 240 um (27.5 kohm at tt), which
-       keeps the network time constant near 90 ns at ss with wiring.
+     - Unit is res_high_po_2p85 at L = 240 um (27.4 kohm at tt, one unit on the kit's model), which
+       shortens the network time constant: the step bench's
+       ``tau_net_ns`` is 16 ns at tt and 21 ns at ss in the sign-off run
+       (schematic with estimated wire loads).
      - Rows settle_rise and settle_fall at every corner. The step bench
        prints ``tau_net_ns`` beside them.
    * - R2

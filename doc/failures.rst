@@ -107,3 +107,13 @@ gave 0.028 us and the settled-level row caught it at 126 LSB. The wake-up time
 now spans the whole window when the settled level is more than 3 LSB from the
 ideal, and the start-up bench voids its run when the bias current falls
 outside 70 % to 130 % of its design value.
+
+3.4 Bias window chosen by the supply
+------------------------------------
+
+The start-up bench first chose the design value of the bias current, and so
+its 70 % to 130 % window, from the supply voltage at the end of the run. At
+the specification's crossings, ff with 1.62 V and ss with 1.98 V, the supply
+names the other corner, and an ff run would have been judged against the ss
+current. The window is now chosen by the run's temperature, which the
+crossings leave at the corner's own value.
