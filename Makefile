@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------
 
 SHELL   := /bin/bash
+# A bench run piped into tee must still fail the target when the run fails.
+.SHELLFLAGS := -o pipefail -c
 CONFIG  := signoff/coeda.toml
 SIM     := signoff sim $(CONFIG)
 SEQ     := build/seq/coeda_seq.spice
