@@ -11,7 +11,7 @@ SEQ     := build/seq/coeda_seq.spice
 RUNS    := build/signoff
 PYTHON  ?= python3
 
-.PHONY: all seq typ corners mc testmode plots test check clean
+.PHONY: all seq typ function_tt sweep_tt corners mc testmode plots test check clean
 
 all: seq
 
@@ -30,9 +30,15 @@ $(SEQ): rtl/coeda_seq.sv rtl/coeda_seq.tcl scripts/seq_spice.py
 # Bench runs, through the sign-off command
 # ------------------------------------------------------------------
 
-typ: seq
+typ: function_tt sweep_tt
+
+function_tt: seq
 	mkdir -p out
 	$(SIM) function --corner tt | tee out/function_tt.log
+
+# The tt sweep, which plots needs too.
+sweep_tt: seq
+	mkdir -p out
 	$(SIM) sweep --corner tt --samples 0 | tee out/sweep_tt.log
 	cp $(RUNS)/coeda.sim.sweep/spec/sweep/tt/sweep.csv out/sweep_tt.csv
 	$(PYTHON) -m coeda.lin out/sweep_tt.csv
@@ -54,7 +60,7 @@ testmode: seq
 	$(SIM) testmode --corner tt | tee out/testmode_tt.log
 	cp $(RUNS)/coeda.sim.testmode/spec/testmode/tt/testmode.csv out/testmode_tt.csv
 
-plots: typ
+plots: sweep_tt
 	$(SIM) wakeup --corner tt | tee out/wakeup_tt.log
 	cp $(RUNS)/coeda.sim.wakeup/spec/wakeup/tt/wakeup.txt out/wakeup_tt.txt
 	$(SIM) step --corner tt | tee out/step_tt.log
