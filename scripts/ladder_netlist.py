@@ -8,14 +8,15 @@ import sys
 from pathlib import Path
 
 UNIT_LENGTH_UM = 240
+UNIT_MODEL = "sky130_fd_pr__res_high_po_5p73"
 RS_UNITS = 15
 BITS_PER_LADDER = 4
 RESISTOR_DUMMIES = 8
 SWITCH_DUMMIES = 2
 
 # Switch sizes
-NMOS_W, NMOS_L, NMOS_NF = 20, 0.15, 4
-PMOS_W, PMOS_L, PMOS_NF = 400, 0.35, 40
+NMOS_W, NMOS_L, NMOS_NF = 40, 0.15, 4
+PMOS_W, PMOS_L, PMOS_NF = 800, 0.35, 40
 
 # Estimated wire loads, fF
 WIRE_UNIT_FF = 2
@@ -40,7 +41,7 @@ class Netlist:
 
     def unit(self, a, b, reason=""):
         self.units += 1
-        line = f"XR{self.units:<3d} {a:<6s} {b:<6s} VSS sky130_fd_pr__res_high_po_2p85 L={UNIT_LENGTH_UM}"
+        line = f"XR{self.units:<3d} {a:<6s} {b:<6s} VSS {UNIT_MODEL} L={UNIT_LENGTH_UM}"
         self.lines.append(line + (f"  $ {reason}" if reason else ""))
 
     def wire(self, node, femto):
@@ -113,7 +114,7 @@ def build():
 
     net.lines += ruled("Branch switches")
     net.text("* NMOS to VREFL sees 1.4 V of drive, the lvt PMOS to VREFH only 0.8 V with")
-    net.text("* its n-well at VREFH. Both are near 40 ohm at tt, 0.07 % of 2R.")
+    net.text("* its n-well at VREFH. Both are near 20 ohm at tt, 0.07 % of 2R.")
     for bit in range(7, -1, -1):
         switches(net, bit)
     net.text()
@@ -124,7 +125,7 @@ def build():
 
     net.lines += ruled("Dummies")
     for index in range(1, RESISTOR_DUMMIES + 1):
-        net.text(f"XRD{index}   VSS    VSS    VSS sky130_fd_pr__res_high_po_2p85 L={UNIT_LENGTH_UM}")
+        net.text(f"XRD{index}   VSS    VSS    VSS {UNIT_MODEL} L={UNIT_LENGTH_UM}")
     for index in range(1, SWITCH_DUMMIES + 1):
         net.text(f"XMND{index}  VSS    VSS    VSS    VSS   sky130_fd_pr__nfet_01v8     "
                  f"W={NMOS_W} L={NMOS_L} nf={NMOS_NF} {junctions(NMOS_W, NMOS_NF)}")
