@@ -52,6 +52,24 @@ def test_worst_taken_by_magnitude_in_both_orders(name, code):
     assert result["dnl_lsb"] == pytest.approx(0.6, abs=1e-9)
 
 
+@pytest.mark.parametrize("name, gain, offset", [("ramp_double_gain.csv", 2.0, 0.0), ("ramp_inverted.csv", -1.0, 255.0)])
+def test_known_gain_and_sign(name, gain, offset):
+    result = figures(name)
+    assert result["gain"] == pytest.approx(gain, abs=1e-9)
+    assert result["offset_lsb"] == pytest.approx(offset, abs=1e-9)
+    # levels up to 1.325 V keep 12 digits in the record, about 1e-9 LSB
+    assert result["inl_lsb"] == pytest.approx(0, abs=1e-8)
+    assert result["dnl_lsb"] == pytest.approx(0, abs=1e-8)
+
+
+def test_command_prints_inverted_gain():
+    done = run("ramp_inverted.csv")
+    assert done.returncode == 0
+    printed = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(printed["gain"]) == pytest.approx(-1.0, abs=1e-6)
+    assert float(printed["inl_lsb"]) == pytest.approx(0, abs=1e-6)
+
+
 def test_command_prints_figures():
     done = run("ramp_code100_up.csv")
     assert done.returncode == 0

@@ -11,9 +11,14 @@ HERE = Path(__file__).resolve().parent
 LSB = 0.6 / 272
 
 
-def ramp(errors=None):
+def ramp(errors=None, gain=1.0):
     errors = errors or {}
-    return [(code, 0.2 + (code + errors.get(code, 0.0)) * LSB) for code in range(256)]
+    return [(code, 0.2 + gain * (code + errors.get(code, 0.0)) * LSB) for code in range(256)]
+
+
+def inverted(rows):
+    levels = [level for _, level in rows]
+    return [(code, levels[-1 - code]) for code in range(len(levels))]
 
 
 def write(name, header, rows, cut=None):
@@ -41,6 +46,8 @@ if __name__ == "__main__":
     write("ramp_code100_up_descending.csv", header, ramp({100: 1.0})[::-1])
     write("ramp_worst_late.csv", header, ramp({40: 0.3, 200: -0.6}))
     write("ramp_worst_early.csv", header, ramp({40: -0.6, 200: 0.3}))
+    write("ramp_double_gain.csv", header, ramp(gain=2.0))
+    write("ramp_inverted.csv", header, inverted(ramp()))
     write("ramp_truncated.csv", header, ramp(), cut=2000)
     garbled = ramp()
     write("ramp_garbled.csv", header, garbled[:50] + [(50, float("nan"))] + garbled[51:])
