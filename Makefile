@@ -50,10 +50,17 @@ corners: seq
 	  cp $(RUNS)/coeda.sim.sweep/spec/sweep/$$corner/sweep.csv out/sweep_$$corner.csv; \
 	done
 
+# Mismatch outside CI: 300 samples at tt, 30 each at ss and ff
+MC_SAMPLES := tt:300 ss:30 ff:30
+
 mc: seq
 	mkdir -p out
-	$(SIM) sweep --corner tt --samples 30 | tee out/mc_tt.log
-	grep -E '^row (dnl|inl) ' out/mc_tt.log > out/mc_tt_worst.txt
+	for run in $(MC_SAMPLES); do \
+	  corner=$${run%%:*}; samples=$${run##*:}; \
+	  $(SIM) sweep --corner $$corner --samples $$samples --out build/mc-$$corner \
+	    | tee out/mc_$$corner.log || exit 1; \
+	  $(PYTHON) -m coeda.mcstats build/mc-$$corner/spec/sweep | tee out/mc_$$corner.txt || exit 1; \
+	done
 
 testmode: seq
 	mkdir -p out

@@ -6,6 +6,7 @@
 The record has the columns code and out_v, one row for each of the 2**bits codes, in any
 order. INL and DNL are taken against the line through the two end codes (endpoint fit).
 Gain is the measured span over the ideal one and offset is code 0 against VREFL, in LSB.
+Total unadjusted error is the largest distance of any code from its ideal level, in LSB.
 """
 
 import argparse
@@ -33,6 +34,7 @@ def linearity(levels, vrefl=0.2, vrefh=0.8):
     inl_code = max(range(len(inl)), key=lambda code: abs(inl[code]))
     dnl_code = max(range(len(dnl)), key=lambda code: abs(dnl[code]))
     ideal_step = (vrefh - vrefl) / IDEAL_STEPS
+    unadjusted = [abs(level - vrefl - code * ideal_step) / ideal_step for code, level in enumerate(levels)]
     return {
         "inl_lsb": abs(inl[inl_code]),
         "dnl_lsb": abs(dnl[dnl_code]),
@@ -40,6 +42,7 @@ def linearity(levels, vrefl=0.2, vrefh=0.8):
         "dnl_code": dnl_code,
         "gain": step / ideal_step,
         "offset_lsb": (levels[0] - vrefl) / ideal_step,
+        "tue_lsb": max(unadjusted),
     }
 
 
