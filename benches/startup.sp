@@ -11,19 +11,22 @@ Coeda bias start-up after a slow supply ramp and after power-down release
 * nodes shows up as a 20 % swing in the sampled supply current.
 .option method=gear
 
+* Supply ramp time, which the crossing runs lengthen to 1 ms
+.param tramp = 50u
+
 * ------------------------------------------------------------------
 * Supplies and inputs
 * ------------------------------------------------------------------
 
 * The bias has its own supply source. Its current mirrors IB one to one,
 * so the start time is taken from it with no probe on the IB net.
-VDDB   vddb   0      PWL(0 0 50u {vdd})
-VDD    vdd    0      PWL(0 0 50u {vdd})
+VDDB   vddb   0      PWL(0 0 {tramp} {vdd})
+VDD    vdd    0      PWL(0 0 {tramp} {vdd})
 VREFL  refl   0      0.2
 RREFL  refl   vrefl  20
 VINP   sinp   0      0.48
 RINP   sinp   inp    26k
-VPD    spd    0      PWL(0 0 70u 0 70.001u {vdd} 75u {vdd} 75.001u 0)
+VPD    spd    0      PWL(0 0 {tramp + 20u} 0 {tramp + 20.001u} {vdd} {tramp + 25u} {vdd} {tramp + 25.001u} 0)
 RPD    spd    pd     1k
 
 * ------------------------------------------------------------------
@@ -36,15 +39,29 @@ CLOAD  out    0      2p
 
 * Temperature as a voltage, for the window below
 BTEMP  tsense 0      V = temper
+BRAMP  tsupply 0     V = {tramp}
 
 .control
-save i(vddb) v(vddb) v(tsense)
-tran 2n 85u 0 5n
+save i(vddb) v(vddb) v(tsense) v(tsupply)
+op
+let ramp_end = v(tsupply)
+let run_end = ramp_end + 35e-6
+tran 2n $&run_end 0 5n
 let ibias = -i(vddb)
+let ramp_end = v(tsupply)[0]
+let run_end = ramp_end + 35e-6
+
+* Windows after the ramp
+let ramp_from   = ramp_end
+let ramp_avg    = ramp_end + 16e-6
+let pd_rise     = ramp_end + 20e-6
+let pd_avg      = ramp_end + 23e-6
+let release     = ramp_end + 25e-6
+let release_avg = ramp_end + 31e-6
 
 * Accepted final current, design value +/-30 % at each corner. The
 * corner is told by its temperature, which a supply crossing leaves alone.
-meas tran temp_now find v(tsense) at=85u
+meas tran temp_now find v(tsense) at=$&release
 let nominal = 4.85e-6
 if temp_now < 0
   let nominal = 3.35e-6
@@ -55,8 +72,8 @@ end
 let window_low  = 0.7 * nominal
 let window_high = 1.3 * nominal
 
-* Supply ramp, at its final value from 50 us
-meas tran ramp_final avg ibias from=66u to=70u
+* Supply ramp
+meas tran ramp_final avg ibias from=$&ramp_avg to=$&pd_rise
 let band_low  = 0.9 * ramp_final
 let band_high = 1.1 * ramp_final
 if band_low < window_low
@@ -66,20 +83,20 @@ if band_high > window_high
   let band_high = window_high
 end
 let outside = (ibias lt band_low) or (ibias gt band_high)
-meas tran ramp_outside max outside from=50u to=70u
+meas tran ramp_outside max outside from=$&ramp_from to=$&pd_rise
 let t_ramp = 0
 if ramp_outside > 0.5
-  meas tran ramp_last when outside=0.5 cross=last from=50u to=70u
-  let t_ramp = ramp_last - 50e-6
+  meas tran ramp_last when outside=0.5 cross=last from=$&ramp_from to=$&pd_rise
+  let t_ramp = ramp_last - ramp_end
 end
 
 * Power-down current
-meas tran pd_current avg ibias from=73u to=75u
+meas tran pd_current avg ibias from=$&pd_avg to=$&release
 
-* Power-down release at 75 us
+* Power-down release
 * A current outside the window leaves the band empty, so this measure
 * finds no crossing and the run fails.
-meas tran release_final avg ibias from=81u to=85u
+meas tran release_final avg ibias from=$&release_avg to=$&run_end
 let band_low  = 0.9 * release_final
 let band_high = 1.1 * release_final
 if band_low < window_low
@@ -89,8 +106,8 @@ if band_high > window_high
   let band_high = window_high
 end
 let outside = (ibias lt band_low) or (ibias gt band_high)
-meas tran release_last when outside=0.5 cross=last from=75u to=85u
-let t_release = release_last - 75e-6
+meas tran release_last when outside=0.5 cross=last from=$&release to=$&run_end
+let t_release = release_last - release
 
 * Figures
 let t_start_us = t_ramp * 1e6
