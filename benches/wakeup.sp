@@ -17,22 +17,26 @@ VREFL  refl   0      0.2
 RREFL  refl   vrefl  20
 
 * ------------------------------------------------------------------
-* Clock, reset, code 128 and power-down
+* Clock, reset, codes and power-down
 * ------------------------------------------------------------------
 
-* PD rises at 10 us and falls at 20.3 us, between clock edges.
+* Code 64 is registered before PD rises at 7.5 us. Code 128 is presented
+* at 12.5 us, while the clock is gated, so the register still holds 64
+* when PD falls. PD falls at 28.003 us, 3 ns after a rising clock edge,
+* which is where a gate enabled by PD itself would cut a runt pulse.
 VCLK   sclk   0      PULSE(0 {vdd} 1u 1n 1n 0.499u 1u)
 RCLK   sclk   clk    1k
 VRST   srst   0      PWL(0 0 2.3u 0 2.301u {vdd})
 RRST   srst   rst_n  1k
-VPD    spd    0      PWL(0 0 10u 0 10.001u {vdd} 20.3u {vdd} 20.301u 0)
+VPD    spd    0      PWL(0 0 7.5u 0 7.501u {vdd} 28.003u {vdd} 28.004u 0)
 RPD    spd    pd     1k
 VTEST  stest  0      0
 RTEST  stest  test   1k
-VHIGH  shigh  0      {vdd}
+VNEW   snew   0      PWL(0 0 12.5u 0 12.501u {vdd})
+VOLD   sold   0      PWL(0 {vdd} 12.5u {vdd} 12.501u 0)
 VLOW   slow   0      0
-RC7    shigh  code7  1k
-RC6    slow   code6  1k
+RC7    snew   code7  1k
+RC6    sold   code6  1k
 RC5    slow   code5  1k
 RC4    slow   code4  1k
 RC3    slow   code3  1k
@@ -50,13 +54,17 @@ RATE   atest  0      1meg
 CATE   atest  0      24p
 
 .control
-save v(out)
-tran 10n 30u
+save v(out) v(vdd)
+save v(xdut.d7) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
+tran 10n 38u
 let lsb = 0.6 / 272
-let release = 20.3e-6
-meas tran asleep avg v(out) from=19u to=20u
-meas tran final avg v(out) from=29u to=30u
-meas tran peak max v(out) from=20.3u to=25u
+let release = 28.003e-6
+let window_end = 38e-6
+
+* Output levels
+meas tran asleep avg v(out) from=27u to=28u
+meas tran final avg v(out) from=37u to=38u
+meas tran peak max v(out) from=28.003u to=33u
 let band = abs(v(out) - final) gt 0.5 * lsb
 let awake = time gt release
 let last_out = vecmax(band * awake * time)
@@ -66,10 +74,18 @@ let wake_level_lsb = abs(final - 0.2 - 128 * lsb) / lsb
 * A macro that settles at the wrong level never woke, so its time is the
 * whole window after release rather than the short approach to that level.
 if wake_level_lsb > 3
-  let t_wake_us = (30e-6 - release) * 1e6
+  let t_wake_us = (window_end - release) * 1e6
 end
 let sleep_level_lsb = abs(asleep - 0.2) / lsb
 let overshoot_lsb = (peak - final) / lsb
-print t_wake_us wake_level_lsb sleep_level_lsb overshoot_lsb
+
+* Code on D from 20 ns after release to the end
+let half = 0.5 * v(vdd)
+let d_code = 128 * (v(xdut.d7) gt half) + 64 * (v(xdut.d6) gt half) + 32 * (v(xdut.d5) gt half) + 16 * (v(xdut.d4) gt half) + 8 * (v(xdut.d3) gt half) + 4 * (v(xdut.d2) gt half) + 2 * (v(xdut.d1) gt half) + (v(xdut.d0) gt half)
+let settled = time gt (release + 20e-9)
+let wake_code_min = vecmin(d_code * settled + 256 * (1 - settled))
+let wake_code_max = vecmax(d_code * settled)
+
+print t_wake_us wake_level_lsb sleep_level_lsb overshoot_lsb wake_code_min wake_code_max
 wrdata wakeup.txt v(out)
 .endc

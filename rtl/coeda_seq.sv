@@ -18,27 +18,31 @@ module coeda_seq (
     // Clears
     // ------------------------------------------------------------------
 
-    // TEST low clears the test path without a clock, so a test restarted
-    // while the clock is gated begins at code 0. The clears are formed in
+    // TEST low or PD high clears the test path without a clock, so a test
+    // restarted, or cut by power-down while the gate still passes edges,
+    // begins again at code 0. The clears are formed in
     // always_comb, which runs once at time zero after the flops start
     // waiting, to let a clear held from time zero reach them in simulation.
     logic reset_n;
     logic test_clear_n;
+    logic wake_clear_n;
 
     always_comb begin
         reset_n      = RST_N;
-        test_clear_n = RST_N & TEST;
+        test_clear_n = RST_N & TEST & ~PD;
+        wake_clear_n = RST_N & ~PD;
     end
 
     // ------------------------------------------------------------------
     // Power-down and clock gate
     // ------------------------------------------------------------------
 
-    // PD synchroniser, on the free-running clock
+    // PD synchroniser, on the free-running clock. Reset presets it to its
+    // power-down state, so a reset held in power-down keeps the gate closed.
     logic [1:0] pd_sync;
 
     always_ff @(posedge CLK or negedge reset_n)
-        if (!reset_n) pd_sync <= '0;
+        if (!reset_n) pd_sync <= '1;
         else          pd_sync <= {pd_sync[0], PD};
 
     // The gate's enable comes from the synchroniser, never from PD itself,
@@ -63,6 +67,47 @@ module coeda_seq (
     always_ff @(posedge gated_clock or negedge reset_n)
         if (!reset_n) code_register <= '0;
         else          code_register <= CODE;
+
+    // ------------------------------------------------------------------
+    // Wake-up code
+    // ------------------------------------------------------------------
+
+    // The latch follows CODE while PD is high and holds it when PD falls,
+    // so D takes the code at the pins without waiting for the synchroniser.
+    // The kit's latch with a true reset is placed by hand, because Yosys
+    // folds the reset into the data and gate, and the latch could then
+    // close on a mix of 0 and CODE as RST_N rises.
+    logic [7:0] code_latch;
+
+    for (genvar bit_index = 0; bit_index < 8; bit_index++) begin : wake_latch
+        sky130_fd_sc_hd__dlrtp_1 latch (
+            .D       (CODE[bit_index]),
+            .GATE    (PD),
+            .RESET_B (reset_n),
+            .Q       (code_latch[bit_index])
+        );
+    end
+
+    // D moves from the latch to the register on the falling edge after the
+    // first gated rising edge, half a period after the register has loaded,
+    // so the switch never races the register's clock-to-output delay. The
+    // rising edge is waited for because a PD pulse shorter than the
+    // synchroniser leaves the gate open, and a falling edge can follow
+    // release at once.
+    logic register_loaded;
+    logic register_selected;
+
+    always_ff @(posedge gated_clock or negedge wake_clear_n)
+        if (!wake_clear_n) register_loaded <= 1'b0;
+        else               register_loaded <= 1'b1;
+
+    always_ff @(negedge gated_clock or negedge wake_clear_n)
+        if (!wake_clear_n) register_selected <= 1'b0;
+        else               register_selected <= register_loaded;
+
+    logic [7:0] code_selected;
+
+    assign code_selected = register_selected ? code_register : code_latch;
 
     // ------------------------------------------------------------------
     // Test counter
@@ -96,6 +141,6 @@ module coeda_seq (
     // 0 until the synchroniser lets it step.
     assign PDA = PD;
     assign TEN = TEST & ~PD;
-    assign D   = PD ? 8'd0 : (TEST ? count : code_register);
+    assign D   = PD ? 8'd0 : (TEST ? count : code_selected);
 
 endmodule

@@ -62,12 +62,12 @@ def linearity():
 
 def wakeup():
     times, values = waveform(OUT / "wakeup_tt.txt")
-    # PD falls at 20.3 us in the wakeup bench; like the bench, the final
-    # level is the mean of OUT from 29 us to 30 us.
-    release = 20.3e-6
-    window = [value for time, value in zip(times, values) if 29e-6 <= time <= 30e-6]
+    # PD falls at 28.003 us in the wakeup bench; like the bench, the final
+    # level is the mean of OUT from 37 us to 38 us.
+    release = 28.003e-6
+    window = [value for time, value in zip(times, values) if 37e-6 <= time <= 38e-6]
     if not window:
-        sys.exit("plots.py: wakeup_tt.txt holds no samples from 29 us to 30 us")
+        sys.exit("plots.py: wakeup_tt.txt holds no samples from 37 us to 38 us")
     final = sum(window) / len(window)
 
     fig, axes = figure("Wake-up at code 128, tt, schematic", "time after PD falls (us)", "OUT (V)")
