@@ -57,6 +57,7 @@ XCRN   run   VSS        sky130_fd_pr__cap_mim_m3_1 W=5 L=5                      
 XMPN   vgn   PDA   VSS   VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ grounds vgn, core and IB off
 XMPP   vgp   pdb   VDD   VDD  sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ lifts vgp, PMOS mirror off
 XMPR   run   PDA   VSS   VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ arms the start-up for release
+XMPI   inj   pdb   VDD   VDD  sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ injection node to VDD, so XMSI carries nothing
 
 * ------------------------------------------------------------------
 * Wire loads

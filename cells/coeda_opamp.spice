@@ -8,7 +8,7 @@
 * Power-down inverter
 * ------------------------------------------------------------------
 
-XMINVN  PDB  PDA  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ drives two small switch gates
+XMINVN  PDB  PDA  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ drives the clamp gates
 XMINVP  PDB  PDA  VDD  VDD  sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1  ad=0.244 as=0.244 pd=2.26 ps=2.26  $ twice the NMOS for equal edges
 
 * ------------------------------------------------------------------
@@ -31,7 +31,7 @@ XMCD    CASN  CASN VSS  VSS  sky130_fd_pr__nfet_01v8     W=1    L=1    nf=1  ad=
 * The pair folds into NMOS sinks because a plain NMOS mirror leaves
 * the pair in triode at INP = 0.2 V in the fast corner at 85 C.
 XM1     FOLD1 INN  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=30   L=1    nf=2  ad=6.52  as=6.52  pd=45.6 ps=45.6  $ moderate inversion, gm/Id 17 at ss for GBW and slew
-XM2     FOLD2 INP  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=30   L=1    nf=2  ad=6.52  as=6.52  pd=45.6 ps=45.6  $ matches XM1, own n-well at TAIL
+XM2     FOLD2 INPI TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=30   L=1    nf=2  ad=6.52  as=6.52  pd=45.6 ps=45.6  $ matches XM1, own n-well at TAIL
 XMN1    FOLD1 BIASN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=20   L=2    nf=2  ad=4.35  as=4.35  pd=30.6 ps=30.6  $ 10 uA, close to the tail, so nearly all of it slews Cc
 XMN2    FOLD2 BIASN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=20   L=2    nf=2  ad=4.35  as=4.35  pd=30.6 ps=30.6  $ matches XMN1
 XMC1    MIRROR CASN FOLD1 VSS sky130_fd_pr__nfet_01v8_lvt W=10  L=0.5  nf=1  ad=2.9   as=2.9   pd=20.6 ps=20.6  $ low Vgs so STAGE1 can sit at 0.4 V
@@ -49,12 +49,60 @@ XRZ     STAGE1 ZERO VSS      sky130_fd_pr__res_high_po_0p69 l=18                
 XCC     ZERO OUT             sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                               $ 1.9 pF, 2 V/us slew from the ss tail
 
 * ------------------------------------------------------------------
-* Power-down switches
+* Wake-up sequence
 * ------------------------------------------------------------------
 
+* After release a small mirror of IB charges CRDY. Until it crosses the
+* inverter threshold the input is held at VREFL and OUT is parked there,
+* so the buffer wakes into its code-0 state whatever the code, and then
+* steps to the code as in normal use.
+XMRC    WRC   IB   VDD  VDD  sky130_fd_pr__pfet_01v8     W=1    L=1    nf=1  ad=0.29  as=0.29  pd=2.58 ps=2.58  $ 0.4 uA, ready about 0.4 us after the bias at tt
+XCRDY   WRC   VSS            sky130_fd_pr__cap_mim_m3_1 w=13 l=13                                               $ about 0.35 pF
+XMRD    WRC   PDA  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ empties CRDY in power-down
+XMRN1   RDYB  WRC  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRP1   RDYB  WRC  VDD  VDD  sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ threshold near VDD / 2
+XMRN2   RDY   RDYB VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRP2   RDY   RDYB VDD  VDD  sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1  ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMIS    INP   INSEL INPI VSS sky130_fd_pr__nfet_01v8     W=2    L=0.15 nf=1  ad=0.58  as=0.58  pd=4.58 ps=4.58  $ input switch, carries no DC current
+XMIH    INPI  INHOLD VREFL VSS sky130_fd_pr__nfet_01v8    W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ holds the input at VREFL until OUT is let go
+* While the input is held, a copy of the output stage at 0.42 scale sets
+* STAGE1 at the gate voltage that carries XM7's current, so the loop
+* starts from its working point when OUT is let go.
+XMRSW   RSRC  RDY  VDD  VDD  sky130_fd_pr__pfet_01v8     W=8    L=0.15 nf=1  ad=2.32  as=2.32  pd=16.6 ps=16.6  $ replica supply, off once ready
+XM7R    SREP  IB   RSRC VDD  sky130_fd_pr__pfet_01v8     W=60   L=1    nf=10 ad=8.7   as=10.4  pd=63   ps=75.5  $ 0.42 of XM7, 25 uA during the hold
+XM6R    SREP  SREP VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=52   L=0.5  nf=4  ad=7.54  as=11.3  pd=53.2 ps=79.7  $ a little under the XM7R share of XM6, so STAGE1 starts high and OUT is let go low
+XMSP    STAGE1 RDYB SREP VSS sky130_fd_pr__nfet_01v8     W=2    L=0.15 nf=1  ad=0.58  as=0.58  pd=4.58 ps=4.58  $ joins STAGE1 to the replica until ready
+XMPO    OUT   POG  VREFL VSS sky130_fd_pr__nfet_01v8     W=64   L=0.15 nf=4  ad=9.28  as=13.9  pd=65.2 ps=97.7  $ parks OUT at VREFL until ready, 0.5 LSB at 60 uA
+
+* XMPO's gate is let down slowly by a copy of the sink current, so the
+* loop takes OUT over gradually and the channel charge goes to VREFL.
+XMOP    POG   RDY  VDD  VDD  sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMOS    POG   RDY  POS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMOI    POS   BIASN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=2    L=2    nf=1  ad=0.58  as=0.58  pd=4.58 ps=4.58  $ 1 uA, POG falls in about 0.1 us
+
+* The input is switched to the code only once XMPO is off. While XMPO
+* still clamps OUT, a code step would wind the loop up and OUT would
+* overshoot when XMPO lets go.
+XMSN    INSEL POG  VSS  VSS  sky130_fd_pr__nfet_01v8     W=2    L=0.15 nf=1  ad=0.58  as=0.58  pd=4.58 ps=4.58  $ strong against XMSP2, so INSEL rises only with POG near 0.55 V and XMPO off
+XMSP2   INSEL POG  VDD  VDD  sky130_fd_pr__pfet_01v8     W=0.42 L=1    nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMHN    INHOLD INSEL VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMHP    INHOLD INSEL VDD VDD sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1  ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* ------------------------------------------------------------------
+* Power-down clamps
+* ------------------------------------------------------------------
+
+* Every node is held at a rail in power-down, so a sleep of any length
+* leaves the same state. STAGE1 goes to VSS, so XM6 draws nothing from
+* VREFL through XMPO.
 XMPG    IB    PDB  VDD  VDD  sky130_fd_pr__pfet_01v8     W=1    L=0.15 nf=1  ad=0.29  as=0.29  pd=2.58 ps=2.58  $ gate line to VDD turns every mirror off
-XMPS    STAGE1 PDA VREFL VSS sky130_fd_pr__nfet_01v8     W=1    L=0.15 nf=1  ad=0.29  as=0.29  pd=2.58 ps=2.58  $ parks XM6's gate at VREFL, nearer its working Vgs than VSS, so OUT races less far ahead at wake-up
-XMPO    OUT   PDA  VREFL VSS sky130_fd_pr__nfet_01v8     W=2    L=0.15 nf=1  ad=0.58  as=0.58  pd=4.58 ps=4.58  $ parks OUT at VREFL
+XMPM    MIRROR PDB VDD  VDD  sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPT    TAIL  PDA  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPF1   FOLD1 PDA  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPF2   FOLD2 PDA  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPBN   BIASN PDA  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPCN   CASN  PDA  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPS    STAGE1 PDA VSS  VSS  sky130_fd_pr__nfet_01v8     W=1    L=0.15 nf=1  ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------
 * Wire loads
@@ -65,5 +113,6 @@ CWST    STAGE1 VSS  3f   $ first-stage output to the XM6 array
 CWTL    TAIL   VSS  2f   $ tail to the pair well
 CWBN    BIASN  VSS  2f   $ sink gate line
 CWCN    CASN   VSS  2f   $ cascode gate line
+CWIN    INPI   VSS  2f   $ held input to the pair
 
 .ends coeda_opamp
