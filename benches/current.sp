@@ -20,12 +20,15 @@ RREFL  refl   vrefl  20
 * Clock, reset, code 128 and power-down
 * ------------------------------------------------------------------
 
-* The 1 MHz clock stops after 39 pulses, and a 50 MHz clock in series
-* with it runs from 40 us, still in power-down.
-VCLK   sclk   sfast  PULSE(0 {vdd} 1u 1n 1n 0.499u 1u 39)
-VCLKF  sfast  0      PULSE(0 {vdd} 40u 1n 1n 9n 20n)
+* PD rises at 20.3 us. In power-down RST_N is high, then low from 32.3 us
+* to 40.3 us, then high again. The 1 MHz clock stops after 41 pulses, and
+* a 50 MHz clock in series with it runs from 42 us, still in power-down.
+* Its current is averaged over 50 periods from 42.5 us, because every
+* 50 MHz edge costs the run as many steps as a whole 1 MHz period.
+VCLK   sclk   sfast  PULSE(0 {vdd} 1u 1n 1n 0.499u 1u 41)
+VCLKF  sfast  0      PULSE(0 {vdd} 42u 1n 1n 9n 20n)
 RCLK   sclk   clk    1k
-VRST   srst   0      PWL(0 0 2.3u 0 2.301u {vdd})
+VRST   srst   0      PWL(0 0 2.3u 0 2.301u {vdd} 32.3u {vdd} 32.301u 0 40.3u 0 40.301u {vdd})
 RRST   srst   rst_n  1k
 VPD    spd    0      PWL(0 0 20.3u 0 20.301u {vdd})
 RPD    spd    pd     1k
@@ -52,17 +55,43 @@ RATE   atest  0      1meg
 CATE   atest  0      24p
 
 .control
-save i(VDD) i(VREFL)
-tran 20n 44u
+save i(VDD) i(VREFH) i(VREFL)
+tran 20n 43.5u
+
+* Awake, and 50 MHz in power-down
 meas tran active avg i(VDD) from=15u to=20u
-meas tran asleep avg i(VDD) from=32u to=39.9u
-meas tran asleep_fast avg i(VDD) from=41u to=44u
-meas tran refl_asleep avg i(VREFL) from=32u to=39.9u
+meas tran asleep_fast avg i(VDD) from=42.5u to=43.5u
 let idd_active_ua = -active * 1e6
-let idd_pd_ua = -asleep * 1e6
 let idd_pd_50mhz_ua = -asleep_fast * 1e6
-* Reference current is not counted in VDD, but the power-down draw from
-* VREFL (XM6 held at Vgs = VREFL) is printed so the datasheet can state it.
-let irefl_pd_ua = -refl_asleep * 1e6
-print idd_active_ua idd_pd_ua idd_pd_50mhz_ua irefl_pd_ua
+
+* Power-down windows of six whole clock periods, RST_N high then low
+meas tran vdd_high avg i(VDD) from=25.9u to=31.9u
+meas tran refh_high avg i(VREFH) from=25.9u to=31.9u
+meas tran refl_high avg i(VREFL) from=25.9u to=31.9u
+meas tran vdd_low avg i(VDD) from=33.9u to=39.9u
+meas tran refh_low avg i(VREFH) from=33.9u to=39.9u
+meas tran refl_low avg i(VREFL) from=33.9u to=39.9u
+
+let idd_pd_rst_high_ua = -vdd_high * 1e6
+let idd_pd_rst_low_ua = -vdd_low * 1e6
+let idd_pd_ua = idd_pd_rst_high_ua
+if idd_pd_rst_low_ua > idd_pd_ua
+  let idd_pd_ua = idd_pd_rst_low_ua
+end
+
+* Each source counts by its magnitude, so a leak from VREFH into VREFL
+* is seen even though it leaves the sum of the signed currents at zero.
+let total_rst_high_ua = (abs(vdd_high) + abs(refh_high) + abs(refl_high)) * 1e6
+let total_rst_low_ua = (abs(vdd_low) + abs(refh_low) + abs(refl_low)) * 1e6
+let idd_pd_total_ua = total_rst_high_ua
+if total_rst_low_ua > idd_pd_total_ua
+  let idd_pd_total_ua = total_rst_low_ua
+end
+
+* Reference draw in power-down, RST_N high
+let irefh_pd_ua = -refh_high * 1e6
+let irefl_pd_ua = -refl_high * 1e6
+
+print idd_active_ua idd_pd_ua idd_pd_rst_high_ua idd_pd_rst_low_ua idd_pd_50mhz_ua
+print idd_pd_total_ua total_rst_high_ua total_rst_low_ua irefh_pd_ua irefl_pd_ua
 .endc

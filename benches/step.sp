@@ -54,10 +54,24 @@ tran 10n 20u
 let lsb = 0.6 / 272
 let rise_edge = 10e-6
 let fall_edge = 15e-6
+let window_end = 20e-6
 
+* Levels against the ideal codes 0 and 255
 meas tran low avg v(out) from=9u to=9.9u
 meas tran high avg v(out) from=14u to=14.9u
 meas tran low_again avg v(out) from=19u to=19.9u
+let low_error = abs(low - 0.2) / lsb
+let high_error = abs(high - 0.2 - 255 * lsb) / lsb
+let low_again_error = abs(low_again - 0.2) / lsb
+let step_level_lsb = low_error
+if high_error > step_level_lsb
+  let step_level_lsb = high_error
+end
+if low_again_error > step_level_lsb
+  let step_level_lsb = low_again_error
+end
+
+* Settling of OUT to 0.5 LSB of its own level
 let rising = (time gt rise_edge) * (time lt fall_edge)
 let falling = time gt fall_edge
 let out_rise = abs(v(out) - high) gt 0.5 * lsb
@@ -65,13 +79,27 @@ let out_fall = abs(v(out) - low_again) gt 0.5 * lsb
 let t_rise_us = (vecmax(out_rise * rising * time) - rise_edge) * 1e6
 let t_fall_us = (vecmax(out_fall * falling * time) - fall_edge) * 1e6
 
-* Network time constant from the ladder output alone
+* An output that settles at the wrong level, such as one with a stuck bit,
+* has not made the step, so both times count their whole window.
+if step_level_lsb > 3
+  let t_rise_us = (fall_edge - rise_edge) * 1e6
+  let t_fall_us = (window_end - fall_edge) * 1e6
+end
+
+* Network alone, at the ladder output
 meas tran lad_low avg v(xdut.xanalog.vlad) from=9u to=9.9u
 meas tran lad_high avg v(xdut.xanalog.vlad) from=14u to=14.9u
+meas tran lad_low_again avg v(xdut.xanalog.vlad) from=19u to=19.9u
 let lad_mark = lad_low + 0.632 * (lad_high - lad_low)
 meas tran lad_cross when v(xdut.xanalog.vlad)=lad_mark rise=1 td=10u
 let tau_net_ns = (lad_cross - rise_edge) * 1e9
+let lad_rise = abs(v(xdut.xanalog.vlad) - lad_high) gt 0.5 * lsb
+let lad_fall = abs(v(xdut.xanalog.vlad) - lad_low_again) gt 0.5 * lsb
+let t_net_rise_us = (vecmax(lad_rise * rising * time) - rise_edge) * 1e6
+let t_net_fall_us = (vecmax(lad_fall * falling * time) - fall_edge) * 1e6
+
 let span_v = high - low
-print t_rise_us t_fall_us tau_net_ns span_v
+print t_rise_us t_fall_us step_level_lsb span_v
+print tau_net_ns t_net_rise_us t_net_fall_us
 wrdata step.txt v(out)
 .endc

@@ -10,7 +10,7 @@
 XMN1  A  D  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, light load on the logic
 XMP1  A  D  VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ twice the NMOS for equal edges
 XMN2  B  A  VSS VSS sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ taper of about 4.5
-XMP2  B  A  VDD VDD sky130_fd_pr__pfet_01v8 W=4    L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMP2  B  A  VDD VDD sky130_fd_pr__pfet_01v8 W=6    L=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ off in power-down, and the 0.15 um bin leaks 37 nA/um at ff and 85 C
 XMN3  G  B  VSS VSS sky130_fd_pr__nfet_01v8 W=8    L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16  ps=13.74  $ 2.8 pF of switch gates in about 1 ns
 XMP3  G  B  VDD VDD sky130_fd_pr__pfet_01v8 W=16   L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 CWA   A  VSS 1f
