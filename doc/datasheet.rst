@@ -16,15 +16,15 @@ between VREFH and VREFL, and a unity-gain two-stage Miller buffer drives the
 network voltage onto OUT. The output spans 0.2 to 0.7625 V with the
 references at 0.8 V and 0.2 V, and one LSB is 0.6 V / 272 = 2.206 mV.
 
-The network is built from a single unit resistor (res_high_po, 2.85 um wide
-and 240 um long, about 27.4 kohm at tt, from an ngspice operating point of one unit on the kit's model at 0.5 V). Two 4-bit R-2R ladders, each
+The network is built from a single unit resistor (res_high_po, 5.73 um wide
+and 240 um long, about 13.7 kohm at tt, from an ngspice operating point of one unit on the kit's model at 0.5 V). Two 4-bit R-2R ladders, each
 terminated in 2R, are joined by a series resistor Rs of 15 units, so the LSB
 ladder is divided by 17 and full scale is 255/272 of the reference span. Each
 leg has an NMOS switch to VREFL and a low-threshold PMOS switch to VREFH whose
 n-well sits at VREFH. The buffer is biased by a beta-multiplier reference with
-start-up. In power-down every leg, OUT and the gate of the buffer's output
-device are parked at VREFL, so the macro wakes from a known state and draws
-from VREFL only the subthreshold current of that device (section 4.4).
+start-up. In power-down every leg and OUT are parked at VREFL and every
+internal node of the buffer and bias is clamped to a rail, so the macro wakes
+from the same state after a sleep of any length (section 4.4).
 
 2 Pins
 ======
@@ -151,19 +151,22 @@ The modes follow from PD and TEST, and PD takes precedence.
 CODE is taken on every rising CLK edge while PD is low. PD acts on the analog
 part and forces the network code to 0 at once, without a clock. The register
 clock is stopped by a clock gate whose enable passes a two-flop synchroniser on
-CLK. The register therefore still takes CODE on the first two rising edges
-after PD rises, then holds that code through power-down, and OUT returns to
-it as soon as PD falls. After PD falls, the register takes CODE again from the
-third rising CLK edge, so a code changed during power-down is seen on OUT from
-that edge.
+CLK, so the register still takes CODE on the first two rising edges after PD
+rises and then holds. While PD is high, eight latches follow CODE, and they
+hold it when PD falls. The network takes the latched code as PD falls,
+without waiting for a clock, and switches to the register half a period
+after the first rising edge that the gate passes. A code written during
+power-down is therefore on OUT after the wake-up time, and CODE must be
+stable from PD's falling edge until that clock edge.
 
 The PD synchroniser and the clock gate run on the free-running clock in
 power-down. Their current grows with the clock rate, so CLK must be 1 MHz or
 slower, or stopped, while PD is high (section 5).
 
-RST_N clears the code register, the test counter and DONE asynchronously.
-Its rising edge must meet the recovery time of the kit's flip-flops to the
-next rising CLK edge.
+RST_N clears the code register, the latches, the test counter and DONE
+asynchronously, and sets the PD synchroniser to its power-down state, so a
+reset held in power-down keeps the clock gate closed. Its rising edge must
+meet the recovery time of the kit's flip-flops to the next rising CLK edge.
 
 4.3 Test mode
 -------------
@@ -172,28 +175,30 @@ TEST high connects OUT to ATEST through a transmission gate and presents code
 0 at once. TEST passes a two-flop synchroniser, after which each rising CLK
 edge adds one to the counter, so code n is presented from clock edge n + 2
 after TEST rises. After code 255 the counter holds and DONE rises on the next
-edge. TEST low, or RST_N low, clears the synchroniser, the counter and DONE
-without a clock, so a test restarted after power-down begins at code 0.
+edge. TEST low, PD high or RST_N low clears the synchroniser, the counter and
+DONE without a clock, so a test cut by power-down or restarted begins again
+at code 0. DONE must be read before PD is raised.
 
 4.4 Wake-up
 -----------
 
-When PD falls the bias restarts, the legs leave VREFL for the registered
-code and the buffer settles OUT within 0.5 LSB in 0.25 us at tt and
-mid-scale (wakeup bench in the sign-off run of section 5, schematic). In power-down the gate of the buffer's
-output NMOS is held at VREFL rather than at ground, which starts it near its
-working point. Its subthreshold current at that gate voltage flows from VREFL
-in power-down: 0.034 uA at tt and 0.50 uA at ff (``irefl_pd_ua`` of the
-current bench in the sign-off run of section 5, schematic). It is not counted in VDD.
+In power-down the bias and buffer are off with every internal node at a
+rail, the legs and OUT sit at VREFL, and no current flows from VREFH or
+VREFL. When PD falls the bias restarts, and the buffer wakes in three steps:
 
-OUT still overshoots once after PD release, because the output stage's
-current source comes up before the first stage has set the output device's
-gate. At code 128 the peak is 28 LSB above the final value at tt, 51 LSB
-at ss and 15 LSB at ff (``overshoot_lsb`` of the wakeup bench in the
-sign-off run of section 5, schematic). At tt it is 155 LSB at code 0 and
-none at code 255, for some 100 ns (scratch copies of the same bench with the
-code changed, schematic). A load that must not see this pulse should be enabled after the
-wake-up time. The fix is open (section 6).
+1. Until a small mirror of the bias current has charged a 0.35 pF capacitor
+   past an inverter threshold, the buffer input is held at VREFL, OUT is
+   clamped to VREFL, and the gate of the output device (STAGE1) is set by a
+   scaled copy of the output stage, so the loop starts at its working point.
+2. The OUT clamp is then released over about 0.1 us.
+3. Once the clamp is off, the input is switched from VREFL to the network,
+   and OUT steps to the code as it would in normal use.
+
+The network follows the latched code from the fall of PD, during the first
+two steps. OUT therefore leaves VREFL only toward the code, with an
+excursion of under 2 LSB at code 0 and no overshoot at mid-scale. The wake-up time to 0.5 LSB, the settled
+level, the overshoot at code 128 and the excursion above VREFL at code 0
+are given in section 5.
 
 OUT after PD release at code 128 and tt, with the 0.5 LSB band about the
 final value (wakeup bench run by ``make plots``, schematic):

@@ -11,9 +11,11 @@ Coeda design review
 
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, and again later by reading the plan against the
-specification. The table below lists every fault that was shown, with the
-fix taken and the sign-off row or run that covers it, named as in the
-sign-off configuration.
+specification. The first landed design was then reviewed against the
+specification from its netlists, benches, logic and documents, with a
+clean-clone CI run and scratch bench runs (cases L1 to L9). The table below
+lists every fault that was shown, with the fix taken and the sign-off row or
+run that covers it, named as in the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +135,81 @@ sign-off configuration.
      - low
      - coeda_ladder has a VDD port, which drives those two gates.
      - Rows dnl and inl.
+   * - L1
+     - At ff with PD high and the clock running, RST_N held low cleared the
+       PD synchroniser and opened the clock gate: 1.234 uA in power-down.
+     - high
+     - Reset presets the PD synchroniser to its power-down state.
+     - The current bench holds RST_N low for part of power-down and
+       ``idd_pd`` takes the larger of the two windows. Rows idd_pd and
+       idd_pd_total at ff.
+   * - L2
+     - A code written during power-down reached OUT only after the PD
+       synchroniser opened the gate, 2.93 us after release.
+     - high
+     - Eight kit latches with a true reset follow CODE while PD is high and
+       drive D from release until the register has loaded.
+     - The wakeup bench registers code 64 before power-down, presents 128
+       during it and releases PD 3 ns after a rising edge. Rows wakeup and
+       wake_level at every corner; the bench prints the code on D after
+       release (``wake_code_min``, ``wake_code_max``).
+   * - L3
+     - The output NMOS, parked at Vgs = 0.2 V, drew 0.50 uA from VREFL at
+       ff in power-down, 1.39 uA with VDD.
+     - medium
+     - STAGE1 is clamped to VSS in power-down, so XM6 is off.
+     - Row idd_pd_total at ff (VDD, VREFH and VREFL by magnitude).
+   * - L4
+     - Six buffer nodes floated in power-down, so the wake-up depended on
+       the sleep length, and PD was released 0.3 us after a clock edge.
+     - medium
+     - Every internal node of the buffer and bias is clamped to a rail in
+       power-down.
+     - The wakeup and wakezero benches release PD 3 ns after a rising
+       clock edge. Rows wakeup, wake_level, wake_overshoot and
+       wake_glitch at every corner.
+   * - L5
+     - OUT rose 155 LSB above VREFL after release at code 0, and
+       overshot 28 to 51 LSB at code 128.
+     - medium
+     - A wake-up sequence holds the input and OUT at VREFL and presets
+       STAGE1 from a replica of the output stage until a ready delay has
+       run, lets go of OUT slowly, and only then switches the input to the
+       code (Coeda design failures, sections 1.4 and 1.5).
+     - Rows wake_glitch (wakezero bench) and wake_overshoot (wakeup
+       bench) at every corner.
+   * - L6
+     - The unit's mismatch, 0.148 % at 2.85 x 240 um, put the 99.7th
+       percentile of DNL at 0.49 LSB, and 14 % of parts over 0.25 LSB.
+     - medium
+     - The unit is res_high_po_5p73 at the same length, with the switches
+       and drivers doubled.
+     - ``make mc`` (300 samples at tt, 30 at ss and ff, recorded in the
+       datasheet), and rows dnl and inl with 10 samples at every corner.
+   * - L7
+     - The testmode run took 13.5 minutes at tt and ff and 34 minutes at
+       ss, most of CI.
+     - medium
+     - The bench is restructured without easing its condition (see the
+       datasheet's run times).
+     - Row testmode at every corner, and the CI log of each landing.
+   * - L8
+     - The step rows were judged against the run's own final level, so a
+       stuck MSB passed, and coeda.lin's tests never checked gain or sign.
+     - medium
+     - The step bench holds both end levels to the ideal codes 0 and 255,
+       and counts the whole window when a level is off.
+     - Row step_level at every corner. Tests of coeda.lin with a ramp at
+       twice the gain and an inverted ramp.
+   * - L9
+     - The sequencer carried no wire loads; PD in test mode let the
+       counter step twice while D was forced to 0; the start-up latch is
+       armed by coupling that a 1 ms ramp makes small; the printed network
+       time constant was the 63 % crossing, not the slow mode.
+     - low
+     - The sequencer netlist carries estimated wire loads; PD clears the
+       test path, so the test restarts at code 0; the step bench prints the
+       network's own settling times ``t_net_rise_us`` and ``t_net_fall_us``.
+     - The start-up bench with a 1 ms ramp at ss and ff was run at the
+       crossings (datasheet). The PD-in-test sequence waits for the
+       sequencer's self-checking bench, listed in ``signoff/pending``.

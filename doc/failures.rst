@@ -59,11 +59,93 @@ Three fixes were tried in scratch copies, each with the wakeup bench at tt:
   about 100 LSB, because the first stage drives STAGE1 to ground while OUT
   climbs slowly, so the slow gate was left out.
 
-The overshoot at code 0 stays open and listed in ``signoff/pending``: a power
-ramp DAC woken at its lowest code should not step its load to mid-scale for
-some 100 ns. What is left to try is a wake-up sequence that holds the legs
-at VREFL until the buffer has settled there, or a clamp that keeps STAGE1
-near XM6's working Vgs while the first stage slews.
+The overshoot at code 0 was left open at this point and is taken up in
+section 1.4.
+
+1.4 Wake-up glitch at code 0
+----------------------------
+
+Parking STAGE1 at VREFL left OUT 155 LSB above VREFL for some 100 ns after
+release at code 0. Three scratch tries on the bias and op-amp alone, with a
+short wake-up deck at tt, failed first:
+
+- A soft start of XM7's gate through 93 kohm to 560 kohm of res_high_po
+  left a peak of 47 to 180 LSB.
+- Releasing an OUT clamp (XMPO) at PD fall together with the soft start
+  left the loop unstable at XM7's low current, 65 to 99 LSB.
+- Holding OUT and the input at VREFL until a ready delay had run, with no
+  replica, left STAGE1 at only 0.18 V when OUT was let go, 47 to 120 LSB.
+
+Three wake-up sequences were then run on the whole macro (wakeup bench and
+the code-0 bench ``wakezero``, schematic, ``wake_glitch_lsb``). All three
+hold the buffer input and OUT at VREFL until a small mirror of IB has charged
+a 0.35 pF MIM capacitor past an inverter threshold, and set STAGE1 during
+that hold from a scaled copy of the output stage (XM7R and a diode XM6R).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Attempt
+     - tt
+     - ss
+     - ff
+   * - 1: XMPO W = 32 um switched off by the ready signal, replica at one
+       fifth of the output stage
+     - 1.72
+     - 2.87
+     - 2.54
+   * - 2: XMPO W = 64 um, its gate let down by a 1 uA copy of the sink
+       current over about 0.1 us
+     - 1.19
+     - 0.76
+     - 1.92
+   * - 3: as 2, replica at 0.42 of the output stage, a little short in
+       XM6R so that STAGE1 starts high and OUT is let go low
+     - 1.16
+     - 0.81
+     - 1.69
+
+With attempt 1 the ff peak came 76 ns into the hold, because XM7 ran ahead
+of the replica and the drop across XMPO lifted OUT, and at tt and ss it came
+at release as a 7 mV dip followed by 3.6 mV above the final level. The slow
+gate of attempt 2 let the loop take OUT over gradually. Attempt 3 was taken,
+and meets the 2 LSB row at every corner.
+
+With the logic change of section 2.2, the code now reaches D as PD falls, so
+the network already sits at code 128 during the hold. At ready the input
+switch closed while XMPO still clamped OUT, the loop wound up against the
+clamp, and OUT overshot by 77 LSB at tt (wakeup bench, ``overshoot_lsb``).
+The input switch now closes only once XMPO's gate has fallen to about
+0.55 V, through an inverter with a strong NMOS, so the buffer lets go of OUT
+at VREFL and then takes an ordinary step to the code. The overshoot is then
+0.0016 LSB at tt and none at ss and ff, and the wake-up time is 0.72 us at
+tt, 1.08 us at ss and 0.50 us at ff (wakeup bench, schematic).
+
+1.5 Buffer current from VREFL in power-down
+-------------------------------------------
+
+The fix of section 1.3 held STAGE1 at VREFL in power-down, so XM6 drew its
+subthreshold current from VREFL: 0.50 uA at ff, and 1.39 uA with VDD against
+the 1 uA limit. Six buffer nodes also floated, so the state at release
+depended on the sleep length. Every internal node of the buffer is now
+clamped to a rail in power-down (IB and MIRROR to VDD, TAIL, FOLD1, FOLD2,
+BIASN, CASN and STAGE1 to VSS), and the bias's injection node goes to VDD.
+With STAGE1 at VSS, XM6 draws nothing from VREFL, and the wake-up sequence of
+section 1.4 takes the place of the earlier head start.
+
+1.6 Unit mismatch
+-----------------
+
+The kit's body mismatch of res_high_po_2p85 at L = 240 um is 0.148 % per
+unit, not the 0.083 % first assumed, and a 1000-sample nodal estimate of the
+network put the 99.7th percentile of DNL at 0.49 LSB. A longer unit would
+slow the network with the square of its length, so the unit was widened to
+res_high_po_5p73 at the same length (0.105 %, about 13.7 kohm). The branch
+switches were doubled (NMOS W = 40 um, PMOS W = 800 um) to keep their share
+of 2R, and the drivers with them. A 400-sample nodal estimate with 20 ohm
+switches then gave a mean plus 3 sigma of DNL of 0.31 LSB. The step bench at
+ss gave 0.45 us with a network time constant of 20 ns (schematic).
 
 2 Logic
 =======
@@ -76,6 +158,26 @@ In simulation a clear held low from time zero could reach the flip-flops
 before they waited on its edge, so the registers stayed unknown. The clears
 are now formed in an ``always_comb`` block, which runs once at time zero
 after the flip-flops start waiting.
+
+2.2 Reset and codes in power-down
+---------------------------------
+
+RST_N cleared the PD synchroniser to 00, so a reset held in power-down
+opened the clock gate, and 19 flip-flops toggled at 1 MHz: 1.234 uA at ff
+in a scratch copy of the current bench. Reset now presets the synchroniser
+to its power-down state.
+
+A code written during power-down reached D only after the PD synchroniser
+had opened the gate and the register had reloaded, 2.93 us after release at
+1 MHz. Eight latches now follow CODE while PD is high and hold it as PD
+falls, and D takes the latch until half a period after the first gated
+edge has loaded the register. Yosys first folded the latch's reset into its
+data and gate, so a latch could close on a mix of 0 and CODE as RST_N rose.
+The kit's latch with a true reset (dlrtp) is now placed in the RTL.
+
+PD raised in test mode let the counter take two more gated edges while D was
+forced to 0, so the next code never reached ATEST. PD now clears the test
+path like TEST low, so a test cut by power-down restarts at code 0.
 
 3 Benches and netlists
 ======================
