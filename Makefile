@@ -8,10 +8,12 @@ SHELL   := /bin/bash
 CONFIG  := signoff/coeda.toml
 SIM     := signoff sim $(CONFIG)
 SEQ     := build/seq/coeda_seq.spice
+LADDER  := build/layout/coeda_ladder.gds
 RUNS    := build/signoff
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all seq typ function_tt sweep_tt corners mc testmode plots test check clean
+.PHONY: all seq layout core typ function_tt sweep_tt corners mc testmode plots test check clean
 
 all: seq
 
@@ -25,6 +27,15 @@ $(SEQ): rtl/coeda_seq.sv rtl/coeda_seq.tcl scripts/seq_spice.py
 	mkdir -p build/seq
 	TMPDIR=/tmp yosys -q -c rtl/coeda_seq.tcl
 	$(PYTHON) scripts/seq_spice.py
+
+layout: $(LADDER)
+
+# Magic exits with 0 when its script stops on an error, so the old GDS
+# is removed first and the target fails unless a new one was written.
+$(LADDER): layout/coeda_ladder.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/coeda_ladder.tcl < /dev/null
+	test -s $@
 
 # ------------------------------------------------------------------
 # Bench runs, through the sign-off command
@@ -67,12 +78,13 @@ testmode: seq
 	$(SIM) testmode --corner tt | tee out/testmode_tt.log
 	cp $(RUNS)/coeda.sim.testmode/spec/testmode/tt/testmode.csv out/testmode_tt.csv
 
-plots: sweep_tt
+plots: sweep_tt layout
 	$(SIM) wakeup --corner tt | tee out/wakeup_tt.log
 	cp $(RUNS)/coeda.sim.wakeup/spec/wakeup/tt/wakeup.txt out/wakeup_tt.txt
 	$(SIM) step --corner tt | tee out/step_tt.log
 	cp $(RUNS)/coeda.sim.step/spec/step/tt/step.txt out/step_tt.txt
 	$(PYTHON) scripts/plots.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py
 
 # ------------------------------------------------------------------
 # Checks
@@ -81,7 +93,10 @@ plots: sweep_tt
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: seq test
+core: layout
+	signoff run signoff/core.toml
+
+check: seq layout test
 	cat signoff/pending
 	status=0; \
 	for config in signoff/*.toml; do \

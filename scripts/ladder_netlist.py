@@ -11,17 +11,12 @@ UNIT_LENGTH_UM = 240
 UNIT_MODEL = "sky130_fd_pr__res_high_po_5p73"
 RS_UNITS = 15
 BITS_PER_LADDER = 4
-RESISTOR_DUMMIES = 8
+RESISTOR_DUMMIES = 4
 SWITCH_DUMMIES = 2
 
 # Switch sizes
 NMOS_W, NMOS_L, NMOS_NF = 40, 0.15, 4
 PMOS_W, PMOS_L, PMOS_NF = 800, 0.35, 40
-
-# Estimated wire loads, fF
-WIRE_UNIT_FF = 2
-WIRE_LEG_FF = 10
-WIRE_OUT_FF = 20
 
 
 def junctions(width, fingers):
@@ -37,16 +32,11 @@ class Netlist:
     def __init__(self):
         self.lines = []
         self.units = 0
-        self.caps = 0
 
     def unit(self, a, b, reason=""):
         self.units += 1
         line = f"XR{self.units:<3d} {a:<6s} {b:<6s} VSS {UNIT_MODEL} L={UNIT_LENGTH_UM}"
         self.lines.append(line + (f"  $ {reason}" if reason else ""))
-
-    def wire(self, node, femto):
-        self.caps += 1
-        self.lines.append(f"CW{self.caps:<3d} {node:<6s} VSS {femto}f")
 
     def text(self, line=""):
         self.lines.append(line)
@@ -71,9 +61,6 @@ def ladder(net, prefix, bits, output):
         net.unit(middle, bottom)
         if index + 1 < BITS_PER_LADDER:
             net.unit(node, nodes[index + 1], "series arm R")
-        net.wire(node, WIRE_UNIT_FF)
-        net.wire(middle, WIRE_UNIT_FF)
-    net.wire(f"{prefix}T", WIRE_UNIT_FF)
     net.text()
 
 
@@ -83,7 +70,6 @@ def switches(net, bit):
              f"W={NMOS_W} L={NMOS_L} nf={NMOS_NF} {junctions(NMOS_W, NMOS_NF)}")
     net.text(f"XMP{bit}    {bottom:<6s} G{bit}     VREFH  VREFH sky130_fd_pr__pfet_01v8_lvt "
              f"W={PMOS_W} L={PMOS_L} nf={PMOS_NF} {junctions(PMOS_W, PMOS_NF)}")
-    net.wire(bottom, WIRE_LEG_FF)
 
 
 def build():
@@ -108,8 +94,6 @@ def build():
     chain = ["L3"] + [f"S{index}" for index in range(1, RS_UNITS)] + ["VLAD"]
     for first, second in zip(chain, chain[1:]):
         net.unit(first, second)
-    for node in chain[1:-1]:
-        net.wire(node, WIRE_UNIT_FF)
     net.text()
 
     net.lines += ruled("Branch switches")
@@ -117,10 +101,6 @@ def build():
     net.text("* its n-well at VREFH. Both are near 20 ohm at tt, 0.07 % of 2R.")
     for bit in range(7, -1, -1):
         switches(net, bit)
-    net.text()
-
-    net.lines += ruled("Output route to the buffer")
-    net.wire("VLAD", WIRE_OUT_FF)
     net.text()
 
     net.lines += ruled("Dummies")

@@ -57,13 +57,13 @@ Two commands set up and run everything on a fresh machine:
 | Command | Runs |
 |---|---|
 | `make typ` | the function and sweep benches at tt, writing `out/sweep_tt.csv` |
-| `make check` | synthesis of the sequencer, the Python tests and `signoff run` on each configuration in `signoff/` |
+| `make check` | synthesis of the sequencer, the Magic layout of the ladder core, the Python tests and `signoff run` on each configuration in `signoff/` |
 
-Further targets are `make corners` (the sweep at tt, ss and ff), `make mc` (30 fixed-seed mismatch samples at tt, worst INL and DNL in `out/`) and `make testmode` (all 256 codes at 1 MHz, `out/testmode_tt.csv`). `make plots` redraws the datasheet's curves in `doc/plots/` from tt runs of the sweep, wakeup and step benches. `python3 -m coeda.lin out/sweep_tt.csv` prints INL, DNL, gain and offset of a sweep, and `python3 -m coeda.enob FILE.csv` prints the ENOB of a coherently sampled sine.
+Further targets are `make corners` (the sweep at tt, ss and ff), `make mc` (30 fixed-seed mismatch samples at tt, worst INL and DNL in `out/`) and `make testmode` (all 256 codes at 1 MHz, `out/testmode_tt.csv`). `make layout` draws the ladder core into `build/layout/coeda_ladder.gds`, and `make core` signs it off alone with `signoff/core.toml`. `make plots` redraws the datasheet's curves in `doc/plots/` from tt runs of the sweep, wakeup and step benches, and the picture of the layout with KLayout's Python module. `python3 -m coeda.lin out/sweep_tt.csv` prints INL, DNL, gain and offset of a sweep, and `python3 -m coeda.enob FILE.csv` prints the ENOB of a coherently sampled sine.
 
 ## Tools
 
-The project needs ngspice, Yosys, Icarus Verilog, Python 3 with NumPy, pytest and Matplotlib, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` runs every bench at the corners and samples of the locked limits and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`. `.ci/run` checks that the tools are present, installs the Python packages and calls `make check`.
+The project needs ngspice, Magic, Yosys, Icarus Verilog, Python 3 with NumPy, pytest and Matplotlib, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` runs every bench at the corners and samples of the locked limits and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`. `.ci/run` checks that the tools are present, installs the Python packages and calls `make check`.
 
 ## Documents
 
