@@ -147,6 +147,18 @@ of 2R, and the drivers with them. A 400-sample nodal estimate with 20 ohm
 switches then gave a mean plus 3 sigma of DNL of 0.31 LSB. The step bench at
 ss gave 0.45 us with a network time constant of 20 ns (schematic).
 
+1.7 Driver leakage in power-down
+--------------------------------
+
+With the switches doubled, the power-down current at ff and 85 C rose from
+0.88 uA to 1.33 uA (current bench, schematic), over the 1 uA limit. A split
+operating point of the macro in power-down put 1.17 uA in the gate drivers,
+all of it in the middle-stage PMOS, which is off there. The kit's
+pfet_01v8 at L = 0.15 um leaks about 37 nA per um at that corner, and at
+L = 0.25 um about a thousandth of it. The device is now W = 6 um at
+L = 0.25 um, which keeps its drive, and the power-down current is 0.16 uA
+at ff.
+
 2 Logic
 =======
 
@@ -219,3 +231,34 @@ the specification's crossings, ff with 1.62 V and ss with 1.98 V, the supply
 names the other corner, and an ff run would have been judged against the ss
 current. The window is now chosen by the run's temperature, which the
 crossings leave at the corner's own value.
+
+3.5 Sweep run time on the extracted core
+----------------------------------------
+
+Under the kit's compatibility mode, which the sign-off command sets, every
+DC point of the sweep bench fails Newton from the previous point and falls
+back to dynamic gmin stepping, even where no code bit changes. On the
+schematic a sweep takes 30 to 47 s, against 2.4 s without that mode, but the
+mode also moves the mismatch samples (1.6 LSB at one sample), so it stays.
+Magic extracts each finger of the branch switches as a device (448 MOS
+against 22), and the sweep then took 5.6 minutes at tt. The 30 sweep runs of
+CI would have needed about 170 CPU minutes, so the whole-macro benches keep
+the ladder's schematic, the extracted core is signed off alone, and the
+step and sweep benches were run once on the extraction (listed in
+``signoff/pending``).
+
+3.6 Stale layout after a script error
+-------------------------------------
+
+Magic exits with 0 when its layout script stops on an error, so
+``make layout`` passed and left the previous GDS in place. The target now
+removes the GDS first and fails unless a new one was written.
+
+3.7 Current bench run time
+--------------------------
+
+The current bench ran 15 minutes at tt under load, most of it in 4 us of a
+50 MHz clock, whose every edge costs as many steps as a whole 1 MHz period.
+The 50 MHz current is now averaged over 50 periods, which took the run at ff
+to 9 minutes.
+
