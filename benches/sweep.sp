@@ -57,6 +57,12 @@ CLOAD  out    0      2p
 RTEST  atest  0      1meg
 CTEST  atest  0      24p
 
+* In the kit's compatibility mode every .dc point is solved as a new
+* operating point, so noopiter skips the plain Newton that always fails
+* there and goes straight to gmin stepping, at half the time and with the
+* same values.
+.option noopiter
+
 .control
 set numdgt=10
 save v(out) v(code)

@@ -85,13 +85,19 @@ RATER  atestref 0    1meg
 CATER  atestref 0    24p
 
 * KLU cuts the run time of this 265 us transient by about a quarter.
-.option klu
+* In the kit's compatibility mode every .dc point is solved as a new
+* operating point, so noopiter skips the plain Newton that always fails
+* there and goes straight to gmin stepping, at half the time and with the
+* same values.
+.option klu noopiter
 
 .control
 save v(outref) v(atest)
 dc VCODE 0.5 255.5 1
 let dc_out = v(outref)
-tran 20n 265u
+* Steps between clock edges may grow to 100 ns, so the edges set the
+* step count. Each code is held for 1 us and sampled at its end.
+tran 20n 265u 0 100n
 
 let lsb = 0.6 / 272
 let first_edge = 7e-6

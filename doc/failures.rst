@@ -155,7 +155,7 @@ With the switches doubled, the power-down current at ff and 85 C rose from
 operating point of the macro in power-down put 1.17 uA in the gate drivers,
 all of it in the middle-stage PMOS, which is off there. The kit's
 pfet_01v8 at L = 0.15 um leaks about 37 nA per um at that corner, and at
-L = 0.25 um about a thousandth of it. The device is now W = 6 um at
+L = 0.25 um under a thousandth of it. The device is now W = 6 um at
 L = 0.25 um, which keeps its drive, and the power-down current is 0.16 uA
 at ff.
 
@@ -261,4 +261,40 @@ The current bench ran 15 minutes at tt under load, most of it in 4 us of a
 50 MHz clock, whose every edge costs as many steps as a whole 1 MHz period.
 The 50 MHz current is now averaged over 50 periods, which took the run at ff
 to 9 minutes.
+
+3.8 Test-mode run time
+----------------------
+
+The testmode run took 59.7 minutes at tt on a loaded machine (load average
+6 to 10), with code_err_lsb 0.0548. About 27 minutes went to the reference
+.dc sweep. In the kit's compatibility mode ngspice solves every .dc point as
+a new operating point, and the buffer's closed loop (and the sequencer's
+latches) never converge by plain Newton from the junction guess, so each of
+the 256 codes went through dynamic gmin stepping over the whole deck of
+6539 equations, the macro under test included. The transient took the rest,
+with most of its steps at the clock edges.
+
+These changes were tried:
+
+- Device bypass made the sweep two to six times faster, but accepted false
+  solutions (codes 3 and 4 at 0.647 V at ss, 34 codes near 0.709 V at tt),
+  and the bench failed at 215.8 LSB. Bypass stays off.
+- Splitting the deck with ``.if`` so that each analysis loads only its own
+  instance stopped on undefined parameters of the kit's model files, which
+  ngspice evaluates up front once a deck holds ``.if``.
+- Gear integration at a 100 ns step took more steps than the default.
+- Turning off gmin and source stepping fell back to a transient operating
+  point, 750 against 930 iterations a point, with code 0 moved by 0.004 LSB.
+- ``noopiter`` skips the plain Newton that fails at every point. On the
+  schematic sweep it halved the run (48 s to 22 s) with identical values,
+  and it is now set in the sweep and testmode benches.
+- A maximum transient step of 100 ns instead of 20 ns cut the accepted steps
+  of a 38 us slice from 6165 to 4936, with the sampled ATEST values moved by
+  at most 0.00005 LSB. It is taken.
+
+The run is still far over the 8 minutes aimed at. The remaining cost is the
+transient of the whole macro with its sequencer, and a reference sweep that
+still pays for the macro's equations. Moving the reference sweep into a
+deck of its own, which would make it about 15 times cheaper, is the next
+step.
 
