@@ -31,7 +31,7 @@ run that covers it, named as in the sign-off configuration.
        of 164 to 185 ns, and a full-scale step moves the whole Rs line,
        so the network alone needs 0.85 to 0.94 us of the 1 us step.
      - high
-     - Unit is res_high_po_2p85 at L = 240 um (27.4 kohm at tt, one unit on the kit's model), which
+     - Unit is res_high_po_2p85 at L = 240 um (27.4 kohm at tt, one unit on the kit's model, later widened to res_high_po_5p73 by L6), which
        shortens the network time constant: the step bench's
        ``tau_net_ns`` is 16 ns at tt and 21 ns at ss in the sign-off run
        (schematic with estimated wire loads).

@@ -1,14 +1,15 @@
 # ------------------------------------------------------------------
 # results_table.py   Types the datasheet's results table from a sign-off run
 #
-# Usage: python3 scripts/results_table.py build/signoff/coeda/spec/values.csv
+# Usage: python3 scripts/results_table.py [--corners A,B] VALUES.csv...
 #
 # Reads the figures of a `signoff run signoff/coeda.toml` (its spec/values.csv)
 # and the rows of signoff/coeda.limits.toml and signoff/coeda.toml, and prints
 # an RST list-table: one line a row, the worst figure at each corner (over the
 # mismatch samples where the row has them), the limit and the unit. A row with
 # no figure is printed as not measured. The output is pasted into section 5 of
-# doc/datasheet.rst.
+# doc/datasheet.rst. With --corners and the values.csv of several runs of
+# `signoff sim` (the crossings), only rows with a figure are printed.
 # ------------------------------------------------------------------
 
 import csv
@@ -46,20 +47,32 @@ def figures(values_csv):
 
 
 def main(argv):
-    if len(argv) != 2:
-        sys.exit("usage: results_table.py VALUES.csv")
-    found = figures(argv[1])
+    corners, files = CORNERS, argv[1:]
+    if files[:1] == ["--corners"]:
+        if len(files) < 2:
+            sys.exit("usage: results_table.py [--corners A,B] VALUES.csv...")
+        corners, files = tuple(files[1].split(",")), files[2:]
+    if not files:
+        sys.exit("usage: results_table.py [--corners A,B] VALUES.csv...")
+    found = {}
+    for path in files:
+        for row, per in figures(path).items():
+            for corner, values in per.items():
+                found.setdefault(row, {}).setdefault(corner, []).extend(values)
+    only_measured = corners != CORNERS
     print(".. list-table::")
     print("   :header-rows: 1")
-    print("   :widths: 40 12 12 12 14 10")
+    print("   :widths: " + " ".join(["40"] + ["12"] * len(corners) + ["14", "10"]))
     print()
     print("   * - Row")
-    for head in (*CORNERS, "Limit", "Unit"):
+    for head in (*corners, "Limit", "Unit"):
         print(f"     - {head}")
     for name, bound, larger_is_worse, unit, about in rows():
-        per = found.get(name, {})
+        per = {corner: values for corner, values in found.get(name, {}).items() if corner in corners}
+        if only_measured and not per:
+            continue
         pick = max if larger_is_worse else min
-        cells = [f"{pick(per[c]):.3g}" if c in per else "" for c in CORNERS]
+        cells = [f"{pick(per[c]):.3g}" if c in per else "" for c in corners]
         if not per:
             cells[0] = "not measured"
         print(f"   * - {about} ({name})")

@@ -1,14 +1,14 @@
 # Coeda
 
-Coeda is an 8-bit voltage-output DAC hard macro on SKY130. It sets the transmit power ramp and the VGA gain of a duty-cycled 2.4 GHz radio, and its main figure is wake-up: from power-down, OUT holds within 0.5 LSB in under 2 us. A registered code switches a radix-16 resistor network of one res_high_po_2p85 unit (two 4-bit R-2R ladders joined by a 15-unit Rs) between VREFH (0.8 V) and VREFL (0.2 V). A two-stage Miller buffer drives OUT from 0.2 to 0.7625 V (1 LSB = 2.206 mV) into 2 pF. In test mode a sequencer steps all 256 codes on the clock and a transmission gate routes OUT to the test pin ATEST.
+Coeda is an 8-bit voltage-output DAC hard macro on SKY130. It sets the transmit power ramp and the VGA gain of a duty-cycled 2.4 GHz radio, and its main figure is wake-up: from power-down, OUT holds within 0.5 LSB in under 2 us. A registered code switches a radix-16 resistor network of one res_high_po_5p73 unit (two 4-bit R-2R ladders joined by a 15-unit Rs) between VREFH (0.8 V) and VREFL (0.2 V). A two-stage Miller buffer drives OUT from 0.2 to 0.7625 V (1 LSB = 2.206 mV) into 2 pF. In test mode a sequencer steps all 256 codes on the clock and a transmission gate routes OUT to the test pin ATEST.
 
 ```
   CODE[7:0] CLK RST_N PD TEST
        |     |    |    |   |
   +----v-----v----v----v---v----+ D[7:0] +-----------+ G[7:0] +-----------------------+
-  | coeda_seq                   |------->| coeda_drv |------->| coeda_ladder          |
-  | code register, clock gate,  |        +-----------+        | MSB R-2R ----+-- VLAD |
-  | test counter                |                             | LSB R-2R -Rs-+        |
+  | coeda_seq                   |------->| coeda_drv |------->| coeda_ladder (drawn)  |
+  | code register and latch,    |        +-----------+        | MSB R-2R ----+-- VLAD |
+  | clock gate, test counter    |                             | LSB R-2R -Rs-+        |
   +--+----------+-----------+---+                             +-----------+-----------+
      | DONE     | PDA       | TEN                                         | INP
                 |    +------------+ IB  +-------------------------+       |
@@ -59,7 +59,7 @@ Two commands set up and run everything on a fresh machine:
 | `make typ` | the function and sweep benches at tt, writing `out/sweep_tt.csv` |
 | `make check` | synthesis of the sequencer, the Magic layout of the ladder core, the Python tests and `signoff run` on each configuration in `signoff/` |
 
-Further targets are `make corners` (the sweep at tt, ss and ff), `make mc` (30 fixed-seed mismatch samples at tt, worst INL and DNL in `out/`) and `make testmode` (all 256 codes at 1 MHz, `out/testmode_tt.csv`). `make layout` draws the ladder core into `build/layout/coeda_ladder.gds`, and `make core` signs it off alone with `signoff/core.toml`. `make plots` redraws the datasheet's curves in `doc/plots/` from tt runs of the sweep, wakeup and step benches, and the picture of the layout with KLayout's Python module. `python3 -m coeda.lin out/sweep_tt.csv` prints INL, DNL, gain and offset of a sweep, and `python3 -m coeda.enob FILE.csv` prints the ENOB of a coherently sampled sine.
+Further targets are `make corners` (the sweep at tt, ss and ff), `make mc` (300 fixed-seed mismatch samples of the sweep at tt and 30 each at ss and ff, with worst, mean and sigma of DNL, INL, offset, gain error and total unadjusted error in `out/mc_CORNER.txt`) and `make testmode` (all 256 codes at 1 MHz, `out/testmode_tt.csv`). `make layout` draws the ladder core into `build/layout/coeda_ladder.gds`, and `make core` signs it off alone with `signoff/core.toml`. The benches of the specification's crossings and of the macro on the extracted core run outside CI with `signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0` and `signoff sim crossings/extracted.toml BENCH --corner NAME --samples 0`. `make plots` redraws the datasheet's curves in `doc/plots/` from tt runs of the sweep, wakeup and step benches, and the picture of the layout with KLayout's Python module. `python3 -m coeda.lin out/sweep_tt.csv` prints INL, DNL, gain and offset of a sweep, and `python3 -m coeda.enob FILE.csv` prints the ENOB of a coherently sampled sine.
 
 ## Tools
 
