@@ -389,7 +389,203 @@ schematic):
 .. image:: plots/step_tt.png
    :width: 480
 
-6 Status
+6 Mismatch
+==========
+
+MISMATCH_TEXT
+
+7 Crossings
+===========
+
+Each block's shortest bench was run once, outside CI, at the
+specification's crossings (``signoff sim crossings/crossings.toml BENCH
+--corner NAME --samples 0``, schematic, no mismatch), with the locked rows and
+the rows of section 5 judged there. The crossings are slow and cold at high
+supply (ss_cold_high: ss, -40 C, 1.98 V, high R and C), fast and hot at low
+supply (ff_hot_low: ff, 85 C, 1.62 V, low R and C), and passives against
+transistors (ss_rc_low: ss, -40 C, 1.62 V, low R and C, and ff_rc_high: ff,
+85 C, 1.98 V, high R and C). The ss corner itself is slow and cold at low
+supply. The start-up bench also ran with a 1 ms supply ramp at ss and ff
+(ss_ramp_1ms and ff_ramp_1ms). The table gives every row with a figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12 12 14 10
+
+   * - Row
+     - ss_cold_high
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+     - ss_ramp_1ms
+     - ff_ramp_1ms
+     - Limit
+     - Unit
+   * - total unadjusted error over the function codes, typical corner (function_typ)
+     - 0.328
+     - 0.349
+     - 0.301
+     - 0.552
+     -
+     -
+     - at most 3
+     - LSB
+   * - total unadjusted error over the function codes, every corner (function)
+     - 0.328
+     - 0.349
+     - 0.301
+     - 0.552
+     -
+     -
+     - at most 3
+     - LSB
+   * - power-down release to within 0.5 LSB of the final value at code 128 (wakeup)
+     - 1.02
+     - 0.508
+     - 0.681
+     - 0.815
+     -
+     -
+     - at most 2
+     - us
+   * - buffer phase margin into 2 pF (pm_load)
+     - 113
+     - 103
+     - 99.9
+     - 112
+     -
+     -
+     - at least 55
+     - deg
+   * - buffer phase margin into 2 pF and the tester load through the mux (pm_tester)
+     - 72
+     - 63.8
+     - 61.6
+     - 72.8
+     -
+     -
+     - at least 55
+     - deg
+   * - bias within 10 % of its final current after a slow VDD ramp and after PD release (bias_start)
+     - 0.178
+     - 0.0861
+     -
+     -
+     - 0.163
+     - 0.089
+     - at most 1
+     - us
+   * - active VDD current, code 128, clock running (idd_active)
+     - 71.9
+     - 123
+     - 90.8
+     - 94.2
+     -
+     -
+     - at most 120
+     - uA
+   * - power-down VDD current with the 1 MHz clock running (idd_pd)
+     - 0.03
+     - 0.0899
+     - 0.0221
+     - 0.161
+     -
+     -
+     - at most 1
+     - uA
+   * - OUT settled after wake-up, against the ideal 0.482 V at code 128 (wake_level)
+     - 0.148
+     - 0.092
+     - 0.064
+     - 0.358
+     -
+     -
+     - at most 3
+     - LSB
+   * - OUT above its settled level after PD release at code 0 (wake_glitch)
+     - 0.942
+     - 1.39
+     - 1.14
+     - 1.35
+     -
+     -
+     - at most 2
+     - LSB
+   * - OUT above its settled level after PD release at code 128 (wake_overshoot)
+     - 0.00131
+     - 0
+     - 0.00345
+     - 0
+     -
+     -
+     - at most 4
+     - LSB
+   * - bias current after the supply ramp and after PD release, against its design value at the corner (bias_level)
+     - 8.66
+     - 5.08
+     -
+     -
+     - 0.417
+     - 0.0569
+     - at most 30
+     - %
+   * - power-down current from VDD, VREFH and VREFL together, each by magnitude, 1 MHz clock running, RST_N high or low (idd_pd_total)
+     - 0.03
+     - 0.095
+     - 0.0221
+     - 0.166
+     -
+     -
+     - at most 1
+     - uA
+
+The sweep bench gave DNL and INL of 0.131 and 0.292 LSB at ss_cold_high,
+0.161 and 0.389 LSB at ff_hot_low, 0.179 and 0.397 LSB at ss_rc_low and 0.118
+and 0.292 LSB at ff_rc_high. The active current limit is set at tt, so the
+123 uA at ff_hot_low is printed but not judged.
+
+At the two passives-against-transistors crossings the beta-multiplier
+current follows its resistor, as its design equation has it (current in
+inverse proportion to the square of R). It settles at 4.89 uA at ss_rc_low,
+46 % over the 3.35 uA design value at ss, and at 4.67 uA at ff_rc_high, 31 %
+under the 6.8 uA at ff. The start-up bench takes those design values by
+temperature, so both runs fall outside its 70 % to 130 % window and give no
+start-up time. The buffer and the whole macro meet every row there (table
+above), and the case is listed in ``signoff/pending``.
+
+8 Core layout
+=============
+
+The core (coeda_ladder) is drawn by a Magic script. The 41 units lie in one
+row of 45 slots with two dummies at each end. The MSB ladder takes the 13
+middle slots, each 2R leg as a pair of slots at equal distance on either
+side of the centre, so every leg shares the array's centroid. The LSB ladder
+and Rs lie outside it. Below the array a row of ten PMOS columns (the eight
+branch switches and two dummies) sits in one n-well at VREFH, with the NMOS
+switches and the two always-on termination NMOS beside them. The core
+measures about 107,000 um2, and Magic extracts 3.1 pF of wiring capacitance.
+
+The extracted core is signed off alone by ``signoff run signoff/core.toml``
+(``make core``): zero DRC errors, an LVS match, and DNL of the core with its
+VREFH and VREFL fed through 20 ohm, over ten mismatch samples at each corner.
+
+CORE_TABLE
+
+The whole-macro benches of section 5 simulate the core's schematic, because
+the sweep bench takes about ten times as long on the extraction (section 9).
+The same benches were run once on the extracted core
+(``signoff sim crossings/extracted.toml BENCH``): at ss the full-scale steps
+settle in 0.461 us rising and 0.466 us falling (0.458 us and 0.453 us on the
+schematic), with a network time constant of 21.6 ns (21.1 ns), and the
+wake-up time is 1.080 us (1.080 us). At tt without mismatch the sweep gives
+DNL 0.140 LSB and INL 0.333 LSB, as the schematic does to three digits.
+
+The drawn core (``make plots``, KLayout):
+
+.. image:: plots/coeda_ladder_layout.png
+   :width: 480
+
+9 Status
 ========
 
 This revision is the first transistor-level circuit of every block, judged on
