@@ -392,7 +392,72 @@ schematic):
 6 Mismatch
 ==========
 
-MISMATCH_TEXT
+The unit is res_high_po 5.73 um wide, whose body mismatch in the kit's model
+is 0.105 % per unit, and every branch switch is sized to keep its share of
+2R. ``make mc`` runs the sweep bench over fixed-seed mismatch samples of the
+whole analog core (network, switches, drivers, bias and buffer, schematic):
+300 at tt and 30 each at ss and ff. The table gives the largest magnitude,
+the mean and the standard deviation of each figure over the samples. DNL and
+INL use an endpoint fit, offset is OUT at code 0 against 0.2 V, gain error is
+the endpoint slope against the ideal, and the total unadjusted error is the
+largest deviation of OUT from its ideal level over all codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - tt worst
+     - tt mean
+     - tt sigma
+     - ss worst
+     - ff worst
+     - Unit
+   * - DNL
+     - 0.268
+     - 0.156
+     - 0.022
+     - 0.249
+     - 0.249
+     - LSB
+   * - INL
+     - 0.389
+     - 0.337
+     - 0.011
+     - 0.328
+     - 0.425
+     - LSB
+   * - Offset
+     - -5.10
+     - -0.10
+     - 1.72
+     - 3.06
+     - -2.98
+     - LSB
+   * - Gain error
+     - -0.158
+     - -0.096
+     - 0.016
+     - -0.151
+     - -0.121
+     - %
+   * - Total unadjusted error
+     - 5.49
+     - 1.70
+     - 1.04
+     - 3.35
+     - 3.35
+     - LSB
+
+Every sample meets the DNL and INL limits. The mean plus three sigma of DNL
+is 0.223 LSB at tt (0.244 LSB at ss and 0.249 LSB at ff), and 299 of the 300
+samples at tt have DNL of 0.25 LSB or less (all 30 at ss and at ff).
+
+The spread of the offset comes from the buffer, not the network. It takes
+the total unadjusted error of 39 of the 300 samples at tt over the 3 LSB that
+the function rows hold without mismatch. This is listed in
+``signoff/pending``, and a buffer with larger input and mirror devices is
+needed to close it.
 
 7 Crossings
 ===========
