@@ -95,9 +95,9 @@ CATER  atestref 0    24p
 save v(outref) v(atest)
 dc VCODE 0.5 255.5 1
 let dc_out = v(outref)
-* Steps between clock edges may grow to 100 ns, so the edges set the
-* step count. Each code is held for 1 us and sampled at its end.
-tran 20n 265u 0 100n
+* Keep the maximum step at its default. At 100 ns the sequencer's counter
+* skipped codes at ff (27 to 31, 35 to 39), and the bench read 9.1 LSB.
+tran 20n 265u
 
 let lsb = 0.6 / 272
 let first_edge = 7e-6

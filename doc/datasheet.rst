@@ -653,10 +653,21 @@ The drawn core (``make plots``, KLayout):
 9 Status
 ========
 
-This revision is the first transistor-level circuit of every block, judged on
-the schematic with estimated wire loads. The layout of the core, the
-Verilog-A model, the sequencer's self-checking bench and its OpenROAD flow are
-not built yet, and the rows that need them are listed as pending in the
-sign-off configuration. The overshoot of OUT after power-down release
-(section 4.4) is open and listed there too, as is the power-down current
-with CLK at 50 MHz (section 5).
+Every block is designed on transistors and meets its rows on the schematic
+at tt, ss and ff, and the core (network and branch switches) is drawn and
+signed off extracted. The Verilog-A model, the sequencer's self-checking
+bench and its OpenROAD flow are not built yet, and the rows that need them
+are listed as pending in the sign-off configuration. These items are open
+and listed there too:
+
+- The whole-macro benches simulate the core's schematic. On the extraction
+  each switch finger is a device, and the sweep bench, whose every DC point
+  is a new operating point in the kit's compatibility mode, takes about ten
+  times as long (section 8).
+- The power-down current with CLK at 50 MHz is over 1 uA (section 5).
+- The bias current at the passives-against-transistors crossings is outside
+  the start-up bench's window (section 7).
+- Under mismatch the buffer's offset takes the total unadjusted error of
+  some parts over 3 LSB (section 6).
+- The test-mode bench takes far longer than the 8 minutes aimed at, and CI
+  with it more than its 30 minutes (section 5).

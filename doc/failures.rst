@@ -289,8 +289,12 @@ These changes were tried:
   schematic sweep it halved the run (48 s to 22 s) with identical values,
   and it is now set in the sweep and testmode benches.
 - A maximum transient step of 100 ns instead of 20 ns cut the accepted steps
-  of a 38 us slice from 6165 to 4936, with the sampled ATEST values moved by
-  at most 0.00005 LSB. It is taken.
+  of a 38 us slice from 6165 to 4936 at tt, with the sampled ATEST values
+  moved by at most 0.00005 LSB. In the CI run at ff, though, the sequencer's
+  counter skipped codes (27 to 31, 35 to 39, 43 to 47, read from D in a
+  50 us copy of the bench), and the testmode row read 9.1 LSB. The same copy
+  at the default step counted every code. The maximum step is back at its
+  default.
 
 The run is still far over the 8 minutes aimed at. The remaining cost is the
 transient of the whole macro with its sequencer, and a reference sweep that
