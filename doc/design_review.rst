@@ -190,8 +190,10 @@ run that covers it, named as in the sign-off configuration.
      - The testmode run took 13.5 minutes at tt and ff and 34 minutes at
        ss, most of CI.
      - medium
-     - The bench is restructured without easing its condition (see the
-       datasheet's run times).
+     - Open. ``noopiter`` halves the reference sweep with the same values,
+       and the other tries are recorded in Coeda design failures, section
+       3.8. Moving the reference sweep into a deck of its own is the next
+       step, and the run time is listed in ``signoff/pending``.
      - Row testmode at every corner, and the CI log of each landing.
    * - L8
      - The step rows were judged against the run's own final level, so a
