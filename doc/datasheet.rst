@@ -371,11 +371,13 @@ judged on the schematic until the core is drawn.
      - %
 
 In power-down the VDD current rises with the clock rate through the PD
-synchroniser and the clock gate: with CLK at 50 MHz it is 1.35 uA at tt and
-3.53 uA at ff (``idd_pd_50mhz_ua`` of the current bench in the same run),
-which is why CLK is limited to 1 MHz or stopped in power-down. VREFL supplies
-0.034 uA at tt and 0.50 uA at ff in power-down (section 4.4). The active
-VDD current at ff is 135 uA in the same bench; the limit is set at tt.
+synchroniser and the clock gate: with CLK at 50 MHz it is 1.39 uA at tt and
+2.99 uA at ff (``idd_pd_50mhz_ua`` of the current bench in the same run),
+which is why CLK is limited to 1 MHz or stopped in power-down. With RST_N
+held low in power-down the current is 0.159 uA at ff, against 0.161 uA with
+RST_N high. VREFH and VREFL together supply 0.005 uA at ff in power-down.
+The active VDD current at ff is 135 uA in the same bench; the limit is set
+at tt.
 
 INL and DNL at tt, endpoint fit (sweep bench run by ``make plots``, no
 mismatch, schematic):
@@ -640,9 +642,9 @@ The whole-macro benches of section 5 simulate the core's schematic, because
 the sweep bench takes about ten times as long on the extraction (section 9).
 The same benches were run once on the extracted core
 (``signoff sim crossings/extracted.toml BENCH``): at ss the full-scale steps
-settle in 0.461 us rising and 0.466 us falling (0.458 us and 0.453 us on the
-schematic), with a network time constant of 21.6 ns (21.1 ns), and the
-wake-up time is 1.080 us (1.080 us). At tt without mismatch the sweep gives
+settle in 0.461 us rising and 0.466 us falling (0.446 us and 0.444 us on the
+schematic in the run of section 5), with a network time constant of 21.6 ns
+(20.7 ns), and the wake-up time is 1.080 us (1.080 us). At tt without mismatch the sweep gives
 DNL 0.140 LSB and INL 0.333 LSB, as the schematic does to three digits.
 
 The drawn core (``make plots``, KLayout):
