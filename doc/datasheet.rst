@@ -636,7 +636,39 @@ The extracted core is signed off alone by ``signoff run signoff/core.toml``
 (``make core``): zero DRC errors, an LVS match, and DNL of the core with its
 VREFH and VREFL fed through 20 ohm, over ten mismatch samples at each corner.
 
-CORE_TABLE
+The table gives the rows of that run (``make core``, extracted core,
+SIGNOFF PASS). The locked row draws
+its samples at tt, and the rows of the project's own repeat them at ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 14 14 10 10
+
+   * - Row
+     - Worst
+     - Where
+     - Limit
+     - Unit
+   * - DNL of the extracted core, tt (core_dnl)
+     - 0.243
+     - tt sample 1
+     - at most 0.5
+     - LSB
+   * - DNL of the extracted core, every corner (core_dnl_corners)
+     - 0.260
+     - ff sample 1
+     - at most 0.5
+     - LSB
+   * - INL of the extracted core, every corner (core_inl)
+     - 0.418
+     - ff sample 1
+     - at most 1
+     - LSB
+   * - DNL within 0.25 LSB, stretch (core_dnl_fine)
+     - 0.260
+     - ff sample 1, 1 of 30 over
+     - at most 0.25
+     - LSB
 
 The whole-macro benches of section 5 simulate the core's schematic, because
 the sweep bench takes about ten times as long on the extraction (section 9).
