@@ -215,7 +215,13 @@ Conditions are those of section 3, with VREFH 0.8 V and VREFL 0.2 V through
 and capacitance). The figures below come from one run of
 ``signoff run signoff/coeda.toml`` on the schematic (every block as
 transistors with estimated wire loads, no extracted layout), in a clean clone
-of revision 267ed49. Each figure is the worst at its corner, over the ten
+of revision 267ed49, before the wake-up sequence, the 5.73 um unit and
+the doubled switches. The CI run of this revision had not finished when this
+revision was written (its test-mode run at ss ran over 75 minutes), so the
+table is not yet redone. The single-bench runs of this revision at tt, ss and
+ff met every row judged there, and their figures for wake-up, power-down
+current, mismatch, crossings and the core are in sections 4.4 to 8. Each
+figure is the worst at its corner, over the ten
 mismatch samples for the linearity rows. A row judged at one corner only has
 one figure. The table was typed out from the run's ``spec/values.csv`` by
 ``scripts/results_table.py``. The row named extracted core (dnl_fine) is
@@ -703,5 +709,5 @@ and listed there too:
   the start-up bench's window (section 7).
 - Under mismatch the buffer's offset takes the total unadjusted error of
   some parts over 3 LSB (section 6).
-- The test-mode bench takes far longer than the 8 minutes aimed at, and CI
-  with it more than its 30 minutes (section 5).
+- The test-mode bench takes far longer than the 8 minutes aimed at (over
+  75 minutes at ss), and CI with it more than its 30 minutes (section 5).
