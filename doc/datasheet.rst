@@ -216,9 +216,8 @@ and capacitance). The figures below come from one run of
 ``signoff run signoff/coeda.toml`` on the schematic (every block as
 transistors with estimated wire loads, no extracted layout), in a clean clone
 of revision 267ed49, before the wake-up sequence, the 5.73 um unit and
-the doubled switches. The CI run of this revision had not finished when this
-revision was written (its test-mode run at ss ran over 75 minutes), so the
-table is not yet redone. The single-bench runs of this revision at tt, ss and
+the doubled switches. The CI run of this revision ended SIGNOFF FAIL because its
+test-mode run at ss timed out at 90 minutes, so the table is not yet redone. The single-bench runs of this revision at tt, ss and
 ff met every row judged there, and their figures for wake-up, power-down
 current, mismatch, crossings and the core are in sections 4.4 to 8. Each
 figure is the worst at its corner, over the ten
@@ -709,5 +708,5 @@ and listed there too:
   the start-up bench's window (section 7).
 - Under mismatch the buffer's offset takes the total unadjusted error of
   some parts over 3 LSB (section 6).
-- The test-mode bench takes far longer than the 8 minutes aimed at (over
-  75 minutes at ss), and CI with it more than its 30 minutes (section 5).
+- The test-mode bench takes far longer than the 8 minutes aimed at (43 minutes at tt,
+  34 at ff, and over the 90-minute limit at ss), and CI with it more than its 30 minutes (section 5).

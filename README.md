@@ -22,7 +22,7 @@ Coeda is an 8-bit voltage-output DAC hard macro on SKY130. It sets the transmit 
 
 ## Results
 
-The table below is the specification table of the sign-off run `signoff run signoff/coeda.toml` made on the schematic (every block as transistors with estimated wire loads, no extracted layout), copied from its `spec/table.md` (a clean clone of revision 267ed49; the run ended SIGNOFF OPEN). It predates the wake-up sequence, the 5.73 um unit and the drawn core; the CI run of this revision had not finished when this was written, because its test-mode run at ss ran over 75 minutes, and the datasheet gives the single-bench figures of this revision. Rows not measured are listed with their reasons in `signoff/pending`, beside the open items that no row judges: the overshoot of OUT after wake-up, the power-down current with CLK at 50 MHz and the parts not built yet.
+The table below is the specification table of the sign-off run `signoff run signoff/coeda.toml` made on the schematic (every block as transistors with estimated wire loads, no extracted layout), copied from its `spec/table.md` (a clean clone of revision 267ed49; the run ended SIGNOFF OPEN). It predates the wake-up sequence, the 5.73 um unit and the drawn core; the CI run of this revision ended SIGNOFF FAIL because its test-mode run at ss timed out at 90 minutes (96.7 minutes and 263 CPU minutes in all), and the datasheet gives the single-bench figures of this revision. Rows not measured are listed with their reasons in `signoff/pending`, beside the open items that no row judges: the overshoot of OUT after wake-up, the power-down current with CLK at 50 MHz and the parts not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
