@@ -1,0 +1,63 @@
+Coeda test mode at 1 MHz, one segment of the 256 codes
+
+* ------------------------------------------------------------------
+* testmode_run.sp   The whole macro stepping through test mode
+* ------------------------------------------------------------------
+* coeda.testmode adds the corner's models and the cells after the title
+* line, and after this text the segment's parameters, the counter's
+* preset and the transient, then runs the segments side by side.
+*
+* preset = 0: the first segment. The supply ramps, RST_N is released and
+* TEST rises at 5.5 us, code 0 is presented at once, the synchroniser lets
+* the counter step from the edge of 8 us, and code n is presented from
+* (7 + n) us until the next edge.
+* preset = 1: a later segment. The supply, RST_N and TEST stand from the
+* start, and the counter's flip-flops hold the code before the segment's
+* first one (see coeda.testmode). The first rising edge, at 1 us, steps
+* to the segment's first code, and each later edge to the next.
+
+.param preset = 0
+
+* ------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------
+
+VDD    vdd    0      PWL(0 {preset * vdd} 1u {vdd})
+VREFH  refh   0      0.8
+RREFH  refh   vrefh  20
+VREFL  refl   0      0.2
+RREFL  refl   vrefl  20
+
+* ------------------------------------------------------------------
+* Clock, reset and test mode, each through 1 kohm as from the tester
+* ------------------------------------------------------------------
+
+VCLK   sclk   0      PULSE(0 {vdd} 1u 1n 1n 0.499u 1u)
+RCLK   sclk   clk    1k
+VRST   srst   0      PWL(0 {preset * vdd} 2.3u {preset * vdd} 2.301u {vdd})
+RRST   srst   rst_n  1k
+VPD    spd    0      0
+RPD    spd    pd     1k
+VTEST  stest  0      PWL(0 {preset * vdd} 5.5u {preset * vdd} 5.501u {vdd})
+RTEST  stest  test   1k
+VLOW   slow   0      0
+RC7    slow   code7  1k
+RC6    slow   code6  1k
+RC5    slow   code5  1k
+RC4    slow   code4  1k
+RC3    slow   code3  1k
+RC2    slow   code2  1k
+RC1    slow   code1  1k
+RC0    slow   code0  1k
+
+* ------------------------------------------------------------------
+* Macro and tester load
+* ------------------------------------------------------------------
+
+XDUT   vdd 0 vrefh vrefl clk rst_n pd test code7 code6 code5 code4 code3 code2 code1 code0 out atest done coeda
+CLOAD  out    0      2p
+RATE   atest  0      1meg
+CATE   atest  0      24p
+
+* KLU cuts the run time of the transient by about a quarter.
+.option klu

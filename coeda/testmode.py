@@ -1,0 +1,223 @@
+# ------------------------------------------------------------------
+# testmode.py   The testmode bench: every code at ATEST against OUT's DC value
+# ------------------------------------------------------------------
+"""python3 -m coeda.testmode runs the testmode bench inside a sign-off run folder.
+
+The specification asks for every code at the test pin within 1 LSB of its DC value by
+the end of its 1 us step, on transistors at every corner. This command runs, side by
+side and one thread each, at the corner that $SIGNOFF_HEADER names:
+
+- benches/testmode_ref.sp, the .dc sweep of coeda_analog that gives OUT's DC value at
+  each code;
+- benches/testmode_run.sp four times, the whole macro with its sequencer in test mode at
+  1 MHz, each run stepping through 64 of the 256 codes. The first starts from the supply
+  ramp and reset and counts from code 0. Each later one starts with RST_N and TEST high
+  and the counter's flip-flops preset, through .ic on their storage nodes, to the code
+  before its first one, so that every step from one code to the next is simulated.
+
+ATEST is read 10 ns before the clock edge that ends each code and compared with the DC
+value of OUT. It prints code_err_lsb, the largest error, and worst_code, and writes
+testmode.csv (code, atest_v, dc_v). It exits non-zero when a simulation fails or its
+record is short.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+REFERENCE_DECK = ROOT / "benches" / "testmode_ref.sp"
+RUN_DECK = ROOT / "benches" / "testmode_run.sp"
+UPPER_CELLS = ROOT / "cells" / "coeda.spice"
+
+CODES = 256
+SEGMENTS = 4
+PERIOD = 1e-6
+SAMPLE_BEFORE_EDGE = 10e-9
+LSB = (0.8 - 0.2) / 272          # the network's step: VREFH - VREFL over 272
+# A preset that did not take shows as a level far from the code before the segment.
+PRESET_TOLERANCE_LSB = 4
+
+FLOP = {"sky130_fd_sc_hd__dfrtp_1": ("a_1108_47#", "a_1283_21#"),
+        "sky130_fd_sc_hd__dfstp_1": ("a_1032_413#", "a_1602_47#")}
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                     r"no such vector|Unable to open|^Too (few|many) parameters", re.M)
+
+
+class BenchError(Exception):
+    """A simulation failed or left a short record."""
+
+
+def segments():
+    """(index, first code, last code) of each run."""
+    size = CODES // SEGMENTS
+    return [(index, index * size, (index + 1) * size - 1) for index in range(SEGMENTS)]
+
+
+def first_edge(index):
+    """Time from which the segment's first code is presented."""
+    return 7e-6 if index == 0 else 1e-6
+
+
+def sample_times(index, first, last):
+    """Code and time at which ATEST is read, 10 ns before the edge that ends the code."""
+    return [(code, first_edge(index) + (code - first + 1) * PERIOD - SAMPLE_BEFORE_EDGE)
+            for code in range(first, last + 1)]
+
+
+def flip_flops(netlist):
+    """{output net: (instance, cell)} of the flip-flops in subcircuit coeda_seq."""
+    body = re.search(r"(?ims)^\.subckt\s+coeda_seq\b(.*?)^\.ends", netlist)
+    if not body:
+        raise BenchError("the netlist holds no subcircuit coeda_seq")
+    found = {}
+    for line in re.sub(r"\n\+", " ", body[1]).split("\n"):
+        words = line.split()
+        if len(words) > 2 and words[0][0] in "xX" and words[-1] in FLOP:
+            found[words[-2]] = (words[0].lower(), words[-1])
+    return found
+
+
+def preset(netlist, code):
+    """.ic lines that leave the counter at code, the test synchroniser set, DONE clear and the
+    power-down synchroniser clear, so that the clock gate is open from the first edge."""
+    state = {f"count_{bit}": (code >> bit) & 1 for bit in range(8)}
+    state |= {"DONE": 0, "test_sync_0": 1, "test_sync_1": 1, "pd_sync_0": 0, "pd_sync_1": 0}
+    flops = flip_flops(netlist)
+    missing = sorted(set(state) - set(flops))
+    if missing:
+        raise BenchError(f"coeda_seq has no flip-flop driving {', '.join(missing)}")
+    lines = []
+    for net, value in state.items():
+        instance, cell = flops[net]
+        stored, inverse = FLOP[cell]
+        path = f"xdut.xseq.{instance}"
+        level = {0: "0", 1: "{vdd}"}
+        lines += [f".ic v({path}.{stored})={level[value]} v({path}.{inverse})={level[1 - value]}"]
+    return lines
+
+
+def deck(template, header, netlist, body):
+    """The template's title, the corner's models, the cells (with the kit's logic cells that
+    coeda_seq uses) and the levels above them, the template, then body."""
+    title, rest = Path(template).read_text().split("\n", 1)
+    includes = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{UPPER_CELLS}"']
+    return "\n".join([title, *includes, rest, *body, ".end", ""])
+
+
+def control(record, analysis, vector):
+    return [".control", f"save {vector}", analysis, f"wrdata {record} {vector}", ".endc"]
+
+
+def write_decks(folder, header, netlist_path):
+    """Write the reference and the segment decks. Returns [(name, deck file)]."""
+    netlist = Path(netlist_path).read_text()
+    decks = [("testmode_ref", deck(REFERENCE_DECK, header, netlist_path, []))]
+    for index, first, last in segments():
+        stop = sample_times(index, first, last)[-1][1] + 2 * SAMPLE_BEFORE_EDGE
+        body = [f".param preset = {int(index > 0)}"]
+        if index:
+            body += preset(netlist, first - 1)
+        body += control(f"testmode_run{index}.txt", f"tran 20n {stop:.9g}", "v(atest)")
+        decks.append((f"testmode_run{index}", deck(RUN_DECK, header, netlist_path, body)))
+    written = []
+    for name, text in decks:
+        path = Path(folder) / f"{name}.sp"
+        path.write_text(text)
+        written.append((name, path))
+    return written
+
+
+def simulate(folder, decks):
+    """Run every deck at once, one ngspice each. Raises BenchError naming each one that failed."""
+    runs = []
+    for name, path in decks:
+        log = open(Path(folder) / f"{name}.log", "w")
+        runs.append((name, log, subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log,
+                                                 stderr=subprocess.STDOUT)))
+    failed = []
+    for name, log, process in runs:
+        code = process.wait()
+        log.close()
+        text = (Path(folder) / f"{name}.log").read_text(errors="replace")
+        found = FAILURE.search(text)
+        if code or found:
+            failed.append(f"{name} ({found[0].strip() if found else f'exit code {code}'})")
+    if failed:
+        raise BenchError(f"ngspice failed: {', '.join(failed)}; see the logs in {folder}")
+
+
+def read_record(path, count=None, until=None):
+    """Rows of (x, value) that wrdata wrote."""
+    rows = []
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            rows.append((float(words[0]), float(words[1])))
+        except (ValueError, IndexError):
+            raise BenchError(f"{path}:{number}: not a pair of numbers: {line[:80]}") from None
+    if count is not None and len(rows) != count:
+        raise BenchError(f"{path}: {len(rows)} rows, expected {count}")
+    if until is not None and (not rows or rows[-1][0] < until):
+        raise BenchError(f"{path}: the transient stops before {until:.4g} s")
+    return rows
+
+
+def level_at(rows, time):
+    """Linear interpolation between the simulator's time points, as meas find at does."""
+    low, high = 0, len(rows) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if rows[middle][0] <= time:
+            low = middle
+        else:
+            high = middle
+    (t0, v0), (t1, v1) = rows[low], rows[high]
+    return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+
+
+def compare(folder):
+    """Levels, reference and figures from the records in folder."""
+    reference = [value for _, value in read_record(Path(folder) / "testmode_ref.txt", count=CODES)]
+    levels = {}
+    for index, first, last in segments():
+        times = sample_times(index, first, last)
+        rows = read_record(Path(folder) / f"testmode_run{index}.txt", until=times[-1][1])
+        if index:
+            before = level_at(rows, first_edge(index) - SAMPLE_BEFORE_EDGE)
+            if abs(before - reference[first - 1]) / LSB > PRESET_TOLERANCE_LSB:
+                raise BenchError(f"segment {index}: ATEST is {before:.4f} V before the first edge, "
+                                 f"not near code {first - 1}'s {reference[first - 1]:.4f} V; the preset did not take")
+        for code, time in times:
+            levels[code] = level_at(rows, time)
+    errors = [abs(levels[code] - reference[code]) / LSB for code in range(CODES)]
+    worst = max(range(CODES), key=errors.__getitem__)
+    return levels, reference, {"code_err_lsb": errors[worst], "worst_code": worst}
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    try:
+        simulate(folder, write_decks(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+        levels, reference, figures = compare(folder)
+    except BenchError as error:
+        print(f"testmode: {error}", file=sys.stderr)
+        sys.exit(1)
+    with open(Path(folder) / "testmode.csv", "w") as record:
+        record.write("code,atest_v,dc_v\n")
+        for code in range(CODES):
+            record.write(f"{code},{levels[code]:.9g},{reference[code]:.9g}\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
