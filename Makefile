@@ -9,13 +9,14 @@ CONFIG  := signoff/coeda.toml
 SIM     := signoff sim $(CONFIG)
 SEQ     := build/seq/coeda_seq.spice
 LADDER  := build/layout/coeda_ladder.gds
+JOINED  := build/layout/coeda_ladder_joined.spice
 RUNS    := build/signoff
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all seq layout core typ function_tt sweep_tt corners mc testmode plots test check clean
 
-all: seq
+all: seq layout
 
 # ------------------------------------------------------------------
 # Sources to netlists
@@ -28,7 +29,7 @@ $(SEQ): rtl/coeda_seq.sv rtl/coeda_seq.tcl scripts/seq_spice.py
 	TMPDIR=/tmp yosys -q -c rtl/coeda_seq.tcl
 	$(PYTHON) scripts/seq_spice.py
 
-layout: $(LADDER)
+layout: $(LADDER) $(JOINED)
 
 # Magic exits with 0 when its script stops on an error, so the old GDS
 # is removed first and the target fails unless a new one was written.
@@ -37,24 +38,31 @@ $(LADDER): layout/coeda_ladder.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/coeda_ladder.tcl < /dev/null
 	test -s $@
 
+# The netlist that the whole-macro benches simulate: signoff's extraction
+# of the drawn core, with each switch's fingers joined into one device.
+$(JOINED): $(LADDER) scripts/join_fingers.py
+	rm -f build/extracted/coeda_ladder.spice
+	signoff extract signoff/core.toml coeda_ladder
+	$(PYTHON) scripts/join_fingers.py build/extracted/coeda_ladder.spice $@
+
 # ------------------------------------------------------------------
 # Bench runs, through the sign-off command
 # ------------------------------------------------------------------
 
 typ: function_tt sweep_tt
 
-function_tt: seq
+function_tt: seq layout
 	mkdir -p out
 	$(SIM) function --corner tt | tee out/function_tt.log
 
 # The tt sweep, which plots needs too.
-sweep_tt: seq
+sweep_tt: seq layout
 	mkdir -p out
 	$(SIM) sweep --corner tt --samples 0 | tee out/sweep_tt.log
 	cp $(RUNS)/coeda.sim.sweep/spec/sweep/tt/sweep.csv out/sweep_tt.csv
 	$(PYTHON) -m coeda.lin out/sweep_tt.csv
 
-corners: seq
+corners: seq layout
 	mkdir -p out
 	$(SIM) sweep --corner tt,ss,ff --samples 0 | tee out/sweep_corners.log
 	for corner in tt ss ff; do \
@@ -64,7 +72,7 @@ corners: seq
 # Mismatch outside CI: 300 samples at tt, 30 each at ss and ff
 MC_SAMPLES := tt:300 ss:30 ff:30
 
-mc: seq
+mc: seq layout
 	mkdir -p out
 	for run in $(MC_SAMPLES); do \
 	  corner=$${run%%:*}; samples=$${run##*:}; \
@@ -73,7 +81,7 @@ mc: seq
 	  $(PYTHON) -m coeda.mcstats build/mc-$$corner/spec/sweep | tee out/mc_$$corner.txt || exit 1; \
 	done
 
-testmode: seq
+testmode: seq layout
 	mkdir -p out
 	$(SIM) testmode --corner tt | tee out/testmode_tt.log
 	cp $(RUNS)/coeda.sim.testmode/spec/testmode/tt/testmode.csv out/testmode_tt.csv
