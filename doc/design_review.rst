@@ -190,11 +190,15 @@ run that covers it, named as in the sign-off configuration.
      - The testmode run took 13.5 minutes at tt and ff and 34 minutes at
        ss, most of CI.
      - medium
-     - Open. ``noopiter`` halves the reference sweep with the same values,
-       and the other tries are recorded in Coeda design failures, section
-       3.8. Moving the reference sweep into a deck of its own is the next
-       step, and the run time is listed in ``signoff/pending``.
-     - Row testmode at every corner, and the CI log of each landing.
+     - The bench is a command that runs the reference sweep of
+       coeda_analog alone and the whole-macro transient in four segments
+       of 64 codes, side by side; the later segments start with the
+       counter preset to the code before their first. The same ATEST at
+       every code as the single run, to 6.4e-7 LSB (Coeda design failures,
+       section 3.8).
+     - Row testmode at every corner; the bench's run time in each sign-off
+       run's folder times; tests/test_testmode.py for the preset, the
+       sampling and short records.
    * - L8
      - The step rows were judged against the run's own final level, so a
        stuck MSB passed, and coeda.lin's tests never checked gain or sign.

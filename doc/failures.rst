@@ -242,10 +242,21 @@ schematic a sweep takes 30 to 47 s, against 2.4 s without that mode, but the
 mode also moves the mismatch samples (1.6 LSB at one sample), so it stays.
 Magic extracts each finger of the branch switches as a device (448 MOS
 against 22), and the sweep then took 5.6 minutes at tt. The 30 sweep runs of
-CI would have needed about 170 CPU minutes, so the whole-macro benches keep
-the ladder's schematic, the extracted core is signed off alone, and the
-step and sweep benches were run once on the extraction (listed in
-``signoff/pending``).
+CI would have needed about 170 CPU minutes, so for a while the whole-macro
+benches kept the ladder's schematic and the extracted core was signed off
+alone.
+
+Fix: ``make layout`` now has signoff extract the core and
+``scripts/join_fingers.py`` joins the fingers of each transistor (same model,
+gate, bulk, length and pair of nets) into one device with their total width,
+their count as nf and their junction areas summed by net. signoff/coeda.toml
+names that netlist as the core's ``extracted``, and signoff checks it against
+the schematic and Magic's capacitance. On the same tt sweep (one run each,
+this machine, loaded) the joined extraction took 37.4 s, the schematic
+37.8 s and the unjoined extraction over 7 minutes, and
+``signoff sim signoff/coeda.toml sweep --corner tt --samples 0`` on the
+joined netlist gave DNL 0.1396 LSB and INL 0.3328 LSB, the figures of the
+earlier unjoined run (0.140 and 0.333).
 
 3.6 Stale layout after a script error
 -------------------------------------
@@ -296,9 +307,65 @@ These changes were tried:
   at the default step counted every code. The maximum step is back at its
   default.
 
-The run is still far over the 8 minutes aimed at. The remaining cost is the
-transient of the whole macro with its sequencer, and a reference sweep that
-still pays for the macro's equations. Moving the reference sweep into a
-deck of its own, which would make it about 15 times cheaper, is the next
-step.
+Where the time went, from runs of the two halves of the bench alone on an
+idle machine:
+
+- The transient alone (no reference core) took 29.4 minutes at tt and 28.6
+  at ss: 69,000 time points and 290,000 Newton iterations, three quarters of
+  the time in device evaluation. The sequencer holds 1225 of the 1366
+  transistors. A 1 us period costs about 209 time points, 110 of them in the
+  3 ns after the rising clock edge and 35 after the falling one.
+- The reference sweep alone (coeda_analog, 256 points) took 21.5 s at tt
+  and 450 s at ss. At ss, with KLU, gmin stepping failed at 48 codes, which
+  fell back to a transient operating point; without KLU every code passed
+  dynamic gmin stepping, in 112 s on a loaded machine, and the values at tt
+  agree to 5e-9 LSB. The plain Newton that fails at each point fails
+  because of the buffer's held input: with the input switch XMIS replaced by
+  1 ohm the buffer's operating point converges in 31 iterations instead of
+  1004, and a 10 kohm resistor in its place fails again once any MOS (the
+  hold switch XMIH) also touches the node. The circuit is left as it is; the
+  values that gmin stepping reaches stand.
+- reltol 1e-3 (the simulator's default) halved the time points, but the
+  sequencer's counter fell from 29 to 0 at 37 us (a 30 LSB error), and at
+  another step it skipped codes: the flip-flops' internal nodes rang under
+  the trapezoidal rule with the looser step. reltol stays 1e-4.
+- A 50 ns maximum step at reltol 1e-4 saved 10 % of the time points.
+
+Fix: the testmode bench is now a command (``python3 -m coeda.testmode``)
+that runs five ngspice processes side by side, one thread each: the
+reference sweep of coeda_analog alone (``benches/testmode_ref.sp``) and
+four segments of 64 codes of the whole-macro transient
+(``benches/testmode_run.sp``). The first segment starts from the supply
+ramp and reset as before. Each later one starts with RST_N and TEST high and
+the counter's flip-flops preset through ``.ic`` on their storage nodes to the
+code before its first, so the step into every code is simulated at 1 MHz.
+Compared with the single 265 us transient at the same corner, the segments
+read the same ATEST at every code to 6.4e-7 LSB at ss and 4.8e-7 LSB at tt,
+and code_err_lsb is unchanged (0.0547 at tt, 0.2065 at ss, 0.0380 at ff).
+
+Run times of the testmode bench (``signoff sim signoff/coeda.toml testmode``,
+wall clock, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - before: one deck, CI run on 8 cores
+     - after: one corner alone
+     - after: ss and ff side by side
+   * - tt
+     - 43 minutes
+     - 8.0 minutes (31.8 CPU minutes)
+     -
+   * - ss
+     - over 90 minutes (timed out)
+     - 8.3 minutes (33.5 CPU minutes, on the joined extraction of the core)
+     - 11.6 minutes (46.0 CPU minutes, reference with KLU)
+   * - ff
+     - 34 minutes
+     -
+     - 10.3 minutes (33.2 CPU minutes)
+
+The CPU time of the bench is not cut: each corner still costs about 32 to 40
+CPU minutes, which the whole sign-off run has to carry.
 
