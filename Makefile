@@ -14,7 +14,7 @@ RUNS    := build/signoff
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all seq layout core typ function_tt sweep_tt corners mc testmode plots test check clean
+.PHONY: all seq gds layout core typ function_tt sweep_tt corners mc testmode plots test check clean
 
 all: seq layout
 
@@ -28,6 +28,8 @@ $(SEQ): rtl/coeda_seq.sv rtl/coeda_seq.tcl scripts/seq_spice.py
 	mkdir -p build/seq
 	TMPDIR=/tmp yosys -q -c rtl/coeda_seq.tcl
 	$(PYTHON) scripts/seq_spice.py
+
+gds: $(LADDER)
 
 layout: $(LADDER) $(JOINED)
 
