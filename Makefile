@@ -106,12 +106,18 @@ test:
 core: layout
 	signoff run signoff/core.toml
 
+# The configurations run side by side, each on every core: the core's DRC
+# and LVS are single-threaded and fit beside the macro's benches.
 check: seq layout test
 	cat signoff/pending
-	status=0; \
+	status=0; pids=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 || status=1; \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
 	  tail -n 40 build/$$(basename $$config .toml).signoff.log; \
 	done; \
 	exit $$status
