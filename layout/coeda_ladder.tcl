@@ -99,6 +99,20 @@ proc strip {x y1 y2} {
     rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
+# Contact strips on every diffusion of a device centred at x, y with
+# fingers gates: odd strips up to the drain bus, even ones down to the
+# source rail, each from inner to outer um off the device's centre line.
+proc finger_strips {x y fingers pitch inner outer} {
+    for {set contact 0} {$contact <= $fingers} {incr contact} {
+        set contact_x [expr {$x + ($contact - $fingers / 2) * $pitch}]
+        if {$contact % 2} {
+            strip $contact_x [expr {$y + $inner}] [expr {$y + $outer}]
+        } else {
+            strip $contact_x [expr {$y - $outer}] [expr {$y - $inner}]
+        }
+    }
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     place $x1 $y1 $x2 $y2
     label $name c $layer
@@ -288,14 +302,7 @@ for {set column 0} {$column <= 9} {incr column} {
     }
 
     # Drains up to the drain bus, sources down to the VREFH rail
-    for {set contact 0} {$contact <= 40} {incr contact} {
-        set contact_x [expr {$x + ($contact - 20) * $pmos_pitch}]
-        if {$contact % 2} {
-            strip $contact_x [expr {$pmos_y + 1.0}] [expr {$pmos_y + 9.0}]
-        } else {
-            strip $contact_x [expr {$pmos_y - 9.0}] [expr {$pmos_y - 1.0}]
-        }
-    }
+    finger_strips $x $pmos_y 40 $pmos_pitch 1.0 9.0
     rect metal2 [expr {$x - 12.95}] [expr {$pmos_y + 0.8}] [expr {$x + 12.95}] [expr {$pmos_y + 9.2}]
 
     # Gate contacts at both ends, joined on each so none is left small
@@ -322,14 +329,7 @@ foreach {net gate column riser} $switches {
     lappend xs [expr {$x - 1.3}] [expr {$x + 1.3}]
     device $nmos_cell $x $nmos_y
 
-    for {set contact 0} {$contact <= 4} {incr contact} {
-        set contact_x [expr {$x + ($contact - 2) * $nmos_pitch}]
-        if {$contact % 2} {
-            strip $contact_x [expr {$nmos_y + 0.8}] [expr {$nmos_y + 4.4}]
-        } else {
-            strip $contact_x [expr {$nmos_y - 4.4}] [expr {$nmos_y - 0.8}]
-        }
-    }
+    finger_strips $x $nmos_y 4 $nmos_pitch 0.8 4.4
     rect metal2 [expr {$x - 1.2}] [expr {$nmos_y + 0.6}] [expr {$x + 1.2}] [expr {$nmos_y + 4.6}]
 
     # Gate contacts alternate ends, so a loop inside the ring joins them
