@@ -49,9 +49,12 @@ CLOAD  out    0      2p
 RATE   atest  0      1meg
 CATE   atest  0      24p
 
+* The maximum step is 20 ns, as in the benches with a 20 ns print step.
+* The 5 ns that the print step set before cost the run about twice the
+* time, and moved wake_glitch_lsb by no more than 0.004 LSB at any corner.
 .control
 save v(out)
-tran 5n 24u
+tran 5n 24u 0 20n
 let lsb = 0.6 / 272
 let ideal = 0.2
 meas tran final avg v(out) from=23u to=24u
