@@ -23,8 +23,8 @@ RREFL  refl   vrefl  20
 * PD rises at 20.3 us. In power-down RST_N is high, then low from 32.3 us
 * to 40.3 us, then high again. The 1 MHz clock stops after 41 pulses, and
 * a 50 MHz clock in series with it runs from 42 us, still in power-down.
-* Its current is averaged over 50 periods from 42.5 us, because every
-* 50 MHz edge costs the run as many steps as a whole 1 MHz period.
+* Its current is averaged over ten whole periods from 42.2 us, because
+* every 50 MHz edge costs the run as many steps as a whole 1 MHz period.
 VCLK   sclk   sfast  PULSE(0 {vdd} 1u 1n 1n 0.499u 1u 41)
 VCLKF  sfast  0      PULSE(0 {vdd} 42u 1n 1n 9n 20n)
 RCLK   sclk   clk    1k
@@ -56,11 +56,11 @@ CATE   atest  0      24p
 
 .control
 save i(VDD) i(VREFH) i(VREFL)
-tran 20n 43.5u
+tran 20n 42.4u
 
 * Awake, and 50 MHz in power-down
 meas tran active avg i(VDD) from=15u to=20u
-meas tran asleep_fast avg i(VDD) from=42.5u to=43.5u
+meas tran asleep_fast avg i(VDD) from=42.2u to=42.4u
 let idd_active_ua = -active * 1e6
 let idd_pd_50mhz_ua = -asleep_fast * 1e6
 

@@ -103,7 +103,7 @@ run that covers it, named as in the sign-off configuration.
        10 fF of toggled clock capacitance costs 0.99 uA.
      - medium
      - The datasheet limits CLK in power-down to 1 MHz or stopped. The
-       current bench switches CLK to 50 MHz for its last 4 us in
+       current bench switches CLK to 50 MHz for its last 0.4 us in
        power-down and prints that current too.
      - Row idd_pd at ff. The 50 MHz figure ``idd_pd_50mhz_ua`` (1.35 uA
        at tt and 3.53 uA at ff in the sign-off run, schematic) is listed

@@ -271,7 +271,12 @@ removes the GDS first and fails unless a new one was written.
 The current bench ran 15 minutes at tt under load, most of it in 4 us of a
 50 MHz clock, whose every edge costs as many steps as a whole 1 MHz period.
 The 50 MHz current is now averaged over 50 periods, which took the run at ff
-to 9 minutes.
+to 9 minutes. With the test-mode bench now as heavy as the rest of CI, the
+50 MHz clock runs for 0.4 us and its current is averaged over the last ten
+whole periods: idd_pd_50mhz_ua moved from 1.381 to 1.420 uA at tt and from
+2.964 to 2.962 uA at ff, every other figure of the bench was unchanged, and
+the two corners took 8.1 CPU minutes together
+(``signoff sim signoff/coeda.toml current --corner tt,ff``, this machine).
 
 3.8 Test-mode run time
 ----------------------
