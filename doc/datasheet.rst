@@ -201,7 +201,8 @@ level, the overshoot at code 128 and the excursion above VREFL at code 0
 are given in section 5.
 
 OUT after PD release at code 128 and tt, with the 0.5 LSB band about the
-final value (wakeup bench run by ``make plots``, schematic):
+final value (wakeup bench run by ``make plots`` at revision 9bd3be8,
+extracted core and the other blocks' schematics):
 
 .. image:: plots/wakeup_tt.png
    :width: 480
@@ -212,19 +213,16 @@ final value (wakeup bench run by ``make plots``, schematic):
 Conditions are those of section 3, with VREFH 0.8 V and VREFL 0.2 V through
 20 ohm and OUT into 2 pF, at three corners: tt (1.8 V, 27 C), ss (1.62 V,
 -40 C, high resistance and capacitance) and ff (1.98 V, 85 C, low resistance
-and capacitance). The figures below come from one run of
-``signoff run signoff/coeda.toml`` on the schematic (every block as
-transistors with estimated wire loads, no extracted layout), in a clean clone
-of revision 267ed49, before the wake-up sequence, the 5.73 um unit and
-the doubled switches. The CI run of this revision ended SIGNOFF FAIL because its
-test-mode run at ss timed out at 90 minutes, so the table is not yet redone. The single-bench runs of this revision at tt, ss and
-ff met every row judged there, and their figures for wake-up, power-down
-current, mismatch, crossings and the core are in sections 4.4 to 8. Each
-figure is the worst at its corner, over the ten
-mismatch samples for the linearity rows. A row judged at one corner only has
-one figure. The table was typed out from the run's ``spec/values.csv`` by
-``scripts/results_table.py``. The row named extracted core (dnl_fine) is
-judged on the schematic until the core is drawn.
+and capacitance). The figures below come from one whole run of
+``signoff run signoff/coeda.toml`` of revision 733a317 (``make check`` in
+the working tree, 2026-12-26), which ended SIGNOFF OPEN with only the rows of
+the parts not built yet unmeasured. They come from transistors: the ladder
+core as Magic extracted it from the drawn layout, with each switch's fingers
+joined into one device (section 8), and the drivers, bias, buffer, test mux
+and sequencer from their schematics with estimated wire loads. Each figure is
+the worst at its corner, over the ten fixed-seed mismatch samples for the
+linearity rows. A row judged at one corner only has one figure. The table was
+typed out from the run's ``spec/values.csv`` by ``scripts/results_table.py``.
 
 .. list-table::
    :header-rows: 1
@@ -237,79 +235,79 @@ judged on the schematic until the core is drawn.
      - Limit
      - Unit
    * - DNL, largest magnitude, endpoint fit, every corner and mismatch sample (dnl)
-     - 0.205
-     - 0.216
-     - 0.217
+     - 0.215
+     - 0.209
+     - 0.232
      - at most 0.5
      - LSB
    * - INL, largest magnitude, endpoint fit, every corner and mismatch sample (inl)
-     - 0.226
-     - 0.2
-     - 0.267
+     - 0.363
+     - 0.325
+     - 0.422
      - at most 1
      - LSB
    * - DNL within 0.25 LSB, extracted core (dnl_fine)
-     - 0.205
-     - 0.216
-     - 0.217
+     - 0.215
+     - 0.209
+     - 0.232
      - at most 0.25
      - LSB
    * - total unadjusted error over the function codes, typical corner (function_typ)
-     - 0.229
+     - 0.345
      -
      -
      - at most 3
      - LSB
    * - total unadjusted error over the function codes, every corner (function)
-     - 0.229
-     - 0.17
-     - 0.479
+     - 0.345
+     - 0.231
+     - 0.604
      - at most 3
      - LSB
    * - power-down release to within 0.5 LSB of the final value at code 128 (wakeup)
-     - 0.251
-     - 0.41
-     - 0.207
+     - 0.72
+     - 1.08
+     - 0.504
      - at most 2
      - us
    * - full-scale rising step to within 0.5 LSB into 2 pF (settle_rise)
-     - 0.336
-     - 0.459
-     - 0.243
+     - 0.349
+     - 0.467
+     - 0.253
      - at most 1
      - us
    * - full-scale falling step to within 0.5 LSB into 2 pF (settle_fall)
-     - 0.337
-     - 0.457
-     - 0.246
+     - 0.346
+     - 0.462
+     - 0.251
      - at most 1
      - us
    * - test mode at 1 MHz, every code at ATEST against its DC value at step end (testmode)
-     - 0.0548
-     - 0.207
+     - 0.0547
+     - 0.206
      - 0.038
      - at most 1
      - LSB
    * - buffer phase margin into 2 pF (pm_load)
      - 108
-     - 109
+     - 106
      - 105
      - at least 55
      - deg
    * - buffer phase margin into 2 pF and the tester load through the mux (pm_tester)
-     - 68.1
-     - 70.2
-     - 64.3
+     - 68
+     - 70.1
+     - 64.2
      - at least 55
      - deg
    * - bias within 10 % of its final current after a slow VDD ramp and after PD release (bias_start)
-     - 0.119
-     - 0.165
-     - 0.0892
+     - 0.12
+     - 0.163
+     - 0.0894
      - at most 1
      - us
    * - active VDD current, code 128, clock running (idd_active)
-     - 93.6
+     - 93.7
      -
      -
      - at most 120
@@ -317,7 +315,7 @@ judged on the schematic until the core is drawn.
    * - power-down VDD current with the 1 MHz clock running (idd_pd)
      -
      -
-     - 0.882
+     - 0.161
      - at most 1
      - uA
    * - largest INL difference between the Verilog-A model and the transistors (model_inl)
@@ -363,35 +361,68 @@ judged on the schematic until the core is drawn.
      - at most 0
      - count
    * - OUT settled after wake-up, against the ideal 0.482 V at code 128 (wake_level)
-     - 0.127
-     - 0.0512
-     - 0.356
+     - 0.125
+     - 0.0537
+     - 0.347
      - at most 3
      - LSB
+   * - OUT above its settled level after PD release at code 0 (wake_glitch)
+     - 1.15
+     - 0.811
+     - 1.69
+     - at most 2
+     - LSB
+   * - OUT above its settled level after PD release at code 128 (wake_overshoot)
+     - 0.00295
+     - 0
+     - 0
+     - at most 4
+     - LSB
    * - bias current after the supply ramp and after PD release, against its design value at the corner (bias_level)
-     - 0.308
+     - 0.307
      - 0.417
-     - 0.00278
+     - 0.0569
      - at most 30
      - %
+   * - OUT settled before and after the full-scale steps, against the ideal 0.2 V and 0.7625 V of codes 0 and 255 (step_level)
+     - 0.345
+     - 0.123
+     - 0.604
+     - at most 3
+     - LSB
+   * - power-down current from VDD, VREFH and VREFL together, each by magnitude, 1 MHz clock running, RST_N high or low (idd_pd_total)
+     -
+     -
+     - 0.166
+     - at most 1
+     - uA
+
+The testmode row compares ATEST, read 10 ns before the clock edge that ends
+each of the 256 codes at 1 MHz, with OUT's DC value at the same corner from a
+.dc sweep of the analog part alone. The bench runs the transient of the whole
+macro in four segments of 64 codes side by side; the later segments start with
+the sequencer's counter preset to the code before their first, and read the
+same ATEST as one 265 us run to 6.4e-7 LSB (Coeda design failures, section
+3.8). The worst code is 255 at every corner.
 
 In power-down the VDD current rises with the clock rate through the PD
-synchroniser and the clock gate: with CLK at 50 MHz it is 1.39 uA at tt and
-2.99 uA at ff (``idd_pd_50mhz_ua`` of the current bench in the same run),
+synchroniser and the clock gate: with CLK at 50 MHz it is 1.38 uA at tt and
+2.96 uA at ff (``idd_pd_50mhz_ua`` of the current bench in the same run),
 which is why CLK is limited to 1 MHz or stopped in power-down. With RST_N
 held low in power-down the current is 0.159 uA at ff, against 0.161 uA with
 RST_N high. VREFH and VREFL together supply 0.005 uA at ff in power-down.
 The active VDD current at ff is 135 uA in the same bench; the limit is set
 at tt.
 
-INL and DNL at tt, endpoint fit (sweep bench run by ``make plots``, no
-mismatch, schematic):
+INL and DNL at tt, endpoint fit (sweep bench run by ``make plots`` at
+revision 9bd3be8, no mismatch, extracted core and the other blocks'
+schematics):
 
 .. image:: plots/linearity_tt.png
    :width: 480
 
-Full-scale steps at tt into 2 pF (step bench run by ``make plots``,
-schematic):
+Full-scale steps at tt into 2 pF (step bench run by ``make plots`` at
+revision 9bd3be8, extracted core and the other blocks' schematics):
 
 .. image:: plots/step_tt.png
    :width: 480
@@ -675,14 +706,17 @@ its samples at tt, and the rows of the project's own repeat them at ss and ff.
      - at most 0.25
      - LSB
 
-The whole-macro benches of section 5 simulate the core's schematic, because
-the sweep bench takes about ten times as long on the extraction (section 9).
-The same benches were run once on the extracted core
-(``signoff sim crossings/extracted.toml BENCH``): at ss the full-scale steps
-settle in 0.461 us rising and 0.466 us falling (0.446 us and 0.444 us on the
-schematic in the run of section 5), with a network time constant of 21.6 ns
-(20.7 ns), and the wake-up time is 1.080 us (1.080 us). At tt without mismatch the sweep gives
-DNL 0.140 LSB and INL 0.333 LSB, as the schematic does to three digits.
+The whole-macro benches of section 5 simulate the extracted core. Magic
+extracts each finger of a branch switch as a device (448 transistors against
+the schematic's 22), on which the sweep bench runs about ten times as long, so
+``make layout`` has signoff extract the core and ``scripts/join_fingers.py``
+join the fingers of each transistor into one device of the same total width,
+with nf fingers and the junction areas summed by net. signoff/coeda.toml names
+that netlist as the core's extraction, and signoff checks it against the
+schematic and against Magic's capacitance. Without mismatch at tt the sweep
+bench gives DNL 0.1396 LSB and INL 0.3328 LSB on the joined extraction
+(``signoff sim signoff/coeda.toml sweep --corner tt --samples 0``), and
+0.140 LSB and 0.333 LSB on the unjoined one in an earlier run.
 
 The drawn core (``make plots``, KLayout):
 
@@ -692,21 +726,15 @@ The drawn core (``make plots``, KLayout):
 9 Status
 ========
 
-Every block is designed on transistors and meets its rows on the schematic
-at tt, ss and ff, and the core (network and branch switches) is drawn and
-signed off extracted. The Verilog-A model, the sequencer's self-checking
+Every block is designed on transistors and meets its rows at tt, ss and ff,
+with the core (network and branch switches) drawn, simulated in every
+whole-macro bench as extracted, and signed off alone as extracted. The Verilog-A model, the sequencer's self-checking
 bench and its OpenROAD flow are not built yet, and the rows that need them
 are listed as pending in the sign-off configuration. These items are open
 and listed there too:
 
-- The whole-macro benches simulate the core's schematic. On the extraction
-  each switch finger is a device, and the sweep bench, whose every DC point
-  is a new operating point in the kit's compatibility mode, takes about ten
-  times as long (section 8).
 - The power-down current with CLK at 50 MHz is over 1 uA (section 5).
 - The bias current at the passives-against-transistors crossings is outside
   the start-up bench's window (section 7).
 - Under mismatch the buffer's offset takes the total unadjusted error of
   some parts over 3 LSB (section 6).
-- The test-mode bench takes far longer than the 8 minutes aimed at (43 minutes at tt,
-  34 at ff, and over the 90-minute limit at ss), and CI with it more than its 30 minutes (section 5).

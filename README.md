@@ -22,24 +22,24 @@ Coeda is an 8-bit voltage-output DAC hard macro on SKY130. It sets the transmit 
 
 ## Results
 
-The table below is the specification table of the sign-off run `signoff run signoff/coeda.toml` made on the schematic (every block as transistors with estimated wire loads, no extracted layout), copied from its `spec/table.md` (a clean clone of revision 267ed49; the run ended SIGNOFF OPEN). It predates the wake-up sequence, the 5.73 um unit and the drawn core; the CI run of this revision ended SIGNOFF FAIL because its test-mode run at ss timed out at 90 minutes (96.7 minutes and 263 CPU minutes in all), and the datasheet gives the single-bench figures of this revision. Rows not measured are listed with their reasons in `signoff/pending`, beside the open items that no row judges: the overshoot of OUT after wake-up, the power-down current with CLK at 50 MHz and the parts not built yet.
+The table below is the specification table of the whole sign-off run `signoff run signoff/coeda.toml` of revision 733a317 (`make check` in the working tree on this 8-core machine, 2026-12-26, 29.1 minutes and 226 CPU minutes with `signoff/core.toml` beside it; the run ended SIGNOFF OPEN, with only the parts of the next stage failing, and `signoff/core.toml` ended SIGNOFF PASS), copied from its `spec/table.md`. Every figure comes from transistors: the ladder core as Magic extracted it from the drawn layout, with each switch's fingers joined into one device, and the drivers, bias, buffer, test mux and sequencer from their schematics with estimated wire loads; signoff words this as "on the schematic" because those blocks are not drawn yet. The linearity rows are the worst of ten fixed-seed mismatch samples at each corner. The current bench was shortened after this run (revision 9bd3be8) in a part that none of its rows reads, and gives the same figures for them. Rows not measured are listed with their reasons in `signoff/pending`, beside the open items that no row judges: the power-down current with CLK at 50 MHz, the bias current at the passives-against-transistors crossings, the total unadjusted error under mismatch and the parts not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DNL, largest magnitude, endpoint fit, every corner and mismatch sample | at most 0.5 | 0.21672 | LSB | ff sample 1 | 0.072662 | 0.21672 | met on the schematic |
-| INL, largest magnitude, endpoint fit, every corner and mismatch sample | at most 1 | 0.26721 | LSB | ff sample 2 | 0.13359 | 0.26721 | met on the schematic |
-| DNL within 0.25 LSB, extracted core | at most 0.25 | 0.21672 | LSB | ff sample 1 | 0.072662 | 0.21672 | met on the schematic (stretch) |
-| total unadjusted error over the function codes, typical corner | at most 3 | 0.22893 | LSB | tt | 0.22893 | 0.22893 | met on the schematic |
-| total unadjusted error over the function codes, every corner | at most 3 | 0.47908 | LSB | ff | 0.17003 | 0.47908 | met on the schematic |
-| power-down release to within 0.5 LSB of the final value at code 128 | at most 2 | 0.41025 | us | ss | 0.20692 | 0.41025 | met on the schematic |
-| full-scale rising step to within 0.5 LSB into 2 pF | at most 1 | 0.45926 | us | ss | 0.24275 | 0.45926 | met on the schematic |
-| full-scale falling step to within 0.5 LSB into 2 pF | at most 1 | 0.45692 | us | ss | 0.24572 | 0.45692 | met on the schematic |
-| test mode at 1 MHz, every code at ATEST against its DC value at step end | at most 1 | 0.20705 | LSB | ss | 0.038002 | 0.20705 | met on the schematic |
-| buffer phase margin into 2 pF | at least 55 | 104.83 | deg | ff | 104.83 | 108.66 | met on the schematic |
-| buffer phase margin into 2 pF and the tester load through the mux | at least 55 | 64.282 | deg | ff | 64.282 | 70.169 | met on the schematic |
-| bias within 10 % of its final current after a slow VDD ramp and after PD release | at most 1 | 0.16488 | us | ss | 0.08918 | 0.16488 | met on the schematic |
-| active VDD current, code 128, clock running | at most 120 | 93.594 | uA | tt | 93.594 | 93.594 | met on the schematic |
-| power-down VDD current with the 1 MHz clock running | at most 1 | 0.88211 | uA | ff | 0.88211 | 0.88211 | met on the schematic |
+| DNL, largest magnitude, endpoint fit, every corner and mismatch sample | at most 0.5 | 0.23171 | LSB | ff sample 4 | 0.13314 | 0.23171 | met on the schematic |
+| INL, largest magnitude, endpoint fit, every corner and mismatch sample | at most 1 | 0.42207 | LSB | ff sample 1 | 0.28934 | 0.42207 | met on the schematic |
+| DNL within 0.25 LSB, extracted core | at most 0.25 | 0.23171 | LSB | ff sample 4 | 0.13314 | 0.23171 | met on the schematic (stretch) |
+| total unadjusted error over the function codes, typical corner | at most 3 | 0.34485 | LSB | tt | 0.34485 | 0.34485 | met on the schematic |
+| total unadjusted error over the function codes, every corner | at most 3 | 0.60393 | LSB | ff | 0.23146 | 0.60393 | met on the schematic |
+| power-down release to within 0.5 LSB of the final value at code 128 | at most 2 | 1.0799 | us | ss | 0.50444 | 1.0799 | met on the schematic |
+| full-scale rising step to within 0.5 LSB into 2 pF | at most 1 | 0.46707 | us | ss | 0.25344 | 0.46707 | met on the schematic |
+| full-scale falling step to within 0.5 LSB into 2 pF | at most 1 | 0.46219 | us | ss | 0.25064 | 0.46219 | met on the schematic |
+| test mode at 1 MHz, every code at ATEST against its DC value at step end | at most 1 | 0.20648 | LSB | ss | 0.037968 | 0.20648 | met on the schematic |
+| buffer phase margin into 2 pF | at least 55 | 104.66 | deg | ff | 104.66 | 108.08 | met on the schematic |
+| buffer phase margin into 2 pF and the tester load through the mux | at least 55 | 64.178 | deg | ff | 64.178 | 70.084 | met on the schematic |
+| bias within 10 % of its final current after a slow VDD ramp and after PD release | at most 1 | 0.16281 | us | ss | 0.08937 | 0.16281 | met on the schematic |
+| active VDD current, code 128, clock running | at most 120 | 93.679 | uA | tt | 93.679 | 93.679 | met on the schematic |
+| power-down VDD current with the 1 MHz clock running | at most 1 | 0.16059 | uA | ff | 0.16059 | 0.16059 | met on the schematic |
 | largest INL difference between the Verilog-A model and the transistors | at most 0.15 |  | LSB |  |  |  | not measured |
 | model ENOB from SINAD, coherently sampled 1024-point sine | at least 7.5 |  | bits |  |  |  | not measured (stretch) |
 | failed checks of the self-checking sequencer bench | at most 0 |  | count |  |  |  | not measured |
@@ -47,8 +47,12 @@ The table below is the specification table of the sign-off run `signoff run sign
 | worst setup slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | violations after detailed routing | at most 0 |  | count |  |  |  | not measured |
-| OUT settled after wake-up, against the ideal 0.482 V at code 128 | at most 3 | 0.35584 | LSB | ff | 0.051163 | 0.35584 | met on the schematic |
-| bias current after the supply ramp and after PD release, against its design value at the corner | at most 30 | 0.41749 | % | ss | 0.0027794 | 0.41749 | met on the schematic |
+| OUT settled after wake-up, against the ideal 0.482 V at code 128 | at most 3 | 0.34686 | LSB | ff | 0.053701 | 0.34686 | met on the schematic |
+| OUT above its settled level after PD release at code 0 | at most 2 | 1.6852 | LSB | ff | 0.81133 | 1.6852 | met on the schematic |
+| OUT above its settled level after PD release at code 128 | at most 4 | 0.0029467 | LSB | tt | 0 | 0.0029467 | met on the schematic |
+| bias current after the supply ramp and after PD release, against its design value at the corner | at most 30 | 0.41743 | % | ss | 0.056897 | 0.41743 | met on the schematic |
+| OUT settled before and after the full-scale steps, against the ideal 0.2 V and 0.7625 V of codes 0 and 255 | at most 3 | 0.60393 | LSB | ff | 0.12263 | 0.60393 | met on the schematic |
+| power-down current from VDD, VREFH and VREFL together, each by magnitude, 1 MHz clock running, RST_N high or low | at most 1 | 0.16567 | uA | ff | 0.16567 | 0.16567 | met on the schematic |
 
 ## Commands
 
