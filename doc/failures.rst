@@ -374,3 +374,20 @@ wall clock, schematic):
 The CPU time of the bench is not cut: each corner still costs about 32 to 40
 CPU minutes, which the whole sign-off run has to carry.
 
+
+In the clean-clone CI run of revision fc9c531 (``.ci/run`` on this 8-core
+machine, everything else of the sign-off running beside it), the bench took
+19.4 minutes at tt, 19.2 at ss and 18.0 at ff, code_err_lsb as above. The
+whole ``.ci/run`` took 27.6 minutes and 215 CPU minutes, which is about 107
+minutes on a 2-core machine, over the 90 minutes that such a machine allows.
+
+3.9 Planted layout fault refused before LVS
+-------------------------------------------
+
+Once ``make layout`` also extracted the core for the whole-macro benches, the
+planted layout fault's build (``make -B layout``) ran that extraction on the
+faulty layout, which signoff's extract refuses because it no longer matches
+the schematic. The fault then failed as a build error, not as an LVS catch,
+and signoff/core.toml ended SIGNOFF FAIL. The fault now builds the GDS alone
+(``make -B gds``), and its LVS catches it again (signoff/core.toml, SIGNOFF
+PASS).
