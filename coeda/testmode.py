@@ -7,8 +7,8 @@ The specification asks for every code at the test pin within 1 LSB of its DC val
 the end of its 1 us step, on transistors at every corner. This command runs, side by
 side and one thread each, at the corner that $SIGNOFF_HEADER names:
 
-- benches/testmode_ref.sp, the .dc sweep of coeda_analog that gives OUT's DC value at
-  each code;
+- benches/sweep.sp, the sweep bench's .dc sweep of coeda_analog, whose sweep.csv gives
+  OUT's DC value at each code (test mux open, so the mux's drop counts in the error);
 - benches/testmode_run.sp four times, the whole macro with its sequencer in test mode at
   1 MHz, each run stepping through 64 of the 256 codes. The first starts from the supply
   ramp and reset and counts from code 0. Each later one starts with RST_N and TEST high
@@ -27,8 +27,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .readers import RecordError, read_columns
+
 ROOT = Path(__file__).resolve().parent.parent
-REFERENCE_DECK = ROOT / "benches" / "testmode_ref.sp"
+REFERENCE_DECK = ROOT / "benches" / "sweep.sp"
 RUN_DECK = ROOT / "benches" / "testmode_run.sp"
 UPPER_CELLS = ROOT / "cells" / "coeda.spice"
 
@@ -42,6 +44,8 @@ PRESET_TOLERANCE_LSB = 4
 
 FLOP = {"sky130_fd_sc_hd__dfrtp_1": ("a_1108_47#", "a_1283_21#"),
         "sky130_fd_sc_hd__dfstp_1": ("a_1032_413#", "a_1602_47#")}
+# A template's own include of the project's cells, which this command gives instead
+OWN_CELLS = re.compile(r"(?im)^\.include\s+\S*\bcells/\S+\n")
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                      r"no such vector|Unable to open|^Too (few|many) parameters", re.M)
 
@@ -89,12 +93,11 @@ def preset(netlist, code):
     missing = sorted(set(state) - set(flops))
     if missing:
         raise BenchError(f"coeda_seq has no flip-flop driving {', '.join(missing)}")
-    lines = []
+    lines, level = [], {0: "0", 1: "{vdd}"}
     for net, value in state.items():
         instance, cell = flops[net]
         stored, inverse = FLOP[cell]
         path = f"xdut.xseq.{instance}"
-        level = {0: "0", 1: "{vdd}"}
         lines += [f".ic v({path}.{stored})={level[value]} v({path}.{inverse})={level[1 - value]}"]
     return lines
 
@@ -103,6 +106,7 @@ def deck(template, header, netlist, body):
     """The template's title, the corner's models, the cells (with the kit's logic cells that
     coeda_seq uses) and the levels above them, the template, then body."""
     title, rest = Path(template).read_text().split("\n", 1)
+    rest = OWN_CELLS.sub("", rest)
     includes = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{UPPER_CELLS}"']
     return "\n".join([title, *includes, rest, *body, ".end", ""])
 
@@ -114,7 +118,7 @@ def control(record, analysis, vector):
 def write_decks(folder, header, netlist_path):
     """Write the reference and the segment decks. Returns [(name, deck file)]."""
     netlist = Path(netlist_path).read_text()
-    decks = [("testmode_ref", deck(REFERENCE_DECK, header, netlist_path, []))]
+    decks = [("sweep", deck(REFERENCE_DECK, header, netlist_path, []))]
     for index, first, last in segments():
         stop = sample_times(index, first, last)[-1][1] + 2 * SAMPLE_BEFORE_EDGE
         body = [f".param preset = {int(index > 0)}"]
@@ -149,8 +153,8 @@ def simulate(folder, decks):
         raise BenchError(f"ngspice failed: {', '.join(failed)}; see the logs in {folder}")
 
 
-def read_record(path, count=None, until=None):
-    """Rows of (x, value) that wrdata wrote."""
+def read_record(path, until):
+    """Rows of (time, value) that wrdata wrote, reaching until."""
     rows = []
     try:
         lines = Path(path).read_text().split("\n")
@@ -164,9 +168,7 @@ def read_record(path, count=None, until=None):
             rows.append((float(words[0]), float(words[1])))
         except (ValueError, IndexError):
             raise BenchError(f"{path}:{number}: not a pair of numbers: {line[:80]}") from None
-    if count is not None and len(rows) != count:
-        raise BenchError(f"{path}: {len(rows)} rows, expected {count}")
-    if until is not None and (not rows or rows[-1][0] < until):
+    if not rows or rows[-1][0] < until:
         raise BenchError(f"{path}: the transient stops before {until:.4g} s")
     return rows
 
@@ -186,7 +188,10 @@ def level_at(rows, time):
 
 def compare(folder):
     """Levels, reference and figures from the records in folder."""
-    reference = [value for _, value in read_record(Path(folder) / "testmode_ref.txt", count=CODES)]
+    try:
+        reference = read_columns(Path(folder) / "sweep.csv", "code", "out_v", CODES)
+    except RecordError as error:
+        raise BenchError(str(error)) from None
     levels = {}
     for index, first, last in segments():
         times = sample_times(index, first, last)

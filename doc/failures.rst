@@ -338,7 +338,8 @@ idle machine:
 
 Fix: the testmode bench is now a command (``python3 -m coeda.testmode``)
 that runs five ngspice processes side by side, one thread each: the
-reference sweep of coeda_analog alone (``benches/testmode_ref.sp``) and
+reference sweep of coeda_analog alone (the sweep bench's own deck,
+``benches/sweep.sp``, which is the same circuit without KLU) and
 four segments of 64 codes of the whole-macro transient
 (``benches/testmode_run.sp``). The first segment starts from the supply
 ramp and reset as before. Each later one starts with RST_N and TEST high and

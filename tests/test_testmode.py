@@ -45,6 +45,14 @@ def test_preset_sets_each_count_bit_and_the_synchronisers():
     assert not any("x_049_" in node for node in values)
 
 
+def test_the_templates_own_cells_are_left_out(tmp_path):
+    template = tmp_path / "bench.sp"
+    template.write_text("Title\n.include ../cells/coeda_analog.spice\nXDUT a b coeda_analog\n")
+    text = testmode.deck(template, "h.spice", "n.spice", [])
+    assert "../cells/coeda_analog.spice" not in text
+    assert text.split("\n")[0] == "Title" and "XDUT a b coeda_analog" in text
+
+
 def test_preset_fails_without_the_counter():
     netlist = "\n".join(line for line in NETLIST.split("\n") if "count_3" not in line)
     with pytest.raises(BenchError, match="count_3"):
@@ -52,7 +60,7 @@ def test_preset_fails_without_the_counter():
 
 
 def write_records(folder, levels, reference, stop_short=None):
-    (folder / "testmode_ref.txt").write_text("".join(f" {code + 0.5} {value}\n" for code, value in enumerate(reference)))
+    (folder / "sweep.csv").write_text("code,out_v\n" + "".join(f"{code},{value}\n" for code, value in enumerate(reference)))
     for index, first, last in testmode.segments():
         rows = [(0.0, reference[max(first - 1, 0)])]
         for code, time in testmode.sample_times(index, first, last):
@@ -89,9 +97,9 @@ def test_a_transient_that_stops_early_fails(tmp_path):
 
 def test_a_short_reference_fails(tmp_path):
     write_records(tmp_path, ideal(), ideal())
-    text = (tmp_path / "testmode_ref.txt").read_text().split("\n")
-    (tmp_path / "testmode_ref.txt").write_text("\n".join(text[:200]))
-    with pytest.raises(BenchError, match="rows, expected 256"):
+    text = (tmp_path / "sweep.csv").read_text().split("\n")
+    (tmp_path / "sweep.csv").write_text("\n".join(text[:200]))
+    with pytest.raises(BenchError, match="missing"):
         testmode.compare(tmp_path)
 
 
