@@ -108,18 +108,16 @@ core: layout
 
 # The configurations run side by side, each on every core: the core's DRC
 # and LVS are single-threaded and fit beside the macro's benches.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: seq layout test
 	cat signoff/pending
 	status=0; pids=""; \
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
+	for config in $(CONFIGS); do \
 	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  tail -n 40 build/$$(basename $$config .toml).signoff.log; \
-	done; \
+	for config in $(CONFIGS); do tail -n 40 build/$$(basename $$config .toml).signoff.log; done; \
 	exit $$status
 
 clean:
