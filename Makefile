@@ -14,7 +14,7 @@ RUNS    := build/signoff
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all seq gds layout core typ function_tt sweep_tt corners mc testmode plots test check clean
+.PHONY: all seq gds layout core typ function_tt sweep_tt corners mc testmode model plots test check clean
 
 all: seq layout
 
@@ -87,6 +87,14 @@ testmode: seq layout
 	mkdir -p out
 	$(SIM) testmode --corner tt | tee out/testmode_tt.log
 	cp $(RUNS)/coeda.sim.testmode/spec/testmode/tt/testmode.csv out/testmode_tt.csv
+
+# The model's figures come from the Verilog-A model, with its parameters
+# from block runs on transistors at the same corner.
+model: seq layout
+	mkdir -p out
+	$(SIM) model --corner tt | tee out/model_tt.log
+	cp $(RUNS)/coeda.sim.model/spec/model/tt/sine.csv out/sine.csv
+	$(PYTHON) -m coeda.enob out/sine.csv
 
 plots: sweep_tt layout
 	$(SIM) wakeup --corner tt | tee out/wakeup_tt.log
