@@ -1,0 +1,266 @@
+# ------------------------------------------------------------------
+# seq.py   Sequencer testbench and reset test in Icarus
+# ------------------------------------------------------------------
+"""python3 -m coeda.seq prints the sequencer's failed checks and unknown outputs after reset."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "coeda_seq.sv"
+SYNTHESIS = ROOT / "rtl" / "coeda_seq.tcl"
+BENCH = ROOT / "tb" / "coeda_seq_tb.sv"
+RESET_TEST = ROOT / "tb" / "coeda_seq_reset_tb.sv"
+
+CELL_MODELS = Path("sky130A/libs.ref/sky130_fd_sc_hd/verilog")
+CELL_FILES = ("primitives.v", "sky130_fd_sc_hd.v")
+DEFINES = ("-DFUNCTIONAL", "-DUNIT_DELAY=#1")
+SPICE_NETLIST = ROOT / "build" / "seq" / "coeda_seq.spice"
+MODULE = "coeda_seq"
+PORTS = {"VDD", "VSS", "CLK", "RST_N", "PD", "TEST", "PDA", "TEN", "DONE",
+         *(f"CODE{bit}" for bit in range(8)), *(f"D{bit}" for bit in range(8))}
+TOOLS = ("yosys", "iverilog", "vvp")
+
+SYNTHESIS_SECONDS = 300
+COMPILE_SECONDS = 120
+RUN_SECONDS = 120
+PRINTED_LINES = 20
+
+# Flip-flops, latches and clock gates by family, whatever their drive
+# strength. The delay cells (dlygate, dlymetal) are not storage.
+STORAGE = re.compile(r"^sky130_fd_sc_hd__(s?e?d(?:f|l(?!y))[a-z]*)_\d+$")
+NETLIST_LINE = re.compile(r"^[ \t]*set[ \t]+netlist[ \t]+\S+[ \t]*$", re.M)
+REPORTED_LINE = re.compile(r"^(miss|unknown):")
+
+
+class BenchError(Exception):
+    """A tool is missing, or a synthesis, compile or simulation failed or left no figure."""
+
+
+# ------------------------------------------------------------------
+# Logs
+# ------------------------------------------------------------------
+
+def count(text, name, source):
+    """The count that text prints exactly once as 'name = N'."""
+    found = re.findall(rf"^[ \t]*{re.escape(name)}[ \t]*=[ \t]*(.*?)[ \t]*$", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{source}: expected one line '{name} = N', found {len(found)}")
+    if not re.fullmatch(r"\d+", found[0]):
+        raise BenchError(f"{source}: '{name} = {found[0]}' is not a count")
+    return int(found[0])
+
+
+def bench_figures(text, source):
+    """(checks, failures) of a testbench log. A bench that checked nothing fails."""
+    checks = count(text, "checks", source)
+    if checks == 0:
+        raise BenchError(f"{source}: the testbench made no checks")
+    return checks, count(text, "failures", source)
+
+
+def reset_figures(text, source):
+    """(samples, reset_x) of a reset test log. A test that read no sample fails."""
+    samples = count(text, "samples", source)
+    if samples == 0:
+        raise BenchError(f"{source}: the reset test read no sample")
+    return samples, count(text, "reset_x", source)
+
+
+# ------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------
+
+def storage(cells):
+    """{family: count} of the storage cells among cell names."""
+    families = {}
+    for cell in cells:
+        found = STORAGE.match(cell)
+        if found:
+            families[found[1]] = families.get(found[1], 0) + 1
+    return families
+
+
+def verilog_cells(text):
+    """Cell names of the instances in a gate-level Verilog netlist."""
+    return re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s+\S+\s*\(", text, re.M)
+
+
+def spice_cells(text, source):
+    """(ports, cell names) of subcircuit coeda_seq in a SPICE netlist."""
+    joined = re.sub(r"\n\+", " ", text)
+    body = re.search(rf"(?ims)^\.subckt\s+{MODULE}\s+([^\n]*)\n(.*?)^\.ends", joined)
+    if not body:
+        raise BenchError(f"{source}: no subcircuit {MODULE}")
+    ports = [word for word in body[1].split() if "=" not in word]
+    cells = [[word for word in line.split() if "=" not in word][-1]
+             for line in body[2].split("\n") if line[:1] in ("x", "X")]
+    return ports, cells
+
+
+def compare_netlists(spice_text, verilog_text, source):
+    """Raise unless the SPICE cell has the block's ports and the same storage cells as the
+    netlist that was simulated, so that the figures are those of the circuit in the benches."""
+    ports, cells = spice_cells(spice_text, source)
+    if set(ports) != PORTS or len(ports) != len(PORTS):
+        raise BenchError(f"{source}: {MODULE} has ports {' '.join(ports)}, expected {' '.join(sorted(PORTS))}")
+    simulated, in_spice = storage(verilog_cells(verilog_text)), storage(cells)
+    if not simulated:
+        raise BenchError("the synthesised netlist holds no storage cell")
+    differ = sorted(family for family in simulated.keys() | in_spice.keys()
+                    if simulated.get(family, 0) != in_spice.get(family, 0))
+    if differ:
+        counts = ", ".join(f"{family} {in_spice.get(family, 0)} against {simulated.get(family, 0)}"
+                           for family in differ)
+        raise BenchError(f"{source}: {MODULE} is not the logic simulated here ({counts}); rebuild it with make seq")
+    return sum(simulated.values())
+
+
+# ------------------------------------------------------------------
+# Tools
+# ------------------------------------------------------------------
+
+def cell_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    paths = [Path(root) / CELL_MODELS / name for name in CELL_FILES]
+    for path in paths:
+        if not path.is_file():
+            raise BenchError(f"cell model {path} not found")
+    return paths
+
+
+def check_tools():
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+    if missing:
+        raise BenchError(f"not on PATH: {', '.join(missing)}")
+
+
+def run(command, log, seconds, folder, environment=None):
+    """Run a tool into its log. Returns the log's text and raises on a failure or time-out."""
+    try:
+        with open(log, "w") as stream:
+            result = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                    timeout=seconds, env=environment)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{Path(command[0]).name} timed out after {seconds} s, see {log}") from None
+    text = Path(log).read_text(errors="replace")
+    if result.returncode != 0:
+        tail = "\n".join(text.strip().split("\n")[-5:])
+        raise BenchError(f"{Path(command[0]).name} exited with {result.returncode}, see {log}\n{tail}")
+    return text
+
+
+# ------------------------------------------------------------------
+# Synthesis
+# ------------------------------------------------------------------
+
+def synthesis_script(text, netlist):
+    """The synthesis script with its netlist written to netlist instead of build/."""
+    if len(NETLIST_LINE.findall(text)) != 1:
+        raise BenchError(f"{SYNTHESIS.name} must set netlist on exactly one line")
+    return NETLIST_LINE.sub(lambda _: f"set netlist {{{netlist}}}", text)
+
+
+def synthesise(folder):
+    """Synthesise the RTL into folder with the project's own script. Returns the netlist."""
+    netlist = folder / "coeda_seq.v"
+    script = folder / "coeda_seq.tcl"
+    script.write_text(synthesis_script(SYNTHESIS.read_text(), netlist))
+    scratch = folder / "yosys_tmp"
+    scratch.mkdir(exist_ok=True)
+
+    # Yosys reads the RTL by its path from the project's root
+    environment = dict(os.environ, TMPDIR=str(scratch))
+    run(["yosys", "-q", "-c", str(script)], folder / "yosys.log", SYNTHESIS_SECONDS, ROOT, environment)
+    if not netlist.is_file() or netlist.stat().st_size == 0:
+        raise BenchError(f"yosys wrote no netlist {netlist}")
+    return netlist
+
+
+# ------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------
+
+def simulate(folder, name, design, bench, models):
+    """Compile and run one testbench on one design. Returns the simulation log's text."""
+    binary = folder / f"{name}.vvp"
+    sources = [str(path) for path in [*models, design, bench]]
+    run(["iverilog", "-g2012", *DEFINES, "-o", str(binary), *sources], folder / f"{name}_compile.log",
+        COMPILE_SECONDS, folder)
+    return run(["vvp", "-n", str(binary)], folder / f"{name}.log", RUN_SECONDS, folder)
+
+
+def reported(text, name):
+    """The first misses or unknown bits of a log, prefixed by its run."""
+    lines = [line for line in text.split("\n") if REPORTED_LINE.match(line)]
+    printed = [f"{name}: {line}" for line in lines[:PRINTED_LINES]]
+    if len(lines) > PRINTED_LINES:
+        printed.append(f"{name}: {len(lines) - PRINTED_LINES} more lines in {name}.log")
+    return printed
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder:
+        path = Path(folder)
+        path.mkdir(parents=True, exist_ok=True)
+        return path
+    build = ROOT / "build"
+    build.mkdir(exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix="seq_", dir=build))
+
+
+def main():
+    folder = run_folder().resolve()
+    try:
+        check_tools()
+        models = cell_models()
+        netlist = synthesise(folder)
+
+        # the SPICE cell that the analog benches simulate
+        spice = Path(os.environ.get("SIGNOFF_NETLIST") or SPICE_NETLIST)
+        try:
+            spice_text = spice.read_text()
+        except OSError as error:
+            raise BenchError(f"{spice}: {error.strerror}, make seq writes it") from None
+        flops = compare_netlists(spice_text, netlist.read_text(), spice)
+
+        # The RTL places kit cells by hand (the clock gate and the wake
+        # latches), so the kit's models are compiled with both designs.
+        designs = [("rtl", RTL), ("netlist", netlist)]
+        failures, reset_x = 0, 0
+        lines = [f"{spice}: {MODULE} holds the {flops} storage cells of the synthesised netlist"]
+        for design_name, design in designs:
+            name = f"bench_{design_name}"
+            text = simulate(folder, name, design, BENCH, models)
+            checks, misses = bench_figures(text, f"{name}.log")
+            failures += misses
+            lines += reported(text, name)
+            lines.append(f"{name}: {checks} checks, {misses} failed")
+        for design_name, design in designs:
+            name = f"reset_{design_name}"
+            text = simulate(folder, name, design, RESET_TEST, models)
+            samples, unknown = reset_figures(text, f"{name}.log")
+            reset_x += unknown
+            lines += reported(text, name)
+            lines.append(f"{name}: {samples} samples, {unknown} unknown output bits")
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        print(f"run folder: {folder}", file=sys.stderr)
+        sys.exit(1)
+
+    print(f"run folder: {folder}")
+    print("\n".join(lines))
+    print(f"failures = {failures}")
+    print(f"reset_x = {reset_x}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,35 @@
+module coeda_seq(CLK, D, RST_N, PD, TEST, CODE, PDA, TEN, DONE);
+  sky130_fd_sc_hd__dfrtp_1 _100_ (
+    .CLK(gated_clock),
+    .D(_012_),
+    .Q(count[0]),
+    .RESET_B(test_clear_n)
+  );
+  sky130_fd_sc_hd__dfrtp_1 _101_ (
+    .CLK(gated_clock),
+    .D(_013_),
+    .Q(count[1]),
+    .RESET_B(test_clear_n)
+  );
+  sky130_fd_sc_hd__dfstp_1 _102_ (
+    .CLK(CLK),
+    .D(PD),
+    .Q(pd_sync[0]),
+    .SET_B(RST_N)
+  );
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+    .CLK(CLK),
+    .GATE(clock_enable),
+    .GCLK(gated_clock)
+  );
+  sky130_fd_sc_hd__dlrtp_1 \wake_latch[0].latch  (
+    .D(CODE[0]),
+    .GATE(PD),
+    .Q(code_latch[0]),
+    .RESET_B(RST_N)
+  );
+  sky130_fd_sc_hd__clkinv_1 _048_ (
+    .A(count[0]),
+    .Y(_012_)
+  );
+endmodule
