@@ -24,10 +24,12 @@ all: seq layout
 
 seq: $(SEQ)
 
-$(SEQ): rtl/coeda_seq.sv rtl/coeda_seq.tcl scripts/seq_spice.py
+# The routed sequencer with its extracted wire loads, from the OpenROAD
+# flow in build/flow
+$(SEQ): rtl/coeda_seq.sv $(wildcard flow/*)
+	bash flow/run.sh
 	mkdir -p build/seq
-	TMPDIR=/tmp yosys -q -c rtl/coeda_seq.tcl
-	$(PYTHON) scripts/seq_spice.py
+	cp build/flow/coeda_seq.spice $@
 
 gds: $(LADDER)
 

@@ -42,7 +42,11 @@ LSB = (0.8 - 0.2) / 272          # the network's step: VREFH - VREFL over 272
 # A preset that did not take shows as a level far from the code before the segment.
 PRESET_TOLERANCE_LSB = 4
 
+# Storage node and its complement in each flip-flop cell. The three drive
+# strengths of dfrtp share one core and its node names.
 FLOP = {"sky130_fd_sc_hd__dfrtp_1": ("a_1108_47#", "a_1283_21#"),
+        "sky130_fd_sc_hd__dfrtp_2": ("a_1108_47#", "a_1283_21#"),
+        "sky130_fd_sc_hd__dfrtp_4": ("a_1108_47#", "a_1283_21#"),
         "sky130_fd_sc_hd__dfstp_1": ("a_1032_413#", "a_1602_47#")}
 # A template's own include of the project's cells, which this command gives instead
 OWN_CELLS = re.compile(r"(?im)^\.include\s+\S*\bcells/\S+\n")
@@ -72,7 +76,9 @@ def sample_times(index, first, last):
 
 
 def flip_flops(netlist):
-    """{output net: (instance, cell)} of the flip-flops in subcircuit coeda_seq."""
+    """{register: (instance, cell)} of the flip-flops in subcircuit coeda_seq. The routed
+    netlist names each register's instance after its RTL signal (Xcount_0 holds count[0]),
+    since an output buffer can take over the signal's own net."""
     body = re.search(r"(?ims)^\.subckt\s+coeda_seq\b(.*?)^\.ends", netlist)
     if not body:
         raise BenchError("the netlist holds no subcircuit coeda_seq")
@@ -80,7 +86,7 @@ def flip_flops(netlist):
     for line in re.sub(r"\n\+", " ", body[1]).split("\n"):
         words = line.split()
         if len(words) > 2 and words[0][0] in "xX" and words[-1] in FLOP:
-            found[words[-2]] = (words[0].lower(), words[-1])
+            found[words[0][1:].lower()] = (words[0].lower(), words[-1])
     return found
 
 
@@ -88,14 +94,14 @@ def preset(netlist, code):
     """.ic lines that leave the counter at code, the test synchroniser set, DONE clear and the
     power-down synchroniser clear, so that the clock gate is open from the first edge."""
     state = {f"count_{bit}": (code >> bit) & 1 for bit in range(8)}
-    state |= {"DONE": 0, "test_sync_0": 1, "test_sync_1": 1, "pd_sync_0": 0, "pd_sync_1": 0}
+    state |= {"done": 0, "test_sync_0": 1, "test_sync_1": 1, "pd_sync_0": 0, "pd_sync_1": 0}
     flops = flip_flops(netlist)
     missing = sorted(set(state) - set(flops))
     if missing:
-        raise BenchError(f"coeda_seq has no flip-flop driving {', '.join(missing)}")
+        raise BenchError(f"coeda_seq has no flip-flop named {', '.join(missing)}")
     lines, level = [], {0: "0", 1: "{vdd}"}
-    for net, value in state.items():
-        instance, cell = flops[net]
+    for register, value in state.items():
+        instance, cell = flops[register]
         stored, inverse = FLOP[cell]
         path = f"xdut.xseq.{instance}"
         lines += [f".ic v({path}.{stored})={level[value]} v({path}.{inverse})={level[1 - value]}"]

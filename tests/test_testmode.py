@@ -35,14 +35,14 @@ def test_samples_fall_ten_ns_before_the_edge_that_ends_each_code():
 
 def test_preset_sets_each_count_bit_and_the_synchronisers():
     values = ic_values(testmode.preset(NETLIST, 0b10100101))
-    for bit, instance in enumerate(["x_108_", "x_109_", "x_110_", "x_111_", "x_112_", "x_113_", "x_114_", "x_115_"]):
+    for bit in range(8):
         expected = (0b10100101 >> bit) & 1
-        assert values[f"v(xdut.xseq.{instance}.a_1108_47#)"] == expected
-        assert values[f"v(xdut.xseq.{instance}.a_1283_21#)"] == 1 - expected
-    assert values["v(xdut.xseq.x_107_.a_1108_47#)"] == 0          # DONE clear
-    assert values["v(xdut.xseq.x_129_.a_1108_47#)"] == 1          # test_sync_1 set
-    assert values["v(xdut.xseq.x_117_.a_1032_413#)"] == 0         # pd_sync_1 clear
-    assert not any("x_049_" in node for node in values)
+        assert values[f"v(xdut.xseq.xcount_{bit}.a_1108_47#)"] == expected
+        assert values[f"v(xdut.xseq.xcount_{bit}.a_1283_21#)"] == 1 - expected
+    assert values["v(xdut.xseq.xdone.a_1108_47#)"] == 0           # DONE clear, behind its buffer
+    assert values["v(xdut.xseq.xtest_sync_1.a_1108_47#)"] == 1    # test_sync_1 set
+    assert values["v(xdut.xseq.xpd_sync_1.a_1032_413#)"] == 0     # pd_sync_1 clear
+    assert not any("x_88_" in node for node in values)
 
 
 def test_the_templates_own_cells_are_left_out(tmp_path):

@@ -61,13 +61,13 @@ Two commands set up and run everything on a fresh machine:
 | Command | Runs |
 |---|---|
 | `make typ` | the function and sweep benches at tt, writing `out/sweep_tt.csv` |
-| `make check` | synthesis of the sequencer, the Magic layout of the ladder core, the Python tests and `signoff run` on each configuration in `signoff/` |
+| `make check` | the OpenROAD flow of the sequencer and its routed SPICE netlist, the Magic layout of the ladder core, the Python tests and `signoff run` on each configuration in `signoff/` |
 
 Further targets are `make corners` (the sweep at tt, ss and ff), `make mc` (300 fixed-seed mismatch samples of the sweep at tt and 30 each at ss and ff, with worst, mean and sigma of DNL, INL, offset, gain error and total unadjusted error in `out/mc_CORNER.txt`) and `make testmode` (all 256 codes at 1 MHz, `out/testmode_tt.csv`; the bench runs its reference sweep and four segments of the transient side by side, five ngspice processes). `make layout` draws the ladder core into `build/layout/coeda_ladder.gds` and writes `build/layout/coeda_ladder_joined.spice`, signoff's extraction of it with each switch's fingers joined into one device, which every bench of `signoff/coeda.toml` simulates; `make core` signs the core off alone with `signoff/core.toml`. The benches of the specification's crossings run outside CI, on the ladder's schematic, with `signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0`. `make plots` redraws the datasheet's curves in `doc/plots/` from tt runs of the sweep, wakeup and step benches, and the picture of the layout with KLayout's Python module. `python3 -m coeda.lin out/sweep_tt.csv` prints INL, DNL, gain and offset of a sweep, and `python3 -m coeda.enob FILE.csv` prints the ENOB of a coherently sampled sine.
 
 ## Tools
 
-The project needs ngspice, Magic, Yosys, Icarus Verilog, Python 3 with NumPy, pytest and Matplotlib, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` runs every bench at the corners and samples of the locked limits and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`. `.ci/run` checks that the tools are present, installs the Python packages and calls `make check`.
+The project needs ngspice, Magic, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Icarus Verilog, Python 3 with NumPy, pytest and Matplotlib, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` runs every bench at the corners and samples of the locked limits and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`. `.ci/run` checks that the tools are present, installs the Python packages and calls `make check`.
 
 ## Documents
 
