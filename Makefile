@@ -98,11 +98,16 @@ model: seq layout
 	cp $(RUNS)/coeda.sim.model/spec/model/tt/sine.csv out/sine.csv
 	$(PYTHON) -m coeda.enob out/sine.csv
 
-plots: sweep_tt layout
-	$(SIM) wakeup --corner tt | tee out/wakeup_tt.log
-	cp $(RUNS)/coeda.sim.wakeup/spec/wakeup/tt/wakeup.txt out/wakeup_tt.txt
-	$(SIM) step --corner tt | tee out/step_tt.log
-	cp $(RUNS)/coeda.sim.step/spec/step/tt/step.txt out/step_tt.txt
+# Every plotted run is at tt except the linearity, which takes all three corners.
+PLOT_RUNS := wakeup:wakeup.txt wakezero:wakezero.txt step:step.txt stability:loop_0.48.txt
+
+plots: corners testmode layout
+	for run in $(PLOT_RUNS); do \
+	  bench=$${run%%:*}; record=$${run##*:}; \
+	  $(SIM) $$bench --corner tt | tee out/$${bench}_tt.log || exit 1; \
+	  cp $(RUNS)/coeda.sim.$$bench/spec/$$bench/tt/$$record out/$${bench}_tt.txt || exit 1; \
+	done
+	mv out/stability_tt.txt out/loop_tt.txt
 	$(PYTHON) scripts/plots.py
 	$(KLAYOUT_PYTHON) scripts/layout_png.py
 

@@ -123,6 +123,9 @@ foreach level 0.2 0.48 0.7625
     let gbw_worst = unity_load_hz
   end
   echo "INP $level V: margin $&margin_load_first deg into 2 pF, $&margin_tester_first deg into the tester branch"
+
+  * Loop gain and phase for the datasheet
+  wrdata loop_{$level}.txt mag_load phase_load mag_tester phase_tester
 end
 
 let gbw_mhz = gbw_worst / 1e6

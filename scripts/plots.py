@@ -2,6 +2,7 @@
 # plots.py   Datasheet curves from the typical bench runs
 # ------------------------------------------------------------------
 
+import csv
 import sys
 from pathlib import Path
 
@@ -17,6 +18,7 @@ from coeda.readers import read_columns  # noqa: E402
 OUT = Path("out")
 PLOTS = Path("doc/plots")
 LSB_MV = 600 / 272
+CORNERS = ("tt", "ss", "ff")
 
 
 def waveform(path):
@@ -49,41 +51,97 @@ def save(fig, name):
 
 
 def linearity():
-    levels = read_columns(OUT / "sweep_tt.csv", "code", "out_v", 256)
-    _, inl, dnl = curves(levels)
-    codes = range(256)
+    fig, (inl_axes, dnl_axes) = plt.subplots(2, 1, figsize=(5.0, 4.2), dpi=100, sharex=True)
+    for corner in CORNERS:
+        levels = read_columns(OUT / f"sweep_{corner}.csv", "code", "out_v", 256)
+        _, inl, dnl = curves(levels)
+        inl_axes.plot(range(256), inl, label=corner, linewidth=0.8)
+        dnl_axes.plot(range(256), dnl, label=corner, linewidth=0.8)
+    inl_axes.set_title("INL and DNL, endpoint fit, extracted core", fontsize=10)
+    inl_axes.set_ylabel("INL (LSB)")
+    dnl_axes.set_ylabel("DNL (LSB)")
+    dnl_axes.set_xlabel("code")
+    for axes in (inl_axes, dnl_axes):
+        axes.grid(True, linewidth=0.3)
+    inl_axes.legend(fontsize=8, ncol=3)
+    save(fig, "linearity.png")
 
-    fig, axes = figure("INL and DNL, tt, schematic", "code", "error (LSB)")
-    axes.plot(codes, inl, label="INL", linewidth=1)
-    axes.plot(codes, dnl, label="DNL", linewidth=1)
-    axes.legend(fontsize=8)
-    save(fig, "linearity_tt.png")
+
+def settled(times, values, start, stop, name):
+    window = [value for time, value in zip(times, values) if start <= time <= stop]
+    if not window:
+        sys.exit(f"plots.py: {name} holds no samples from {start * 1e6:g} us to {stop * 1e6:g} us")
+    return sum(window) / len(window)
 
 
 def wakeup():
-    times, values = waveform(OUT / "wakeup_tt.txt")
-    # PD falls at 28.003 us in the wakeup bench; like the bench, the final
-    # level is the mean of OUT from 37 us to 38 us.
-    release = 28.003e-6
-    window = [value for time, value in zip(times, values) if 37e-6 <= time <= 38e-6]
-    if not window:
-        sys.exit("plots.py: wakeup_tt.txt holds no samples from 37 us to 38 us")
-    final = sum(window) / len(window)
+    # Release times and settling windows as in the wakeup and wakezero benches
+    runs = [("wakeup_tt.txt", "code 128", 28.003e-6, 37e-6, 38e-6),
+            ("wakezero_tt.txt", "code 0", 18.003e-6, 23e-6, 24e-6)]
 
-    fig, axes = figure("Wake-up at code 128, tt, schematic", "time after PD falls (us)", "OUT (V)")
-    axes.plot([(time - release) * 1e6 for time in times], values, linewidth=1)
+    fig, axes = figure("Wake-up, tt", "time after PD falls (us)", "OUT - final (LSB)")
+    for name, label, release, start, stop in runs:
+        times, values = waveform(OUT / name)
+        final = settled(times, values, start, stop, name)
+        axes.plot([(time - release) * 1e6 for time in times],
+                  [(value - final) * 1000 / LSB_MV for value in values], label=label, linewidth=1)
     for edge in (-0.5, 0.5):
-        axes.axhline(final + edge * LSB_MV / 1000, color="grey", linewidth=0.5)
+        axes.axhline(edge, color="grey", linewidth=0.5)
     axes.set_xlim(-0.5, 2.0)
+    axes.set_ylim(-140, 10)
+    axes.legend(fontsize=8)
     save(fig, "wakeup_tt.png")
 
 
 def step():
     times, values = waveform(OUT / "step_tt.txt")
 
-    fig, axes = figure("Full-scale steps, tt, schematic", "time (us)", "OUT (V)")
+    fig, axes = figure("Full-scale steps into 2 pF, tt", "time (us)", "OUT (V)")
     axes.plot([time * 1e6 for time in times], values, linewidth=1)
     save(fig, "step_tt.png")
+
+
+def loop_gain():
+    rows = []
+    for line in (OUT / "loop_tt.txt").read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 8:
+            sys.exit(f"plots.py: loop_tt.txt: expected eight columns, got {line!r}")
+        rows.append([float(field) for field in fields])
+    if not rows:
+        sys.exit("plots.py: loop_tt.txt holds no points")
+    frequency = [row[0] for row in rows]
+
+    fig, (gain_axes, phase_axes) = plt.subplots(2, 1, figsize=(5.0, 4.2), dpi=100, sharex=True)
+    gain_axes.semilogx(frequency, [row[1] for row in rows], label="2 pF", linewidth=1)
+    gain_axes.semilogx(frequency, [row[5] for row in rows], label="2 pF and tester", linewidth=1)
+    phase_axes.semilogx(frequency, [row[3] for row in rows], linewidth=1)
+    phase_axes.semilogx(frequency, [row[7] for row in rows], linewidth=1)
+    gain_axes.set_title("Buffer loop gain at INP = 0.48 V, tt", fontsize=10)
+    gain_axes.set_ylabel("gain (dB)")
+    phase_axes.set_ylabel("phase (deg)")
+    phase_axes.set_xlabel("frequency (Hz)")
+    for axes in (gain_axes, phase_axes):
+        axes.grid(True, linewidth=0.3)
+    gain_axes.axhline(0, color="grey", linewidth=0.5)
+    gain_axes.legend(fontsize=8)
+    save(fig, "loop_gain_tt.png")
+
+
+def testmode():
+    codes, errors = [], []
+    with open(OUT / "testmode_tt.csv", newline="") as handle:
+        for row in csv.DictReader(handle):
+            codes.append(int(row["code"]))
+            errors.append((float(row["atest_v"]) - float(row["dc_v"])) * 1000 / LSB_MV)
+    if len(codes) != 256:
+        sys.exit(f"plots.py: testmode_tt.csv holds {len(codes)} codes, not 256")
+
+    fig, axes = figure("Test mode at 1 MHz, ATEST against DC, tt", "code", "error (LSB)")
+    axes.plot(codes, errors, linewidth=1)
+    for edge in (-1, 1):
+        axes.axhline(edge, color="grey", linewidth=0.5)
+    save(fig, "testmode_tt.png")
 
 
 if __name__ == "__main__":
@@ -91,3 +149,5 @@ if __name__ == "__main__":
     linearity()
     wakeup()
     step()
+    loop_gain()
+    testmode()
