@@ -50,7 +50,7 @@ on VDD.
      - code, taken on the rising CLK edge
    * - CLK
      - input
-     - clock, 1 MHz in test mode
+     - clock, up to 50 MHz while awake, 1 MHz in test mode
    * - RST_N
      - input
      - asynchronous reset, active low
@@ -200,9 +200,10 @@ excursion of under 2 LSB at code 0 and no overshoot at mid-scale. The wake-up ti
 level, the overshoot at code 128 and the excursion above VREFL at code 0
 are given in section 5.
 
-OUT after PD release at code 128 and tt, with the 0.5 LSB band about the
-final value (wakeup bench run by ``make plots`` at revision 9bd3be8,
-extracted core and the other blocks' schematics):
+OUT after PD release at codes 128 and 0 at tt, against its settled value,
+with the 0.5 LSB band (wakeup and wakezero benches of the run of section 5,
+extracted core, routed sequencer and the other blocks' schematics, drawn by
+``scripts/plots.py``):
 
 .. image:: plots/wakeup_tt.png
    :width: 480
@@ -214,12 +215,15 @@ Conditions are those of section 3, with VREFH 0.8 V and VREFL 0.2 V through
 20 ohm and OUT into 2 pF, at three corners: tt (1.8 V, 27 C), ss (1.62 V,
 -40 C, high resistance and capacitance) and ff (1.98 V, 85 C, low resistance
 and capacitance). The figures below come from one whole run of
-``signoff run signoff/coeda.toml`` of revision 733a317 (``make check`` in
-the working tree, 2026-12-26), which ended SIGNOFF OPEN with only the rows of
-the parts not built yet unmeasured. They come from transistors: the ladder
-core as Magic extracted it from the drawn layout, with each switch's fingers
-joined into one device (section 8), and the drivers, bias, buffer, test mux
-and sequencer from their schematics with estimated wire loads. Each figure is
+``signoff run signoff/coeda.toml`` of revision a238c65 (``make check`` in
+the working tree, 2026-12-26), which ended SIGNOFF PASS. They come from
+transistors: the ladder core as Magic extracted it from the drawn layout,
+with each switch's fingers joined into one device (section 9), the
+sequencer as routed, with the extracted capacitance of every net (section
+10), and the drivers, bias, buffer and test mux from their schematics with
+estimated wire loads. The model rows come from the Verilog-A model
+(section 11), the sequencer's rows from Icarus and the flow's rows from
+OpenROAD. Each figure is
 the worst at its corner, over the ten fixed-seed mismatch samples for the
 linearity rows. A row judged at one corner only has one figure. The table was
 typed out from the run's ``spec/values.csv`` by ``scripts/results_table.py``.
@@ -265,27 +269,27 @@ typed out from the run's ``spec/values.csv`` by ``scripts/results_table.py``.
      - at most 3
      - LSB
    * - power-down release to within 0.5 LSB of the final value at code 128 (wakeup)
-     - 0.72
+     - 0.716
      - 1.08
      - 0.504
      - at most 2
      - us
    * - full-scale rising step to within 0.5 LSB into 2 pF (settle_rise)
-     - 0.349
-     - 0.467
-     - 0.253
+     - 0.346
+     - 0.458
+     - 0.249
      - at most 1
      - us
    * - full-scale falling step to within 0.5 LSB into 2 pF (settle_fall)
-     - 0.346
-     - 0.462
-     - 0.251
+     - 0.345
+     - 0.457
+     - 0.257
      - at most 1
      - us
    * - test mode at 1 MHz, every code at ATEST against its DC value at step end (testmode)
-     - 0.0547
+     - 0.0546
      - 0.206
-     - 0.038
+     - 0.0381
      - at most 1
      - LSB
    * - buffer phase margin into 2 pF (pm_load)
@@ -315,47 +319,47 @@ typed out from the run's ``spec/values.csv`` by ``scripts/results_table.py``.
    * - power-down VDD current with the 1 MHz clock running (idd_pd)
      -
      -
-     - 0.161
+     - 0.166
      - at most 1
      - uA
    * - largest INL difference between the Verilog-A model and the transistors (model_inl)
-     - not measured
-     -
-     -
+     - 0.000448
+     - 0.00213
+     - 0.00825
      - at most 0.15
      - LSB
    * - model ENOB from SINAD, coherently sampled 1024-point sine (model_enob)
-     - not measured
-     -
-     -
+     - 7.95
+     - 7.96
+     - 7.93
      - at least 7.5
      - bits
    * - failed checks of the self-checking sequencer bench (seq_failures)
-     - not measured
+     - 0
      -
      -
      - at most 0
      - count
    * - unknown output bits after reset (seq_reset_x)
-     - not measured
+     - 0
      -
      -
      - at most 0
      - count
    * - worst setup slack over the slow and fast corners (flow_setup)
-     - not measured
+     - 1.89
      -
      -
      - at least 0
      - ns
    * - worst hold slack over the slow and fast corners (flow_hold)
-     - not measured
+     - 0.171
      -
      -
      - at least 0
      - ns
    * - violations after detailed routing (flow_violations)
-     - not measured
+     - 0
      -
      -
      - at most 0
@@ -369,11 +373,11 @@ typed out from the run's ``spec/values.csv`` by ``scripts/results_table.py``.
    * - OUT above its settled level after PD release at code 0 (wake_glitch)
      - 1.15
      - 0.811
-     - 1.69
+     - 1.68
      - at most 2
      - LSB
    * - OUT above its settled level after PD release at code 128 (wake_overshoot)
-     - 0.00295
+     - 0.00367
      - 0
      - 0
      - at most 4
@@ -393,7 +397,7 @@ typed out from the run's ``spec/values.csv`` by ``scripts/results_table.py``.
    * - power-down current from VDD, VREFH and VREFL together, each by magnitude, 1 MHz clock running, RST_N high or low (idd_pd_total)
      -
      -
-     - 0.166
+     - 0.171
      - at most 1
      - uA
 
@@ -406,28 +410,95 @@ same ATEST as one 265 us run to 6.4e-7 LSB (Coeda design failures, section
 3.8). The worst code is 255 at every corner.
 
 In power-down the VDD current rises with the clock rate through the PD
-synchroniser and the clock gate: with CLK at 50 MHz it is 1.38 uA at tt and
-2.96 uA at ff (``idd_pd_50mhz_ua`` of the current bench in the same run),
+synchroniser and the clock gate: with CLK at 50 MHz it is 1.39 uA at tt and
+3.01 uA at ff (``idd_pd_50mhz_ua`` of the current bench in the same run),
 which is why CLK is limited to 1 MHz or stopped in power-down. With RST_N
-held low in power-down the current is 0.159 uA at ff, against 0.161 uA with
+held low in power-down the current is 0.1660 uA at ff, against 0.1662 uA with
 RST_N high. VREFH and VREFL together supply 0.005 uA at ff in power-down.
 The active VDD current at ff is 135 uA in the same bench; the limit is set
 at tt.
 
-INL and DNL at tt, endpoint fit (sweep bench run by ``make plots`` at
-revision 9bd3be8, no mismatch, extracted core and the other blocks'
-schematics):
+The curves below are drawn by ``scripts/plots.py`` from the records of the
+run of section 5, on the extracted core and the other blocks' schematics,
+with the sequencer as routed where the bench has it. ``make plots`` makes
+the same records in runs of its own.
 
-.. image:: plots/linearity_tt.png
+INL and DNL at tt, ss and ff, endpoint fit, without mismatch (the
+transistors' sweep of the model bench at each corner):
+
+.. image:: plots/linearity.png
    :width: 480
 
-Full-scale steps at tt into 2 pF (step bench run by ``make plots`` at
-revision 9bd3be8, extracted core and the other blocks' schematics):
+Full-scale steps at tt into 2 pF (step bench):
 
 .. image:: plots/step_tt.png
    :width: 480
 
-6 Mismatch
+Buffer loop gain and phase at tt with INP at 0.48 V, into 2 pF and into
+2 pF with the tester load through the mux (stability bench):
+
+.. image:: plots/loop_gain_tt.png
+   :width: 480
+
+ATEST against OUT's DC value at every code in test mode at 1 MHz and tt,
+read 10 ns before the clock edge that ends the code (testmode bench):
+
+.. image:: plots/testmode_tt.png
+   :width: 480
+
+6 Digital timing
+================
+
+The sequencer is placed and routed by the kit's stock OpenROAD flow on
+sky130_fd_sc_hd (section 10). Its constraints set the timing that the pins
+need, and the flow meets them at the slow (ss, 1.60 V, 100 C) and fast (ff,
+1.95 V, -40 C) Liberty corners with a 5 % derate on every delay. The times
+below count from the rising CLK edge as it reaches the registers, which is
+the mean arrival of the built clock tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 16 24
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - CLK period while awake
+     - 20
+     -
+     - ns
+   * - CLK period in power-down, or stopped
+     - 1000
+     -
+     - ns
+   * - CODE valid after the previous rising CLK edge
+     -
+     - 10
+     - ns
+   * - CODE hold after the rising CLK edge
+     - 0
+     -
+     - ns
+   * - RST_N rising edge after a rising CLK edge (recovery and removal)
+     - 0
+     - 4
+     - ns
+   * - PD or TEST to D, PDA and TEN
+     -
+     - 5
+     - ns
+
+CODE therefore has a setup time of 10 ns at 50 MHz. RST_N is released in the
+first fifth of the period because it also releases the register that is
+clocked on the falling edge (section 4.2). PD and TEST are asynchronous and
+pass two-flop synchronisers to the registers, so their edges need no
+relation to CLK. A code written while PD is high must stay at the pins from
+the falling edge of PD through the first rising edge that the clock gate
+passes, which is the third rising edge after PD falls (the fourth when PD
+falls close to an edge).
+
+7 Mismatch
 ==========
 
 The unit is res_high_po 5.73 um wide, whose body mismatch in the kit's model
@@ -497,7 +568,7 @@ the function rows hold without mismatch. This is listed in
 ``signoff/pending``, and a buffer with larger input and mirror devices is
 needed to close it.
 
-7 Crossings
+8 Crossings
 ===========
 
 Each block's shortest bench was run once, outside CI, at the
@@ -656,7 +727,7 @@ temperature, so both runs fall outside its 70 % to 130 % window and give no
 start-up time. The buffer and the whole macro meet every row there (table
 above), and the case is listed in ``signoff/pending``.
 
-8 Core layout
+9 Core layout
 =============
 
 The core (coeda_ladder) is drawn by a Magic script. The 41 units lie in one
@@ -723,18 +794,247 @@ The drawn core (``make plots``, KLayout):
 .. image:: plots/coeda_ladder_layout.png
    :width: 480
 
-9 Status
-========
+10 Sequencer
+============
+
+10.1 Verification
+-----------------
+
+The sequencer (rtl/coeda_seq.sv) is checked in Icarus by a self-checking
+testbench, tb/coeda_seq_tb.sv, around the RTL and a SystemVerilog model of
+the analog part that turns D, PDA and TEN into OUT and ATEST levels. The same
+testbench runs again on the netlist that Yosys synthesises from the RTL,
+with the kit's cell models and a unit delay. It runs the sequences below on
+a 50 MHz clock and counts every check that fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Sequence
+     - Checked
+   * - Codes on the rising edge
+     - D and OUT take each of 50 codes (48 drawn with a fixed seed, 255 and
+       0) from the rising edge
+   * - PD raised
+     - D is 0 and OUT at VREFL at once, and the register holds through
+       later edges
+   * - Code written in power-down
+     - the code at the pins when PD falls is on D at once, and the register
+       takes over without a step
+   * - RST_N low in power-down
+     - no gated clock edge while the reset is held, with CLK running
+   * - PD released near a rising edge
+     - PD falls from 4 ns before to 4 ns after the edge in 0.5 ns steps, with
+       CODE changing 2 ns before or after, and D shows the written code, then
+       the next one, never a mix of their bits
+   * - Test sequence
+     - code 0 from TEST, then one code per edge from 0 to 255, then 255 held
+       and DONE set until TEST falls
+   * - Test restarted in power-down
+     - TEST lowered and raised while PD gates the clock, after which the test
+       starts at code 0 with DONE clear
+   * - PD raised in the middle of a test
+     - D forced to 0 and TEN low at once, and the test starting again at code
+       0 after release, also after a PD pulse shorter than the synchroniser
+   * - RST_N during a test
+     - counter, DONE and register cleared, and the test starting again at
+       code 0
+
+A second Icarus test, tb/coeda_seq_reset_tb.sv, applies RST_N with every
+other input in each of its states (PD, TEST, and CLK running or stopped) on
+the RTL and on the synthesised netlist, where every flip-flop starts
+unknown, and counts the output bits that are unknown after the reset. Both
+run as the seq bench of the sign-off configuration (``python3 -m coeda.seq``),
+which also checks that the sequencer's SPICE netlist holds the same
+flip-flops, latches and clock gate as the synthesised one. In the run of
+section 5 the testbench made 17,421 checks on the RTL and as many on the
+netlist with no failure, and no output bit was unknown after reset in 32
+samples on each.
+
+10.2 Implementation
+-------------------
+
+``flow/run.sh`` runs the stock OpenROAD flow on the kit's sky130hd platform
+(configuration in flow/) from the RTL to a routed layout, with the
+constraints of section 6. The clock tree is built on the gated clock alone,
+so that no buffer on CLK switches in power-down. The table gives the flow's
+figures from the run of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 20 10
+
+   * - Figure
+     - Value
+     - Limit
+     - Unit
+   * - Worst setup slack, slow and fast corners
+     - 1.887
+     - at least 0
+     - ns
+   * - Worst hold slack, slow and fast corners
+     - 0.171
+     - at least 0
+     - ns
+   * - Violations after detailed routing
+     - 0
+     - at most 0
+     - count
+   * - Cells without taps
+     - 117
+     -
+     -
+   * - Die area
+     - 4543
+     -
+     - um2
+
+The sequencer that the whole-macro benches simulate is OpenROAD's CDL
+netlist of the routed design (write_cdl with the kit's cell netlists),
+with a capacitor on every net that carries the wire capacitance of the
+flow's own extraction (``flow/netlist.tcl``, made by ``make seq``).
+
+11 Behavioural model
+====================
+
+model/coeda.va is an event-free Verilog-A model of the analog part
+(coeda_analog: network, switches, buffer, power-down and test mux), compiled
+by OpenVAF. Each bit is a smooth function of its input voltage that sets the
+conductances of its two switch branches. The network is written out as its
+41 unit conductances, so the model draws the code-dependent reference
+current through VREFH and VREFL and reproduces the droop across their source
+impedance. The buffer is a static curve (offset, gain and a cubic term about
+mid-span) followed by a slew-limited single pole. PD moves OUT to VREFL, and
+after release the output is held at VREFL until an enable node, rising with
+the wake-up time constant, passes one half.
+
+The model bench (``python3 -m coeda.model``, ``make model`` at tt) measures
+the parameters on transistors at each corner: the unit resistance and both
+switch resistances on the network, the buffer's static curve and the mux
+resistance from a DC sweep, and the slew rate, pole and wake-up time
+constant from transients of the bias and buffer. It then runs the model's
+256-code sweep beside the transistors' sweep bench at the same corner, and
+a coherently sampled sine of 31 cycles in 1024 points at 1 us a sample. The
+table gives the parameters and the figures of the run of section 5. The
+parameters come from the extracted core and the schematics of the other
+blocks. The sweep, INL and ENOB figures marked model come from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14 14
+
+   * - Parameter or figure
+     - tt
+     - ss
+     - ff
+     - Unit
+   * - Unit resistance
+     - 13667
+     - 15088
+     - 12062
+     - ohm
+   * - NMOS switch resistance
+     - 21.6
+     - 23.1
+     - 22.7
+     - ohm
+   * - PMOS switch resistance
+     - 18.6
+     - 31.4
+     - 15.3
+     - ohm
+   * - Buffer offset at mid-span
+     - -0.223
+     - 0.227
+     - -0.735
+     - mV
+   * - Buffer gain
+     - 0.99997
+     - 1.00000
+     - 0.99997
+     -
+   * - Buffer cubic term
+     - 1.47e-06
+     - 7.87e-05
+     - 6.03e-04
+     - 1/V2
+   * - Slew rate
+     - 4.59
+     - 2.91
+     - 7.13
+     - V/us
+   * - Pole time constant
+     - 29.4
+     - 39.2
+     - 22.3
+     - ns
+   * - Wake-up time constant
+     - 774
+     - 1193
+     - 533
+     - ns
+   * - Test mux resistance at 0.7625 V
+     - 158
+     - 598
+     - 109
+     - ohm
+   * - INL, transistors
+     - 0.3328
+     - 0.2975
+     - 0.3853
+     - LSB
+   * - INL, model
+     - 0.3328
+     - 0.2983
+     - 0.3813
+     - LSB
+   * - DNL, model
+     - 0.1396
+     - 0.1338
+     - 0.1573
+     - LSB
+   * - Largest INL difference (model_inl)
+     - 0.0004
+     - 0.0021
+     - 0.0083
+     - LSB
+   * - SINAD, model
+     - 49.60
+     - 49.65
+     - 49.50
+     - dB
+   * - ENOB, model (model_enob)
+     - 7.946
+     - 7.956
+     - 7.930
+     - bits
+
+The model's INL follows the transistors' to within 0.01 LSB at every corner,
+against the 0.15 LSB limit. The ENOB of about 7.9 bits is that of the 8-bit
+quantisation with the model's INL.
+
+The wake-up time constant is taken from the transistors' wake-up and not
+from the bias current, which settles in about 15 ns. OUT is held at VREFL
+for about half a microsecond after release while the wake-up sequence
+(section 4.4) runs, and the model holds it for the same time. A compensation
+capacitor sized for the 2 pF load alone, the planted op-amp fault of the
+sign-off configuration, fails the phase margin into the tester load and
+moves the model's slew rate at tt from 4.6 to 9.5 V/us and its pole from 29
+to 13 ns (model bench on the faulty copy, ``signoff sim`` at tt).
+
+12 Status
+=========
 
 Every block is designed on transistors and meets its rows at tt, ss and ff,
 with the core (network and branch switches) drawn, simulated in every
-whole-macro bench as extracted, and signed off alone as extracted. The Verilog-A model, the sequencer's self-checking
-bench and its OpenROAD flow are not built yet, and the rows that need them
-are listed as pending in the sign-off configuration. These items are open
-and listed there too:
+whole-macro bench as extracted, and signed off alone as extracted. The
+sequencer is verified in Icarus, placed and routed, and simulated from its
+routed netlist. The model meets its agreement row at every corner. These
+items are open and listed in ``signoff/pending``:
 
 - The power-down current with CLK at 50 MHz is over 1 uA (section 5).
 - The bias current at the passives-against-transistors crossings is outside
-  the start-up bench's window (section 7).
+  the start-up bench's window (section 8).
 - Under mismatch the buffer's offset takes the total unadjusted error of
-  some parts over 3 LSB (section 6).
+  some parts over 3 LSB (section 7).

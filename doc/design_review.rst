@@ -44,8 +44,10 @@ run that covers it, named as in the sign-off configuration.
      - high
      - The Verilog-A model writes out the 41 unit conductances and the
        switch branches and carries a cubic buffer curve.
-     - Row model_inl at every corner (model not built yet, listed in
-       ``signoff/pending``).
+     - Row model_inl at every corner (model bench). With the model's
+       switch resistances set near zero the difference reached 0.05 LSB,
+       and with a cubic term of 0.05 per V2 it reached 0.19 LSB, in
+       scratch model sweeps at tt.
    * - R3
      - 20 ohm on each reference gives 0.16 LSB INL and 0.07 LSB DNL at
        28 kohm, more than the plan's shares.
@@ -83,8 +85,13 @@ run that covers it, named as in the sign-off configuration.
      - The plan's run times, multiplied out by corners, samples and
        planted faults, need 120 to 130 CPU minutes, not 60.
      - medium
-     - Budget restated. Faults aim at short benches.
-     - The CI log of each landing.
+     - Budget restated. The planted circuit faults aim at the stability
+       bench (seconds a corner) and the logic fault at the sequencer's
+       Icarus bench.
+     - The CI log of each landing. The whole sign-off of revision a238c65
+       took 25.5 minutes on 8 cores and 199 CPU minutes, most of it in the
+       testmode and current benches, so a 2-core machine would need about
+       100 minutes, over the 90 aimed at.
    * - P1
      - The macro wakes with the bias in its zero state and OUT held near
        VREFL. Timed against the run's own final value, the wake-up and
@@ -115,10 +122,8 @@ run that covers it, named as in the sign-off configuration.
      - medium
      - TEST low or RST_N low clears the TEST synchroniser, the counter
        and DONE asynchronously, and the synchroniser shifts in a 1.
-     - The sequencer's self-checking bench (not built yet, listed in
-       ``signoff/pending``). A scratch Icarus run of the synthesised
-       netlist restarted the test during power-down and saw code 0 and
-       DONE low after release.
+     - Row seq_failures: the sequencer's testbench restarts a test while
+       PD gates the clock, on the RTL and the synthesised netlist.
    * - P4
      - PD is asynchronous but was the enable of the clock gate, whose
        latch can emit a runt pulse when PD falls near a rising edge and
@@ -127,8 +132,10 @@ run that covers it, named as in the sign-off configuration.
      - PD passes a two-flop synchroniser on the free-running clock before
        it reaches the gate's enable. PDA and the forcing of D to 0 still
        follow PD without a clock.
-     - The sequencer's self-checking bench (not built yet), and the wakeup
-       bench, which releases PD between clock edges.
+     - Row seq_failures: the testbench releases PD from 4 ns before to
+       4 ns after a rising edge, and after PD pulses shorter than the
+       synchroniser. The wakeup bench releases PD 3 ns after a rising
+       edge on transistors.
    * - B1
      - The ladder's listed ports have no supply for the gates of the two
        always-on termination switches, which must match a low leg.
@@ -142,7 +149,8 @@ run that covers it, named as in the sign-off configuration.
      - Reset presets the PD synchroniser to its power-down state.
      - The current bench holds RST_N low for part of power-down and
        ``idd_pd`` takes the larger of the two windows. Rows idd_pd and
-       idd_pd_total at ff.
+       idd_pd_total at ff. Row seq_failures counts gated clock edges
+       with RST_N low in power-down.
    * - L2
      - A code written during power-down reached OUT only after the PD
        synchroniser opened the gate, 2.93 us after release.
@@ -152,7 +160,8 @@ run that covers it, named as in the sign-off configuration.
      - The wakeup bench registers code 64 before power-down, presents 128
        during it and releases PD 3 ns after a rising edge. Rows wakeup and
        wake_level at every corner; the bench prints the code on D after
-       release (``wake_code_min``, ``wake_code_max``).
+       release (``wake_code_min``, ``wake_code_max``). Row seq_failures
+       checks D at release for codes written in power-down.
    * - L3
      - The output NMOS, parked at Vgs = 0.2 V, drew 0.50 uA from VREFL at
        ff in power-down, 1.39 uA with VDD.
@@ -213,9 +222,11 @@ run that covers it, named as in the sign-off configuration.
        armed by coupling that a 1 ms ramp makes small; the printed network
        time constant was the 63 % crossing, not the slow mode.
      - low
-     - The sequencer netlist carries estimated wire loads; PD clears the
-       test path, so the test restarts at code 0; the step bench prints the
-       network's own settling times ``t_net_rise_us`` and ``t_net_fall_us``.
-     - The start-up bench with a 1 ms ramp at ss and ff was run at the
-       crossings (datasheet). The PD-in-test sequence waits for the
-       sequencer's self-checking bench, listed in ``signoff/pending``.
+     - The simulated sequencer is the routed netlist with the extracted
+       capacitance of every net; PD clears the test path, so the test
+       restarts at code 0; the step bench prints the network's own
+       settling times ``t_net_rise_us`` and ``t_net_fall_us``.
+     - Every whole-macro bench simulates the routed sequencer (``make
+       seq``). Row seq_failures raises PD in the middle of a test. The
+       start-up bench with a 1 ms ramp at ss and ff was run at the
+       crossings (datasheet).

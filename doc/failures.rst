@@ -191,6 +191,17 @@ PD raised in test mode let the counter take two more gated edges while D was
 forced to 0, so the next code never reached ATEST. PD now clears the test
 path like TEST low, so a test cut by power-down restarts at code 0.
 
+2.3 Clock tree on the free-running clock
+----------------------------------------
+
+With the flow's default clock-tree settings, OpenROAD buffered CLK itself,
+which runs on in power-down to feed the PD synchroniser and the clock gate.
+On the routed netlist the current bench then gave 0.411 uA in power-down at
+tt, against 0.029 uA on the synthesised netlist, and 20.6 uA with CLK at
+50 MHz. The tree is now built on the gated clock alone, with clkbuf_2
+buffers, so CLK drives the synchroniser and the gate directly, and the
+routed netlist gives 0.030 uA at tt and 0.166 uA at ff.
+
 3 Benches and netlists
 ======================
 

@@ -22,7 +22,7 @@ Coeda is an 8-bit voltage-output DAC hard macro on SKY130. It sets the transmit 
 
 ## Results
 
-The table below is the specification table of the whole sign-off run `signoff run signoff/coeda.toml` of revision 733a317 (`make check` in the working tree on this 8-core machine, 2026-12-26, 29.1 minutes and 226 CPU minutes with `signoff/core.toml` beside it; the run ended SIGNOFF OPEN, with only the parts of the next stage failing, and `signoff/core.toml` ended SIGNOFF PASS), copied from its `spec/table.md`. Every figure comes from transistors: the ladder core as Magic extracted it from the drawn layout, with each switch's fingers joined into one device, and the drivers, bias, buffer, test mux and sequencer from their schematics with estimated wire loads; signoff words this as "on the schematic" because those blocks are not drawn yet. The linearity rows are the worst of ten fixed-seed mismatch samples at each corner. The current bench was shortened after this run (revision 9bd3be8) in a part that none of its rows reads, and gives the same figures for them. Rows not measured are listed with their reasons in `signoff/pending`, beside the open items that no row judges: the power-down current with CLK at 50 MHz, the bias current at the passives-against-transistors crossings, the total unadjusted error under mismatch and the parts not built yet.
+The table below is the specification table of the whole sign-off run `signoff run signoff/coeda.toml` of revision a238c65 (`make check` in the working tree on this 8-core machine, 2026-12-26, 25.5 minutes and 199 CPU minutes with `signoff/core.toml` beside it; both ended SIGNOFF PASS), copied from its `spec/table.md`. The analog figures come from transistors: the ladder core as Magic extracted it from the drawn layout, with each switch's fingers joined into one device, the sequencer as routed by OpenROAD with the extracted capacitance of every net, and the drivers, bias, buffer and test mux from their schematics with estimated wire loads; signoff words this as "on the schematic" because those blocks are not drawn. The model rows come from the Verilog-A model with parameters from block runs on transistors at the same corner, the sequencer's rows from Icarus, and the flow's rows from OpenROAD's slow and fast corners. The linearity rows are the worst of ten fixed-seed mismatch samples at each corner. Items that no row judges and that are still open are listed in `signoff/pending`: the power-down current with CLK at 50 MHz, the bias current at the passives-against-transistors crossings and the total unadjusted error under mismatch.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -31,28 +31,28 @@ The table below is the specification table of the whole sign-off run `signoff ru
 | DNL within 0.25 LSB, extracted core | at most 0.25 | 0.23171 | LSB | ff sample 4 | 0.13314 | 0.23171 | met on the schematic (stretch) |
 | total unadjusted error over the function codes, typical corner | at most 3 | 0.34485 | LSB | tt | 0.34485 | 0.34485 | met on the schematic |
 | total unadjusted error over the function codes, every corner | at most 3 | 0.60393 | LSB | ff | 0.23146 | 0.60393 | met on the schematic |
-| power-down release to within 0.5 LSB of the final value at code 128 | at most 2 | 1.0799 | us | ss | 0.50444 | 1.0799 | met on the schematic |
-| full-scale rising step to within 0.5 LSB into 2 pF | at most 1 | 0.46707 | us | ss | 0.25344 | 0.46707 | met on the schematic |
-| full-scale falling step to within 0.5 LSB into 2 pF | at most 1 | 0.46219 | us | ss | 0.25064 | 0.46219 | met on the schematic |
-| test mode at 1 MHz, every code at ATEST against its DC value at step end | at most 1 | 0.20648 | LSB | ss | 0.037968 | 0.20648 | met on the schematic |
+| power-down release to within 0.5 LSB of the final value at code 128 | at most 2 | 1.0791 | us | ss | 0.50389 | 1.0791 | met on the schematic |
+| full-scale rising step to within 0.5 LSB into 2 pF | at most 1 | 0.45834 | us | ss | 0.24881 | 0.45834 | met on the schematic |
+| full-scale falling step to within 0.5 LSB into 2 pF | at most 1 | 0.45692 | us | ss | 0.2571 | 0.45692 | met on the schematic |
+| test mode at 1 MHz, every code at ATEST against its DC value at step end | at most 1 | 0.20627 | LSB | ss | 0.038063 | 0.20627 | met on the schematic |
 | buffer phase margin into 2 pF | at least 55 | 104.66 | deg | ff | 104.66 | 108.08 | met on the schematic |
 | buffer phase margin into 2 pF and the tester load through the mux | at least 55 | 64.178 | deg | ff | 64.178 | 70.084 | met on the schematic |
 | bias within 10 % of its final current after a slow VDD ramp and after PD release | at most 1 | 0.16281 | us | ss | 0.08937 | 0.16281 | met on the schematic |
-| active VDD current, code 128, clock running | at most 120 | 93.679 | uA | tt | 93.679 | 93.679 | met on the schematic |
-| power-down VDD current with the 1 MHz clock running | at most 1 | 0.16059 | uA | ff | 0.16059 | 0.16059 | met on the schematic |
-| largest INL difference between the Verilog-A model and the transistors | at most 0.15 |  | LSB |  |  |  | not measured |
-| model ENOB from SINAD, coherently sampled 1024-point sine | at least 7.5 |  | bits |  |  |  | not measured (stretch) |
-| failed checks of the self-checking sequencer bench | at most 0 |  | count |  |  |  | not measured |
-| unknown output bits after reset | at most 0 |  | count |  |  |  | not measured |
-| worst setup slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| violations after detailed routing | at most 0 |  | count |  |  |  | not measured |
+| active VDD current, code 128, clock running | at most 120 | 93.739 | uA | tt | 93.739 | 93.739 | met on the schematic |
+| power-down VDD current with the 1 MHz clock running | at most 1 | 0.16617 | uA | ff | 0.16617 | 0.16617 | met on the schematic |
+| largest INL difference between the Verilog-A model and the transistors | at most 0.15 | 0.0082513 | LSB | ff | 0.00044845 | 0.0082513 | met on the schematic |
+| model ENOB from SINAD, coherently sampled 1024-point sine | at least 7.5 | 7.9298 | bits | ff | 7.9298 | 7.9557 | met on the schematic (stretch) |
+| failed checks of the self-checking sequencer bench | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
+| unknown output bits after reset | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
+| worst setup slack over the slow and fast corners | at least 0 | 1.8866 | ns | tt | 1.8866 | 1.8866 | met on the schematic |
+| worst hold slack over the slow and fast corners | at least 0 | 0.17077 | ns | tt | 0.17077 | 0.17077 | met on the schematic |
+| violations after detailed routing | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 | OUT settled after wake-up, against the ideal 0.482 V at code 128 | at most 3 | 0.34686 | LSB | ff | 0.053701 | 0.34686 | met on the schematic |
-| OUT above its settled level after PD release at code 0 | at most 2 | 1.6852 | LSB | ff | 0.81133 | 1.6852 | met on the schematic |
-| OUT above its settled level after PD release at code 128 | at most 4 | 0.0029467 | LSB | tt | 0 | 0.0029467 | met on the schematic |
+| OUT above its settled level after PD release at code 0 | at most 2 | 1.6847 | LSB | ff | 0.81097 | 1.6847 | met on the schematic |
+| OUT above its settled level after PD release at code 128 | at most 4 | 0.003672 | LSB | tt | 0 | 0.003672 | met on the schematic |
 | bias current after the supply ramp and after PD release, against its design value at the corner | at most 30 | 0.41743 | % | ss | 0.056897 | 0.41743 | met on the schematic |
 | OUT settled before and after the full-scale steps, against the ideal 0.2 V and 0.7625 V of codes 0 and 255 | at most 3 | 0.60393 | LSB | ff | 0.12263 | 0.60393 | met on the schematic |
-| power-down current from VDD, VREFH and VREFL together, each by magnitude, 1 MHz clock running, RST_N high or low | at most 1 | 0.16567 | uA | ff | 0.16567 | 0.16567 | met on the schematic |
+| power-down current from VDD, VREFH and VREFL together, each by magnitude, 1 MHz clock running, RST_N high or low | at most 1 | 0.17125 | uA | ff | 0.17125 | 0.17125 | met on the schematic |
 
 ## Commands
 
@@ -63,7 +63,7 @@ Two commands set up and run everything on a fresh machine:
 | `make typ` | the function and sweep benches at tt, writing `out/sweep_tt.csv` |
 | `make check` | the OpenROAD flow of the sequencer and its routed SPICE netlist, the Magic layout of the ladder core, the Python tests and `signoff run` on each configuration in `signoff/` |
 
-Further targets are `make corners` (the sweep at tt, ss and ff), `make mc` (300 fixed-seed mismatch samples of the sweep at tt and 30 each at ss and ff, with worst, mean and sigma of DNL, INL, offset, gain error and total unadjusted error in `out/mc_CORNER.txt`) and `make testmode` (all 256 codes at 1 MHz, `out/testmode_tt.csv`; the bench runs its reference sweep and four segments of the transient side by side, five ngspice processes). `make layout` draws the ladder core into `build/layout/coeda_ladder.gds` and writes `build/layout/coeda_ladder_joined.spice`, signoff's extraction of it with each switch's fingers joined into one device, which every bench of `signoff/coeda.toml` simulates; `make core` signs the core off alone with `signoff/core.toml`. The benches of the specification's crossings run outside CI, on the ladder's schematic, with `signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0`. `make plots` redraws the datasheet's curves in `doc/plots/` from tt runs of the sweep, wakeup and step benches, and the picture of the layout with KLayout's Python module. `python3 -m coeda.lin out/sweep_tt.csv` prints INL, DNL, gain and offset of a sweep, and `python3 -m coeda.enob FILE.csv` prints the ENOB of a coherently sampled sine.
+Further targets are `make corners` (the sweep at tt, ss and ff), `make mc` (300 fixed-seed mismatch samples of the sweep at tt and 30 each at ss and ff, with worst, mean and sigma of DNL, INL, offset, gain error and total unadjusted error in `out/mc_CORNER.txt`), `make testmode` (all 256 codes at 1 MHz, `out/testmode_tt.csv`; the bench runs its reference sweep and four segments of the transient side by side, five ngspice processes) and `make model` (the Verilog-A model's bench at tt: parameters from block runs on transistors, the model's INL against the transistors' and the ENOB of a 1024-point sine, written to `out/sine.csv`). `make seq` runs the OpenROAD flow of the sequencer into `build/flow` (`flow/run.sh`) and writes its routed netlist with extracted wire loads to `build/seq/coeda_seq.spice`; `python3 -m coeda.seq` runs the sequencer's Icarus testbench and reset test. `make layout` draws the ladder core into `build/layout/coeda_ladder.gds` and writes `build/layout/coeda_ladder_joined.spice`, signoff's extraction of it with each switch's fingers joined into one device, which every bench of `signoff/coeda.toml` simulates; `make core` signs the core off alone with `signoff/core.toml`. The benches of the specification's crossings run outside CI, on the ladder's schematic, with `signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0`. `make plots` redraws the datasheet's curves in `doc/plots/` from the sweep at three corners and tt runs of the testmode, wakeup, wakezero, step and stability benches, and the picture of the layout with KLayout's Python module. `python3 -m coeda.lin out/sweep_tt.csv` prints INL, DNL, gain and offset of a sweep, and `python3 -m coeda.enob out/sine.csv` prints the ENOB of a coherently sampled sine.
 
 ## Tools
 
