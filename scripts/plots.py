@@ -44,6 +44,18 @@ def figure(title, xlabel, ylabel):
     return fig, axes
 
 
+def panels(title, top_label, bottom_label, xlabel):
+    """Two stacked plots on one x axis."""
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5.0, 4.2), dpi=100, sharex=True)
+    top.set_title(title, fontsize=10)
+    top.set_ylabel(top_label)
+    bottom.set_ylabel(bottom_label)
+    bottom.set_xlabel(xlabel)
+    for axes in (top, bottom):
+        axes.grid(True, linewidth=0.3)
+    return fig, top, bottom
+
+
 def save(fig, name):
     fig.tight_layout()
     fig.savefig(PLOTS / name)
@@ -51,18 +63,12 @@ def save(fig, name):
 
 
 def linearity():
-    fig, (inl_axes, dnl_axes) = plt.subplots(2, 1, figsize=(5.0, 4.2), dpi=100, sharex=True)
+    fig, inl_axes, dnl_axes = panels("INL and DNL, endpoint fit, extracted core", "INL (LSB)", "DNL (LSB)", "code")
     for corner in CORNERS:
         levels = read_columns(OUT / f"sweep_{corner}.csv", "code", "out_v", 256)
         _, inl, dnl = curves(levels)
         inl_axes.plot(range(256), inl, label=corner, linewidth=0.8)
         dnl_axes.plot(range(256), dnl, label=corner, linewidth=0.8)
-    inl_axes.set_title("INL and DNL, endpoint fit, extracted core", fontsize=10)
-    inl_axes.set_ylabel("INL (LSB)")
-    dnl_axes.set_ylabel("DNL (LSB)")
-    dnl_axes.set_xlabel("code")
-    for axes in (inl_axes, dnl_axes):
-        axes.grid(True, linewidth=0.3)
     inl_axes.legend(fontsize=8, ncol=3)
     save(fig, "linearity.png")
 
@@ -112,17 +118,12 @@ def loop_gain():
         sys.exit("plots.py: loop_tt.txt holds no points")
     frequency = [row[0] for row in rows]
 
-    fig, (gain_axes, phase_axes) = plt.subplots(2, 1, figsize=(5.0, 4.2), dpi=100, sharex=True)
+    fig, gain_axes, phase_axes = panels("Buffer loop gain at INP = 0.48 V, tt", "gain (dB)", "phase (deg)",
+                                        "frequency (Hz)")
     gain_axes.semilogx(frequency, [row[1] for row in rows], label="2 pF", linewidth=1)
     gain_axes.semilogx(frequency, [row[5] for row in rows], label="2 pF and tester", linewidth=1)
     phase_axes.semilogx(frequency, [row[3] for row in rows], linewidth=1)
     phase_axes.semilogx(frequency, [row[7] for row in rows], linewidth=1)
-    gain_axes.set_title("Buffer loop gain at INP = 0.48 V, tt", fontsize=10)
-    gain_axes.set_ylabel("gain (dB)")
-    phase_axes.set_ylabel("phase (deg)")
-    phase_axes.set_xlabel("frequency (Hz)")
-    for axes in (gain_axes, phase_axes):
-        axes.grid(True, linewidth=0.3)
     gain_axes.axhline(0, color="grey", linewidth=0.5)
     gain_axes.legend(fontsize=8)
     save(fig, "loop_gain_tt.png")
