@@ -505,7 +505,9 @@ The unit is res_high_po 5.73 um wide, whose body mismatch in the kit's model
 is 0.105 % per unit, and every branch switch is sized to keep its share of
 2R. ``make mc`` runs the sweep bench over fixed-seed mismatch samples of the
 whole analog core (network, switches, drivers, bias and buffer, schematic):
-300 at tt and 30 each at ss and ff. The table gives the largest magnitude,
+300 at tt and 30 each at ss and ff. The figures come from the ``make mc``
+run recorded with revision b496012 on 2026-12-25, before the benches took
+the extracted core, so the network there is its schematic. The table gives the largest magnitude,
 the mean and the standard deviation of each figure over the samples. DNL and
 INL use an endpoint fit, offset is OUT at code 0 against 0.2 V, gain error is
 the endpoint slope against the ideal, and the total unadjusted error is the
