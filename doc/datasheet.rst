@@ -745,8 +745,9 @@ The extracted core is signed off alone by ``signoff run signoff/core.toml``
 (``make core``): zero DRC errors, an LVS match, and DNL of the core with its
 VREFH and VREFL fed through 20 ohm, over ten mismatch samples at each corner.
 
-The table gives the rows of that run (``make core``, extracted core,
-SIGNOFF PASS). The locked row draws
+The table gives the rows of that configuration in the clean-clone CI run of
+revision 0400644 (``signoff run signoff/core.toml`` within ``make check``,
+extracted core, SIGNOFF PASS). The locked row draws
 its samples at tt, and the rows of the project's own repeat them at ss and ff.
 
 .. list-table::
