@@ -27,7 +27,8 @@ import numpy
 
 from . import lin
 from .readers import RecordError, read_columns
-from .testmode import OWN_CELLS, REFERENCE_DECK, BenchError, deck, level_at, read_record, simulate
+from .testmode import (REFERENCE_DECK, BenchError, assemble, deck, level_at, read_record, read_vectors,
+                       simulate)
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -86,37 +87,6 @@ PRINTED = [
     ("tau_wake",  "tau_wake_ns",   1e9),
     ("r_mux",     "r_mux_ohm",     1),
 ]
-
-
-# ------------------------------------------------------------------
-# Records
-# ------------------------------------------------------------------
-
-def read_vectors(path, count, until=None):
-    """Rows (x, y1 .. ycount) of a wrdata record of count vectors, which repeats x before each."""
-    try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise BenchError(f"{path}: {error.strerror}") from None
-    rows = []
-    for number, line in enumerate(lines, start=1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: not a row of numbers: {line[:80]}") from None
-        if len(values) != 2 * count or not all(map(math.isfinite, values)):
-            raise BenchError(f"{path}:{number}: expected {2 * count} finite numbers, found {line[:80]}")
-        if any(values[2 * index] != values[0] for index in range(count)):
-            raise BenchError(f"{path}:{number}: the sweep columns disagree")
-        rows.append((values[0], *values[1::2]))
-    if not rows:
-        raise BenchError(f"{path}: empty record")
-    if until is not None and rows[-1][0] < until:
-        raise BenchError(f"{path}: the record stops at {rows[-1][0]:.4g}, before {until:.4g}")
-    return rows
 
 
 def crossing(rows, level, start, rising):
@@ -301,10 +271,8 @@ def model_card(parameters):
 
 def model_deck(template, header, osdi, parameters, body):
     """The template with its own cells dropped and coeda_analog made of the Verilog-A model."""
-    title, rest = Path(template).read_text().split("\n", 1)
-    rest = OWN_CELLS.sub("", rest)
-    return "\n".join([title, f'.include "{header}"', *WRAPPER, model_card(parameters), rest, *body,
-                      ".control", f"pre_osdi {osdi}", ".endc", ".end", ""])
+    head = [f'.include "{header}"', *WRAPPER, model_card(parameters)]
+    return assemble(template, head, [*body, ".control", f"pre_osdi {osdi}", ".endc"])
 
 
 def write(folder, name, text):

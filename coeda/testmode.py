@@ -21,6 +21,7 @@ testmode.csv (code, atest_v, dc_v). It exits non-zero when a simulation fails or
 record is short.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -108,13 +109,18 @@ def preset(netlist, code):
     return lines
 
 
-def deck(template, header, netlist, body):
-    """The template's title, the corner's models, the cells (with the kit's logic cells that
-    coeda_seq uses) and the levels above them, the template, then body."""
+def assemble(template, head, body):
+    """The template's title, head, the template without its own cells, then body."""
     title, rest = Path(template).read_text().split("\n", 1)
     rest = OWN_CELLS.sub("", rest)
+    return "\n".join([title, *head, rest, *body, ".end", ""])
+
+
+def deck(template, header, netlist, body):
+    """The template with the corner's models, the cells (with the kit's logic cells that
+    coeda_seq uses) and the levels above them."""
     includes = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{UPPER_CELLS}"']
-    return "\n".join([title, *includes, rest, *body, ".end", ""])
+    return assemble(template, includes, body)
 
 
 def control(record, analysis, vector):
@@ -159,24 +165,36 @@ def simulate(folder, decks):
         raise BenchError(f"ngspice failed: {', '.join(failed)}; see the logs in {folder}")
 
 
-def read_record(path, until):
-    """Rows of (time, value) that wrdata wrote, reaching until."""
-    rows = []
+def read_vectors(path, count, until=None):
+    """Rows (x, y1 .. ycount) of a wrdata record of count vectors, which repeats x before each."""
     try:
         lines = Path(path).read_text().split("\n")
     except OSError as error:
         raise BenchError(f"{path}: {error.strerror}") from None
+    rows = []
     for number, line in enumerate(lines, start=1):
         words = line.split()
         if not words:
             continue
         try:
-            rows.append((float(words[0]), float(words[1])))
-        except (ValueError, IndexError):
-            raise BenchError(f"{path}:{number}: not a pair of numbers: {line[:80]}") from None
-    if not rows or rows[-1][0] < until:
-        raise BenchError(f"{path}: the transient stops before {until:.4g} s")
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a row of numbers: {line[:80]}") from None
+        if len(values) != 2 * count or not all(map(math.isfinite, values)):
+            raise BenchError(f"{path}:{number}: expected {2 * count} finite numbers, found {line[:80]}")
+        if any(values[2 * index] != values[0] for index in range(count)):
+            raise BenchError(f"{path}:{number}: the sweep columns disagree")
+        rows.append((values[0], *values[1::2]))
+    if not rows:
+        raise BenchError(f"{path}: empty record")
+    if until is not None and rows[-1][0] < until:
+        raise BenchError(f"{path}: the record stops before {until:.4g}, at {rows[-1][0]:.4g}")
     return rows
+
+
+def read_record(path, until):
+    """Rows of (time, value) that wrdata wrote, reaching until."""
+    return read_vectors(path, 1, until)
 
 
 def level_at(rows, time):
