@@ -235,22 +235,18 @@ def main():
         # The RTL places kit cells by hand (the clock gate and the wake
         # latches), so the kit's models are compiled with both designs.
         designs = [("rtl", RTL), ("netlist", netlist)]
-        failures, reset_x = 0, 0
+        tests = [("bench", BENCH, bench_figures, "checks", "failed"),
+                 ("reset", RESET_TEST, reset_figures, "samples", "unknown output bits")]
+        totals = {"bench": 0, "reset": 0}
         lines = [f"{spice}: {MODULE} holds the {flops} storage cells of the synthesised netlist"]
-        for design_name, design in designs:
-            name = f"bench_{design_name}"
-            text = simulate(folder, name, design, BENCH, models)
-            checks, misses = bench_figures(text, f"{name}.log")
-            failures += misses
-            lines += reported(text, name)
-            lines.append(f"{name}: {checks} checks, {misses} failed")
-        for design_name, design in designs:
-            name = f"reset_{design_name}"
-            text = simulate(folder, name, design, RESET_TEST, models)
-            samples, unknown = reset_figures(text, f"{name}.log")
-            reset_x += unknown
-            lines += reported(text, name)
-            lines.append(f"{name}: {samples} samples, {unknown} unknown output bits")
+        for kind, source, figures, counted, missed in tests:
+            for design_name, design in designs:
+                name = f"{kind}_{design_name}"
+                text = simulate(folder, name, design, source, models)
+                made, misses = figures(text, f"{name}.log")
+                totals[kind] += misses
+                lines += reported(text, name)
+                lines.append(f"{name}: {made} {counted}, {misses} {missed}")
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         print(f"run folder: {folder}", file=sys.stderr)
@@ -258,8 +254,8 @@ def main():
 
     print(f"run folder: {folder}")
     print("\n".join(lines))
-    print(f"failures = {failures}")
-    print(f"reset_x = {reset_x}")
+    print(f"failures = {totals['bench']}")
+    print(f"reset_x = {totals['reset']}")
 
 
 if __name__ == "__main__":
