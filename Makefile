@@ -107,7 +107,6 @@ plots: corners testmode layout
 	  $(SIM) $$bench --corner tt | tee out/$${bench}_tt.log || exit 1; \
 	  cp $(RUNS)/coeda.sim.$$bench/spec/$$bench/tt/$$record out/$${bench}_tt.txt || exit 1; \
 	done
-	mv out/stability_tt.txt out/loop_tt.txt
 	$(PYTHON) scripts/plots.py
 	$(KLAYOUT_PYTHON) scripts/layout_png.py
 

@@ -109,13 +109,13 @@ def step():
 
 def loop_gain():
     rows = []
-    for line in (OUT / "loop_tt.txt").read_text().splitlines():
+    for line in (OUT / "stability_tt.txt").read_text().splitlines():
         fields = line.split()
         if len(fields) != 8:
-            sys.exit(f"plots.py: loop_tt.txt: expected eight columns, got {line!r}")
+            sys.exit(f"plots.py: stability_tt.txt: expected eight columns, got {line!r}")
         rows.append([float(field) for field in fields])
     if not rows:
-        sys.exit("plots.py: loop_tt.txt holds no points")
+        sys.exit("plots.py: stability_tt.txt holds no points")
     frequency = [row[0] for row in rows]
 
     fig, gain_axes, phase_axes = panels("Buffer loop gain at INP = 0.48 V, tt", "gain (dB)", "phase (deg)",
