@@ -17,7 +17,8 @@ network voltage onto OUT. The output spans 0.2 to 0.7625 V with the
 references at 0.8 V and 0.2 V, and one LSB is 0.6 V / 272 = 2.206 mV.
 
 The network is built from a single unit resistor (res_high_po, 5.73 um wide
-and 240 um long, about 13.7 kohm at tt, from an ngspice operating point of one unit on the kit's model at 0.5 V). Two 4-bit R-2R ladders, each
+and 240 um long, 13.67 kohm at tt as the model bench measures it on the
+extracted core in the run of section 5). Two 4-bit R-2R ladders, each
 terminated in 2R, are joined by a series resistor Rs of 15 units, so the LSB
 ladder is divided by 17 and full scale is 255/272 of the reference span. Each
 leg has an NMOS switch to VREFL and a low-threshold PMOS switch to VREFH whose
@@ -575,7 +576,8 @@ needed to close it.
 
 Each block's shortest bench was run once, outside CI, at the
 specification's crossings (``signoff sim crossings/crossings.toml BENCH
---corner NAME --samples 0``, schematic, no mismatch), with the locked rows and
+--corner NAME --samples 0``, schematic, no mismatch, runs recorded with
+revision 1bfdfd1 on 2026-12-25), with the locked rows and
 the rows of section 5 judged there. The crossings are slow and cold at high
 supply (ss_cold_high: ss, -40 C, 1.98 V, high R and C), fast and hot at low
 supply (ff_hot_low: ff, 85 C, 1.62 V, low R and C), and passives against
@@ -739,7 +741,10 @@ side of the centre, so every leg shares the array's centroid. The LSB ladder
 and Rs lie outside it. Below the array a row of ten PMOS columns (the eight
 branch switches and two dummies) sits in one n-well at VREFH, with the NMOS
 switches and the two always-on termination NMOS beside them. The core
-measures about 107,000 um2, and Magic extracts 3.1 pF of wiring capacitance.
+measures about 107,000 um2 (``coeda_ladder.area_um2`` of the core's sign-off
+run in the CI of revision 0400644), and Magic extracts 3.1 pF of wiring
+capacitance (the sum of the capacitors in ``signoff extract``'s netlist,
+made by ``make layout`` at revision 0400644).
 
 The extracted core is signed off alone by ``signoff run signoff/core.toml``
 (``make core``): zero DRC errors, an LVS match, and DNL of the core with its
@@ -789,10 +794,12 @@ with nf fingers and the junction areas summed by net. signoff/coeda.toml names
 that netlist as the core's extraction, and signoff checks it against the
 schematic and against Magic's capacitance. Without mismatch at tt the sweep
 bench gives DNL 0.1396 LSB and INL 0.3328 LSB on the joined extraction
-(``signoff sim signoff/coeda.toml sweep --corner tt --samples 0``), and
-0.140 LSB and 0.333 LSB on the unjoined one in an earlier run.
+(``signoff sim signoff/coeda.toml sweep --corner tt --samples 0``, recorded
+with revision fc9c531), and 0.140 LSB and 0.333 LSB on the unjoined one in
+an earlier run of the same command.
 
-The drawn core (``make plots``, KLayout):
+The drawn core (``scripts/layout_png.py`` with KLayout on the GDS of
+``make layout`` at revision 0400644, which gives this picture byte for byte):
 
 .. image:: plots/coeda_ladder_layout.png
    :width: 480
