@@ -744,7 +744,7 @@ switches and the two always-on termination NMOS beside them. The core
 measures about 107,000 um2 (``coeda_ladder.area_um2`` of the core's sign-off
 run in the CI of revision 0400644), and Magic extracts 3.1 pF of wiring
 capacitance (the sum of the capacitors in ``signoff extract``'s netlist,
-made by ``make layout`` at revision 0400644).
+made by ``make layout`` at revision a238c65).
 
 The extracted core is signed off alone by ``signoff run signoff/core.toml``
 (``make core``): zero DRC errors, an LVS match, and DNL of the core with its
@@ -799,7 +799,7 @@ with revision fc9c531), and 0.140 LSB and 0.333 LSB on the unjoined one in
 an earlier run of the same command.
 
 The drawn core (``scripts/layout_png.py`` with KLayout on the GDS of
-``make layout`` at revision 0400644, which gives this picture byte for byte):
+``make layout`` at revision a238c65, which gives this picture byte for byte):
 
 .. image:: plots/coeda_ladder_layout.png
    :width: 480
