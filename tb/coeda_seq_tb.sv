@@ -221,6 +221,13 @@ module coeda_seq_tb;
         CODE = code;
     endtask
 
+    // Register a code, then raise TEST in the low phase
+    task automatic start_test(input logic [7:0] code);
+        write_code("before the test", code);
+        low_phase;
+        TEST = 1'b1;
+    endtask
+
     // Check the test counter over a number of rising edges, where the
     // first edges only fill the TEST synchroniser.
     task automatic run_test(input string where, input int fill, input int edges);
@@ -475,9 +482,7 @@ module coeda_seq_tb;
 
     task automatic test_sequence;
         begin_sequence("test sequence from code 0 to 255");
-        write_code("before the test", 8'd119);
-        low_phase;
-        TEST = 1'b1;
+        start_test(8'd119);
         #(SETTLE);
         expect_test("TEST raised", 8'd0, 1'b0);
         run_test("test", 2, 2 + 255 + 1 + 8);
@@ -490,9 +495,7 @@ module coeda_seq_tb;
 
     task automatic test_restarted_in_power_down;
         begin_sequence("test restarted while PD gates the clock");
-        write_code("before the test", 8'd33);
-        low_phase;
-        TEST = 1'b1;
+        start_test(8'd33);
         run_test("first test", 2, 2 + 255 + 1 + 2);
         low_phase;
         PD = 1'b1;
@@ -524,9 +527,7 @@ module coeda_seq_tb;
 
     task automatic power_down_during_test;
         begin_sequence("PD raised in the middle of a test");
-        write_code("before the test", 8'd5);
-        low_phase;
-        TEST = 1'b1;
+        start_test(8'd5);
         run_test("test before PD", 2, 2 + 100);
 
         // long power-down, raised while CLK is high
@@ -566,9 +567,7 @@ module coeda_seq_tb;
 
     task automatic reset_during_test;
         begin_sequence("RST_N during a test");
-        write_code("before the test", 8'd240);
-        low_phase;
-        TEST = 1'b1;
+        start_test(8'd240);
         run_test("test before reset", 2, 2 + 60);
         low_phase;
         RST_N = 1'b0;
