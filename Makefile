@@ -8,6 +8,8 @@ SHELL   := /bin/bash
 CONFIG  := signoff/coeda.toml
 SIM     := signoff sim $(CONFIG)
 SEQ     := build/seq/coeda_seq.spice
+COSIM   := build/seq/coeda_seq.vvp
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 LADDER  := build/layout/coeda_ladder.gds
 JOINED  := build/layout/coeda_ladder_joined.spice
 RUNS    := build/signoff
@@ -22,14 +24,20 @@ all: seq layout
 # Sources to netlists
 # ------------------------------------------------------------------
 
-seq: $(SEQ)
+seq: $(SEQ) $(COSIM)
 
-# The routed sequencer with its extracted wire loads, from the OpenROAD
-# flow in build/flow
+# The routed sequencer with its extracted wire loads, and its gate-level
+# netlist for the long test-mode run, from the OpenROAD flow in build/flow
 $(SEQ): rtl/coeda_seq.sv $(wildcard flow/*)
 	bash flow/run.sh
 	mkdir -p build/seq
 	cp build/flow/coeda_seq.spice $@
+	cp build/flow/results/sky130hd/coeda_seq/base/6_final.v build/seq/coeda_seq.v
+
+# The same routed block for d_cosim, in Icarus with the kit's cell models
+$(COSIM): $(SEQ) tb/coeda_seq_cosim.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s coeda_seq_cosim -o $@ tb/coeda_seq_cosim.sv \
+	  build/seq/coeda_seq.v $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
 gds: $(LADDER)
 

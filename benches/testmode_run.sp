@@ -1,11 +1,11 @@
-Coeda test mode at 1 MHz, one segment of the 256 codes
+Coeda test mode at 1 MHz, one segment of codes on transistors
 
 * ------------------------------------------------------------------
 * testmode_run.sp   The whole macro stepping through test mode
 * ------------------------------------------------------------------
 * coeda.testmode adds the corner's models and the cells after the title
 * line, and after this text the segment's parameters, the counter's
-* preset and the transient, then runs the segments side by side.
+* preset and the transient.
 *
 * preset = 0: the first segment. The supply ramps, RST_N is released and
 * TEST rises at 5.5 us, code 0 is presented at once, the synchroniser lets
