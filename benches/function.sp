@@ -63,6 +63,8 @@ CLOAD  out    0      2p
 RATE   atest  0      1meg
 CATE   atest  0      24p
 
+.option klu
+
 .control
 save v(out)
 tran 20n 29u

@@ -4,7 +4,7 @@ Coeda full-scale step both ways into 2 pF
 * step.sp   Settling of code 0 to 255 and back
 * ------------------------------------------------------------------
 
-.include ../cells/coeda.spice
+.include ../cells/coeda_cosim.spice
 
 * ------------------------------------------------------------------
 * Supplies and references
@@ -43,10 +43,12 @@ RC0    scode  code0  1k
 * Macro and loads
 * ------------------------------------------------------------------
 
-XDUT   vdd 0 vrefh vrefl clk rst_n pd test code7 code6 code5 code4 code3 code2 code1 code0 out atest done coeda
+XDUT   vdd 0 vrefh vrefl clk rst_n pd test code7 code6 code5 code4 code3 code2 code1 code0 out atest done coeda_cosim
 CLOAD  out    0      2p
 RATE   atest  0      1meg
 CATE   atest  0      24p
+
+.option klu
 
 .control
 save v(out) v(xdut.xanalog.vlad)

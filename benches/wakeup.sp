@@ -53,6 +53,8 @@ CLOAD  out    0      2p
 RATE   atest  0      1meg
 CATE   atest  0      24p
 
+.option klu
+
 .control
 save v(out) v(vdd)
 save v(xdut.d7) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)

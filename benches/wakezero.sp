@@ -4,7 +4,7 @@ Coeda wake-up glitch at code 0
 * wakezero.sp   Excursion of OUT after PD release at code 0
 * ------------------------------------------------------------------
 
-.include ../cells/coeda.spice
+.include ../cells/coeda_cosim.spice
 
 * ------------------------------------------------------------------
 * Supplies and references
@@ -44,7 +44,7 @@ RC0    slow   code0  1k
 * Macro and loads
 * ------------------------------------------------------------------
 
-XDUT   vdd 0 vrefh vrefl clk rst_n pd test code7 code6 code5 code4 code3 code2 code1 code0 out atest done coeda
+XDUT   vdd 0 vrefh vrefl clk rst_n pd test code7 code6 code5 code4 code3 code2 code1 code0 out atest done coeda_cosim
 CLOAD  out    0      2p
 RATE   atest  0      1meg
 CATE   atest  0      24p
@@ -52,6 +52,8 @@ CATE   atest  0      24p
 * The maximum step is 20 ns, as in the benches with a 20 ns print step.
 * The 5 ns that the print step set before cost the run about twice the
 * time, and moved wake_glitch_lsb by no more than 0.004 LSB at any corner.
+.option klu
+
 .control
 save v(out)
 tran 5n 24u 0 20n
