@@ -7,6 +7,9 @@ Every unit resistor is one conductance, proportional to its width over its lengt
 switch is a resistance ron when on and open when off: G low turns the PMOS to VREFH on, G high
 the NMOS to VREFL. Gates tied to VDD are always on. Devices whose terminals all sit on one
 node are dummies and are left out. Voltages are fractions of the reference span, VREFL = 0.
+
+With --sigma, every unit resistor takes its own normal draw of mismatch and the references
+are fed through a source resistance. The run prints the spread of DNL and INL over the samples.
 """
 
 import argparse
@@ -15,8 +18,12 @@ from pathlib import Path
 
 import numpy
 
+from . import lin
+
 LADDER = Path(__file__).resolve().parent.parent / "cells" / "coeda_ladder.spice"
 FIXED = {"VREFL": 0.0, "VREFH": 1.0}
+UNIT_OHMS = 13.67e3
+SOURCE_OHMS = 20.0
 
 
 def read_ladder(path=LADDER):
@@ -105,13 +112,119 @@ def figures(path=LADDER, ron=0.0):
     }
 
 
+def legs(factors, ron=0.0, path=LADDER):
+    """(weights, admittance) of the bit legs, each drawn as a port behind its switch.
+
+    factors holds one row of resistor scale factors per sample, in netlist order. weights[s, k]
+    is VLAD with leg k at 1 and the other legs and VREFL at 0. admittance[s] is the short-circuit
+    admittance matrix of the legs, in units of 1/R.
+    """
+    resistors, switches = read_ladder(path)
+    factors = numpy.atleast_2d(numpy.asarray(factors, dtype=float))
+    if factors.shape[1] != len(resistors):
+        raise ValueError(f"{factors.shape[1]} factors for {len(resistors)} resistors")
+    unit_length = resistors[0][2]
+
+    # switches as ports
+    bits = sorted({int(gate[1:]) for _, _, gate, _ in switches if gate != "VDD"})
+    ports = [f"LEG{bit}" for bit in bits] + ["VREFL"]
+    alias, extra = {}, {}
+    for drain, source, gate, kind in switches:
+        if gate == "VDD" and kind != "n":
+            continue
+        port = "VREFL" if gate == "VDD" else f"LEG{gate[1:]}"
+        if ron:
+            extra[drain] = port
+        else:
+            alias[drain] = port
+
+    # branch incidence
+    ends = [(alias.get(a, a), alias.get(b, b)) for a, b, _ in resistors] + list(extra.items())
+    nodes = sorted({node for pair in ends for node in pair} - set(ports)) + ports
+    incidence = numpy.zeros((len(ends), len(nodes)))
+    for row, (a, b) in enumerate(ends):
+        incidence[row, nodes.index(a)] += 1
+        incidence[row, nodes.index(b)] -= 1
+    conductance = numpy.empty((len(factors), len(ends)))
+    lengths = numpy.array([length for *_, length in resistors])
+    conductance[:, :len(resistors)] = unit_length / (lengths * factors)
+    conductance[:, len(resistors):] = 1 / ron if ron else 0.0
+    matrix = numpy.einsum("bi,sb,bj->sij", incidence, conductance, incidence)
+
+    # reduction to the ports
+    inner = len(nodes) - len(ports)
+    inside = numpy.linalg.solve(matrix[:, :inner, :inner], matrix[:, :inner, inner:])
+    weights = -inside[:, nodes.index("VLAD"), :len(bits)]
+    admittance = matrix[:, inner:, inner:] - matrix[:, inner:, :inner] @ inside
+    return weights, admittance[:, :len(bits), :len(bits)]
+
+
+def transfer(factors, ron=0.0, source_ohms=SOURCE_OHMS, unit_ohms=UNIT_OHMS, path=LADDER):
+    """VLAD for every code, in units of the span between the ideal sources, one row per sample."""
+    if unit_ohms <= 0 or source_ohms < 0 or ron < 0:
+        raise ValueError("unit_ohms must be positive, source_ohms and ron not negative")
+    weights, admittance = legs(factors, ron, path)
+    count = weights.shape[1]
+    drive = (numpy.arange(2 ** count)[:, None] >> numpy.arange(count)) & 1
+
+    # reference current through both source resistances
+    source = source_ohms / unit_ohms
+    load = numpy.einsum("ck,skj,cj->sc", drive, admittance, drive)
+    current = load / (1 + 2 * source * load)
+    return source * current + (1 - 2 * source * current) * (weights @ drive.T)
+
+
+def draw_factors(sigma, samples, seed, units):
+    if sigma < 0 or samples < 1:
+        raise ValueError("sigma must not be negative and samples must be at least 1")
+    return 1 + sigma * numpy.random.default_rng(seed).standard_normal((samples, units))
+
+
+def mismatch(sigma, samples=1000, seed=1, ron=0.0, source_ohms=SOURCE_OHMS, unit_ohms=UNIT_OHMS,
+             path=LADDER):
+    """(dnl, inl) of each sample in LSB, largest magnitude of the endpoint fit. sigma is a fraction."""
+    factors = draw_factors(sigma, samples, seed, len(read_ladder(path)[0]))
+    levels = transfer(factors, ron, source_ohms, unit_ohms, path)
+    results = [lin.linearity(row.tolist(), 0.0, 1.0) for row in levels]
+    dnl = numpy.array([result["dnl_lsb"] for result in results])
+    inl = numpy.array([result["inl_lsb"] for result in results])
+    return dnl, inl
+
+
+def spread(dnl, inl):
+    result = {}
+    for name, values in (("dnl", dnl), ("inl", inl)):
+        result[f"{name}_median_lsb"] = numpy.median(values)
+        result[f"{name}_p99_7_lsb"] = numpy.percentile(values, 99.7)
+        result[f"{name}_worst_lsb"] = numpy.max(values)
+    result["dnl_over_05_share"] = numpy.mean(dnl > 0.5)
+    result["dnl_over_025_share"] = numpy.mean(dnl > 0.25)
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m coeda.network", description=__doc__.split("\n")[0])
     parser.add_argument("netlist", nargs="?", default=str(LADDER))
     parser.add_argument("--ron", type=float, default=0.0, help="switch resistance in units of R")
+    parser.add_argument("--sigma", type=float, help="unit resistor mismatch, percent")
+    parser.add_argument("--samples", type=int, default=1000)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--source-ohms", type=float, default=SOURCE_OHMS, help="feed of each reference")
+    parser.add_argument("--unit-ohms", type=float, default=UNIT_OHMS)
     args = parser.parse_args(argv)
-    for name, value in figures(args.netlist, args.ron).items():
-        print(f"{name} = {value:.9g}")
+    if args.sigma is None:
+        for name, value in figures(args.netlist, args.ron).items():
+            print(f"{name} = {value:.9g}")
+        return
+
+    try:
+        dnl, inl = mismatch(args.sigma / 100, args.samples, args.seed, args.ron, args.source_ohms,
+                            args.unit_ohms, args.netlist)
+    except ValueError as error:
+        parser.error(str(error))
+    print(f"samples = {args.samples}")
+    for name, value in spread(dnl, inl).items():
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":
