@@ -20,20 +20,21 @@ RREFL  refl   vrefl  20
 * Clock, reset, codes and power-down
 * ------------------------------------------------------------------
 
-* Code 64 is registered before PD rises at 7.5 us. Code 128 is presented
-* at 12.5 us, while the clock is gated, so the register still holds 64
-* when PD falls. PD falls at 28.003 us, 3 ns after a rising clock edge,
-* which is where a gate enabled by PD itself would cut a runt pulse.
+* Code 64 is registered before PD rises at 4.5 us. Code 128 is presented
+* at 9.5 us, while the clock is gated, so the register still holds 64
+* when PD falls. PD falls at 25.003 us, after a 20.5 us sleep and 3 ns
+* after a rising clock edge, which is where a gate enabled by PD itself
+* would cut a runt pulse.
 VCLK   sclk   0      PULSE(0 {vdd} 1u 1n 1n 0.499u 1u)
 RCLK   sclk   clk    1k
 VRST   srst   0      PWL(0 0 2.3u 0 2.301u {vdd})
 RRST   srst   rst_n  1k
-VPD    spd    0      PWL(0 0 7.5u 0 7.501u {vdd} 28.003u {vdd} 28.004u 0)
+VPD    spd    0      PWL(0 0 4.5u 0 4.501u {vdd} 25.003u {vdd} 25.004u 0)
 RPD    spd    pd     1k
 VTEST  stest  0      0
 RTEST  stest  test   1k
-VNEW   snew   0      PWL(0 0 12.5u 0 12.501u {vdd})
-VOLD   sold   0      PWL(0 {vdd} 12.5u {vdd} 12.501u 0)
+VNEW   snew   0      PWL(0 0 9.5u 0 9.501u {vdd})
+VOLD   sold   0      PWL(0 {vdd} 9.5u {vdd} 9.501u 0)
 VLOW   slow   0      0
 RC7    snew   code7  1k
 RC6    sold   code6  1k
@@ -58,15 +59,15 @@ CATE   atest  0      24p
 .control
 save v(out) v(vdd)
 save v(xdut.d7) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
-tran 10n 38u
+tran 10n 32u
 let lsb = 0.6 / 272
-let release = 28.003e-6
-let window_end = 38e-6
+let release = 25.003e-6
+let window_end = 32e-6
 
 * Output levels
-meas tran asleep avg v(out) from=27u to=28u
-meas tran final avg v(out) from=37u to=38u
-meas tran peak max v(out) from=28.003u to=33u
+meas tran asleep avg v(out) from=24u to=25u
+meas tran final avg v(out) from=31u to=32u
+meas tran peak max v(out) from=25.003u to=30u
 let band = abs(v(out) - final) gt 0.5 * lsb
 let awake = time gt release
 let last_out = vecmax(band * awake * time)

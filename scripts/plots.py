@@ -82,7 +82,7 @@ def settled(times, values, start, stop, name):
 
 def wakeup():
     # Release times and settling windows as in the wakeup and wakezero benches
-    runs = [("wakeup_tt.txt", "code 128", 28.003e-6, 37e-6, 38e-6),
+    runs = [("wakeup_tt.txt", "code 128", 25.003e-6, 31e-6, 32e-6),
             ("wakezero_tt.txt", "code 0", 18.003e-6, 23e-6, 24e-6)]
 
     fig, axes = figure("Wake-up, tt", "time after PD falls (us)", "OUT - final (LSB)")
