@@ -36,15 +36,15 @@ RTEST  stest  test   1k
 * ------------------------------------------------------------------
 
 * Each code is applied on a falling clock edge (4.5 us, then every
-* 3 us) and registered on the next rising one.
-VC7    sc7    0      PWL(0 0 19.5u 0 19.501u {vdd})
-VC6    sc6    0      PWL(0 0 16.5u 0 16.501u {vdd} 19.5u {vdd} 19.501u 0 22.5u 0 22.501u {vdd})
-VC5    sc5    0      PWL(0 0 16.5u 0 16.501u {vdd} 19.5u {vdd} 19.501u 0 22.5u 0 22.501u {vdd})
-VC4    sc4    0      PWL(0 0 13.5u 0 13.501u {vdd} 19.5u {vdd} 19.501u 0 22.5u 0 22.501u {vdd})
-VC3    sc3    0      PWL(0 0 10.5u 0 10.501u {vdd} 13.5u {vdd} 13.501u 0 16.5u 0 16.501u {vdd} 19.5u {vdd} 19.501u 0 22.5u 0 22.501u {vdd})
-VC2    sc2    0      PWL(0 0 10.5u 0 10.501u {vdd} 13.5u {vdd} 13.501u 0 16.5u 0 16.501u {vdd} 19.5u {vdd} 19.501u 0 22.5u 0 22.501u {vdd})
-VC1    sc1    0      PWL(0 0 10.5u 0 10.501u {vdd} 13.5u {vdd} 13.501u 0 16.5u 0 16.501u {vdd} 19.5u {vdd} 19.501u 0 22.5u 0 22.501u {vdd})
-VC0    sc0    0      PWL(0 0 7.5u 0 7.501u {vdd} 13.5u {vdd} 13.501u 0 16.5u 0 16.501u {vdd} 19.5u {vdd} 19.501u 0 25.5u 0 25.501u {vdd})
+* 2 us), registered on the next rising one and read 1.4 us later.
+VC7    sc7    0      PWL(0 0 14.5u 0 14.501u {vdd})
+VC6    sc6    0      PWL(0 0 12.5u 0 12.501u {vdd} 14.5u {vdd} 14.501u 0 16.5u 0 16.501u {vdd})
+VC5    sc5    0      PWL(0 0 12.5u 0 12.501u {vdd} 14.5u {vdd} 14.501u 0 16.5u 0 16.501u {vdd})
+VC4    sc4    0      PWL(0 0 10.5u 0 10.501u {vdd} 14.5u {vdd} 14.501u 0 16.5u 0 16.501u {vdd})
+VC3    sc3    0      PWL(0 0 8.5u 0 8.501u {vdd} 10.5u {vdd} 10.501u 0 12.5u 0 12.501u {vdd} 14.5u {vdd} 14.501u 0 16.5u 0 16.501u {vdd})
+VC2    sc2    0      PWL(0 0 8.5u 0 8.501u {vdd} 10.5u {vdd} 10.501u 0 12.5u 0 12.501u {vdd} 14.5u {vdd} 14.501u 0 16.5u 0 16.501u {vdd})
+VC1    sc1    0      PWL(0 0 8.5u 0 8.501u {vdd} 10.5u {vdd} 10.501u 0 12.5u 0 12.501u {vdd} 14.5u {vdd} 14.501u 0 16.5u 0 16.501u {vdd})
+VC0    sc0    0      PWL(0 0 6.5u 0 6.501u {vdd} 10.5u {vdd} 10.501u 0 12.5u 0 12.501u {vdd} 14.5u {vdd} 14.501u 0 18.5u 0 18.501u {vdd})
 RC7    sc7    code7  1k
 RC6    sc6    code6  1k
 RC5    sc5    code5  1k
@@ -67,7 +67,7 @@ CATE   atest  0      24p
 
 .control
 save v(out)
-tran 20n 29u
+tran 20n 21u
 let lsb = 0.6 / 272
 let codes = vector(8)
 let codes[1] = 1
@@ -80,7 +80,7 @@ let codes[7] = 255
 let worst = 0
 let index = 0
 while index < 8
-  let sample = 7.4e-6 + 3e-6 * index
+  let sample = 6.4e-6 + 2e-6 * index
   meas tran level find v(out) at=$&sample
   let thiscode = codes[index]
   let error = abs(level - 0.2 - thiscode * lsb) / lsb
