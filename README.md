@@ -63,11 +63,11 @@ Two commands set up and run everything on a fresh machine:
 | `make typ` | the function and sweep benches at tt, writing `out/sweep_tt.csv` |
 | `make check` | the OpenROAD flow of the sequencer and its routed SPICE netlist, the Magic layout of the ladder core, the Python tests and `signoff run` on each configuration in `signoff/` |
 
-Further targets are `make corners` (the sweep at tt, ss and ff), `make mc` (300 fixed-seed mismatch samples of the sweep at tt and 30 each at ss and ff, with worst, mean and sigma of DNL, INL, offset, gain error and total unadjusted error in `out/mc_CORNER.txt`), `make testmode` (all 256 codes at 1 MHz, `out/testmode_tt.csv`; the bench runs its reference sweep and four segments of the transient side by side, five ngspice processes) and `make model` (the Verilog-A model's bench at tt: parameters from block runs on transistors, the model's INL against the transistors' and the ENOB of a 1024-point sine, written to `out/sine.csv`). `make seq` runs the OpenROAD flow of the sequencer into `build/flow` (`flow/run.sh`) and writes its routed netlist with extracted wire loads to `build/seq/coeda_seq.spice`; `python3 -m coeda.seq` runs the sequencer's Icarus testbench and reset test. `make layout` draws the ladder core into `build/layout/coeda_ladder.gds` and writes `build/layout/coeda_ladder_joined.spice`, signoff's extraction of it with each switch's fingers joined into one device, which every bench of `signoff/coeda.toml` simulates; `make core` signs the core off alone with `signoff/core.toml`. The benches of the specification's crossings run outside CI, on the ladder's schematic, with `signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0`. `make plots` redraws the datasheet's curves in `doc/plots/` from the sweep at three corners and tt runs of the testmode, wakeup, wakezero, step and stability benches, and the picture of the layout with KLayout's Python module. `python3 -m coeda.lin out/sweep_tt.csv` prints INL, DNL, gain and offset of a sweep, and `python3 -m coeda.enob out/sine.csv` prints the ENOB of a coherently sampled sine.
+Further targets are `make corners` (the sweep at tt, ss and ff), `make mc` (300 fixed-seed mismatch samples of the sweep at tt and 30 each at ss and ff, with worst, mean and sigma of DNL, INL, offset, gain error and total unadjusted error in `out/mc_CORNER.txt`), `make testmode` (all 256 codes at 1 MHz, `out/testmode_tt.csv`; the bench runs its reference sweep, all 256 codes with the routed sequencer in Icarus behind ngspice's d_cosim, and five short segments with the routed sequencer on transistors, one after the other) and `make model` (the Verilog-A model's bench at tt: parameters from block runs on transistors, the model's INL against the transistors' and the ENOB of a 1024-point sine, written to `out/sine.csv`). `make seq` runs the OpenROAD flow of the sequencer into `build/flow` (`flow/run.sh`), writes its routed netlist with extracted wire loads to `build/seq/coeda_seq.spice`, and compiles its routed gate-level netlist for d_cosim into `build/seq/coeda_seq.vvp`; `python3 -m coeda.seq` runs the sequencer's Icarus testbench and reset test. `make layout` draws the ladder core into `build/layout/coeda_ladder.gds` and writes `build/layout/coeda_ladder_joined.spice`, signoff's extraction of it with each switch's fingers joined into one device, which every bench of `signoff/coeda.toml` simulates; `make core` signs the core off alone with `signoff/core.toml`. The benches of the specification's crossings run outside CI, on the ladder's schematic, with `signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0`. `make plots` redraws the datasheet's curves in `doc/plots/` from the sweep at three corners and tt runs of the testmode, wakeup, wakezero, step and stability benches, and the picture of the layout with KLayout's Python module. `python3 -m coeda.lin out/sweep_tt.csv` prints INL, DNL, gain and offset of a sweep, and `python3 -m coeda.enob out/sine.csv` prints the ENOB of a coherently sampled sine.
 
 ## Tools
 
-The project needs ngspice, Magic, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Icarus Verilog, Python 3 with NumPy, pytest and Matplotlib, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` runs every bench at the corners and samples of the locked limits and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`. `.ci/run` checks that the tools are present, installs the Python packages and calls `make check`.
+The project needs ngspice with its XSPICE code models and the Icarus shim of d_cosim (`ivlng.so`, which the step, wake-glitch and test-mode benches load), Magic, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Icarus Verilog, Python 3 with NumPy, pytest and Matplotlib, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` runs every bench at the corners and samples of the locked limits and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`. `.ci/run` checks that the tools are present, installs the Python packages and calls `make check`.
 
 ## Documents
 
