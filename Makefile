@@ -128,15 +128,22 @@ test:
 core: layout
 	signoff run signoff/core.toml
 
-# The configurations run side by side, each on every core: the core's DRC
-# and LVS are single-threaded and fit beside the macro's benches.
+# On four cores or more the configurations run side by side, each on
+# every core, since the core's DRC and LVS are single-threaded and fit
+# beside the macro's benches. On fewer they run one after the other, so
+# that no long bench shares its core and nears its time-out.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 check: seq layout test
 	cat signoff/pending
 	status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  if [ "$$(nproc)" -ge 4 ]; then \
+	    signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	  else \
+	    signoff run $$config > $$log 2>&1 || status=1; \
+	  fi; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do tail -n 40 build/$$(basename $$config .toml).signoff.log; done; \
