@@ -13,7 +13,9 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, and again later by reading the plan against the
 specification. The first landed design was then reviewed against the
 specification from its netlists, benches, logic and documents, with a
-clean-clone CI run and scratch bench runs (cases L1 to L9). The table below
+clean-clone CI run and scratch bench runs (cases L1 to L9), and the built
+macro once more, with one confirming stability run and a direct measurement
+of the kit's resistor mismatch (cases V1 to V7). The table below
 lists every fault that was shown, with the fix taken and the sign-off row or
 run that covers it, named as in the sign-off configuration.
 
@@ -204,7 +206,9 @@ run that covers it, named as in the sign-off configuration.
        of 64 codes, side by side; the later segments start with the
        counter preset to the code before their first. The same ATEST at
        every code as the single run, to 6.4e-7 LSB (Coeda design failures,
-       section 3.8).
+       section 3.8). Later all 256 codes run with the sequencer in Icarus,
+       and five short segments keep it on transistors (Coeda design
+       failures, section 3.11).
      - Row testmode at every corner; the bench's run time in each sign-off
        run's folder times; tests/test_testmode.py for the preset, the
        sampling and short records.
@@ -227,6 +231,72 @@ run that covers it, named as in the sign-off configuration.
        restarts at code 0; the step bench prints the network's own
        settling times ``t_net_rise_us`` and ``t_net_fall_us``.
      - Every whole-macro bench simulates the routed sequencer (``make
-       seq``). Row seq_failures raises PD in the middle of a test. The
+       seq``), on transistors or, in the step, wakezero and long test-mode
+       runs, as its gate-level netlist in Icarus. Row seq_failures raises PD in the middle of a test. The
        start-up bench with a 1 ms ramp at ss and ff was run at the
        crossings (datasheet).
+   * - V1
+     - The start-up bench took its expected bias current from temperature
+       alone, so at the passives-against-transistors crossings a healthy
+       bias (4.89 uA at ss with low R and C, 4.67 uA at ff with high R and
+       C) fell outside its window and the run gave no start time.
+     - medium
+     - The expected current is the bias's own operating point at the
+       same corner, temperature, R and C. Settling is judged against the
+       run's own final current and the level against that expectation.
+     - Rows bias_start and bias_level at every corner. The start-up bench
+       at both crossings and with a 1 ms ramp (datasheet, section 8).
+   * - V2
+     - The active current was judged at a static code only, while a
+       counting ramp at the 50 MHz awake clock adds about 260 uA.
+     - medium
+     - The current bench adds windows with a counting ramp and with codes
+       127 and 128 alternating, at 1 MHz and 50 MHz, and prints the
+       dynamic current per MHz of code rate. The datasheet gives the
+       static condition of idd_active and the code rate at which the
+       active current reaches 120 uA.
+     - Current bench at tt and ff (figures in the datasheet, section 5).
+       Row idd_active stays the static figure at tt.
+   * - V3
+     - The test-mode run stopped 10 ns after the edge that ends code 255,
+       so a counter that wraps or a DONE that rises early passed on
+       transistors.
+     - low
+     - The runs that reach code 255 go on for two more clock periods and
+       read ATEST and DONE there. DONE must be low at every code.
+     - Rows testmode_end and testmode_done at every corner, on the
+       sequencer on transistors and in Icarus. tests/test_testmode.py
+       with a wrapping counter and DONE early or missing.
+   * - V4
+     - The buffer's input switch is an NMOS alone, 30 kohm at 0.7625 V at
+       ss, 1.62 V and -40 C, a pole near 26 MHz with the pair's gate.
+     - low
+     - Not taken yet. The switch becomes a transmission gate or an lvt
+       device when the buffer's input stage is resized and drawn.
+     - Rows pm_load, pm_tester and wakeup meet their limits with it at
+       every corner and crossing. Open with the buffer's layout.
+   * - V5
+     - The datasheet gave the per-device model's unit mismatch (0.100 %)
+       while the runs simulate the combined model (0.056 %).
+     - low
+     - The datasheet gives both figures, says which one the runs use, and
+       the DNL that a nodal estimate predicts under each. The widened unit
+       stays.
+     - ``python3 -m coeda.network --sigma`` at both figures (datasheet,
+       section 7), tests/test_network.py.
+   * - V6
+     - The buffer's offset is 1.72 LSB at one sigma, so the total
+       unadjusted error of 39 of 300 samples at tt exceeds 3 LSB.
+     - medium
+     - Not taken yet. The input pair, the folded-cascode sinks and the
+       mirror are to be sized together from the kit's mismatch model.
+     - ``make mc``. Listed in ``signoff/pending`` as tue_mismatch.
+   * - V7
+     - The 12-bit version's second series resistor of 15 units gives
+       14 LSB of DNL, since the first two ladders have a Thevenin
+       resistance of 16R/17.
+     - high
+     - The 12-bit plan takes 240R/17 from 24 units (14 in series with two
+       in series shunted by eight in parallel) and a unit near eight
+       times the present area.
+     - Not built. It is the first review of the 12-bit version.

@@ -403,3 +403,222 @@ the schematic. The fault then failed as a build error, not as an LVS catch,
 and signoff/core.toml ended SIGNOFF FAIL. The fault now builds the GDS alone
 (``make -B gds``), and its LVS catches it again (signoff/core.toml, SIGNOFF
 PASS).
+
+3.10 Bias window at the crossings
+---------------------------------
+
+The start-up bench chose its expected bias current by temperature (section
+3.4). At the passives-against-transistors crossings the beta multiplier
+follows its resistor and settled at 4.89 uA at ss with low R and C and at
+4.67 uA at ff with high R and C, 46 % over and 31 % under the values that
+temperature picked, so both runs were voided and gave no start time. The
+supplies of the bench now carry a DC value at full supply, which only the
+operating point uses, so the operating point gives the current of the same
+bias cell at the same corner, temperature, R and C. The transient still
+starts from 0 V. Settling is judged within 10 % of the run's own final
+current, the level against the operating point, and a final current outside
+70 % to 130 % of it takes the whole window after its event. An operating
+point within twenty times the power-down leakage counts as a dead reference
+and fails both figures. Before the change was kept, scratch copies of the
+bench at tt with the expectation scaled by 1.5, by 0.5 and by 1e-7, with
+the start-up capacitors removed and with the injection device disabled each
+gave a start time of 10 us or more, and every corner and crossing now gives
+a start time under 0.18 us (datasheet, section 8).
+
+3.11 CI time on two cores
+-------------------------
+
+A clean-clone ``.ci/run`` of revision 680e32e on this 8-core machine took
+42.6 minutes and 187 CPU minutes and failed, because the testmode bench at
+tt passed its 30-minute time-out under the load of the rest of the run. A
+``make check`` of the same revision in the working tree here, beside other
+runs, timed out the same bench again after 41.2 minutes. A 2-core machine
+cannot finish that revision.
+
+The table gives the CPU seconds of each ngspice run. Before is revision
+680e32e, one ``signoff sim signoff/coeda.toml BENCH --corner C`` at a time
+on a core of its own, except the testmode bench, whose figures are the
+earlier ones of section 3.8 (one corner alone, all five ngspice runs
+together). After is the clean-clone ``.ci/run`` of revision 2b82812 on two
+cores (``taskset -c 0,1``), read from each process once a second while it
+ran, so a run under 2 s shows as such. The table leaves out the seq and
+flow benches, the flow and layout builds and the checks of the core's
+layout. With them that run took 37.9 minutes and 73.5 CPU minutes, of which
+66.3 went to the ngspice runs of the table, and both configurations ended
+SIGNOFF PASS. A clean-clone run of revision 4a40e6e, before the current
+bench's change, took 14.6 minutes and 82.4 CPU minutes on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 20 20
+
+   * - Bench
+     - Corner
+     - Before, CPU s
+     - After, CPU s
+   * - testmode
+     - tt
+     - 1908
+     - 381
+   * - testmode
+     - ss
+     - 2010
+     - 462
+   * - testmode
+     - ff
+     - 1992
+     - 321
+   * - current
+     - tt
+     - 456
+     - 249
+   * - current
+     - ff
+     - 413
+     - 268
+   * - wakeup
+     - tt
+     - 468
+     - 212
+   * - wakeup
+     - ss
+     - 377
+     - 207
+   * - wakeup
+     - ff
+     - 388
+     - 208
+   * - function
+     - tt
+     - 291
+     - 166
+   * - function
+     - ss
+     - 306
+     - 174
+   * - function
+     - ff
+     - 306
+     - 163
+   * - step
+     - tt
+     - 223
+     - 3
+   * - step
+     - ss
+     - 234
+     - 2
+   * - step
+     - ff
+     - 224
+     - 4
+   * - wakezero
+     - tt
+     - 190
+     - 4
+   * - wakezero
+     - ss
+     - 202
+     - 3
+   * - wakezero
+     - ff
+     - 200
+     - 3
+   * - sweep (10 samples)
+     - tt
+     - same bench
+     - 180
+   * - sweep (10 samples)
+     - ss
+     - same bench
+     - 413
+   * - sweep (10 samples)
+     - ff
+     - same bench
+     - 64
+   * - model
+     - tt
+     - same bench
+     - 20
+   * - model
+     - ss
+     - same bench
+     - 84
+   * - model
+     - ff
+     - same bench
+     - 15
+   * - startup
+     - tt
+     - 6
+     - 5
+   * - startup
+     - ss
+     - not measured
+     - 5
+   * - startup
+     - ff
+     - not measured
+     - 7
+   * - stability
+     - tt
+     - same bench
+     - under 2
+   * - stability
+     - ss
+     - same bench
+     - under 2
+   * - stability
+     - ff
+     - same bench
+     - under 2
+   * - ladder, core.toml (10 samples)
+     - tt
+     - same bench
+     - 111
+   * - ladder, core.toml (10 samples)
+     - ss
+     - same bench
+     - 126
+   * - ladder, core.toml (10 samples)
+     - ff
+     - same bench
+     - 113
+
+These changes took the time out, and none of them eases a condition:
+
+- The long test-mode run takes the analog macro on transistors through all
+  256 codes with the routed sequencer's gate-level netlist in Icarus,
+  inside ngspice through d_cosim (``cells/coeda_cosim.spice``). Its outputs
+  reach the drivers through 1 kohm with 1 ns edges, as every digital input
+  of the benches does. Five short segments keep the whole macro on
+  transistors for reset and the first codes, the carries into 64, 128 and
+  192 and the end, and every code read is still compared with the same
+  corner's DC value. Where both read a code they agree to 1e-5 LSB. The
+  runs go one after the other, so the bench holds one core.
+- The step and wake-glitch benches take the sequencer in Icarus, since only
+  the levels of its outputs matter there. Against the sequencer on
+  transistors the step times at tt moved from 0.346 to 0.351 us and the
+  glitch from 1.146 to 1.155 LSB.
+- Every whole-macro transient runs on KLU, which took the wake-up bench at
+  tt from 509 to 304 CPU seconds with the same figures.
+- The wake-up bench registers its first code and ends its run 3 us sooner
+  each, with the same 20.5 us sleep, and the function bench holds each code
+  2 us instead of 3. Their figures are unchanged to 1e-4 LSB.
+- The current bench covers its windows in one 19 us run instead of 42.4 us
+  (section 3.7 gives the earlier form).
+- On fewer than four cores ``make check`` runs the two configurations one
+  after the other, so that no long bench shares its core.
+
+These were measured and left as they are:
+
+- The sweep bench takes 20 to 60 CPU seconds a run in the kit's
+  compatibility mode (section 3.5), and CI runs it 36 times, counting the
+  reference sweeps of the testmode and model benches.
+- The flow runs twice, once in ``make seq`` for the netlists that the
+  benches simulate and once as the flow bench, because benches share no
+  results. Magic extracts the core in ``make layout`` and in the core's
+  sign-off run.
+- A preset segment of the test-mode bench spends about 20 CPU seconds in
+  its operating point, in dynamic gmin stepping. ``noopiter`` saved 4 s of
+  it.

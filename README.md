@@ -22,7 +22,7 @@ Coeda is an 8-bit voltage-output DAC hard macro on SKY130. It sets the transmit 
 
 ## Results
 
-The table below is the specification table of the whole sign-off run `signoff run signoff/coeda.toml` of revision a238c65 (`make check` in the working tree on this 8-core machine, 2026-12-26, 25.5 minutes and 199 CPU minutes with `signoff/core.toml` beside it; both ended SIGNOFF PASS), copied from its `spec/table.md`. The analog figures come from transistors: the ladder core as Magic extracted it from the drawn layout, with each switch's fingers joined into one device, the sequencer as routed by OpenROAD with the extracted capacitance of every net, and the drivers, bias, buffer and test mux from their schematics with estimated wire loads; signoff words this as "on the schematic" because those blocks are not drawn. The model rows come from the Verilog-A model with parameters from block runs on transistors at the same corner, the sequencer's rows from Icarus, and the flow's rows from OpenROAD's slow and fast corners. The linearity rows are the worst of ten fixed-seed mismatch samples at each corner. Items that no row judges and that are still open are listed in `signoff/pending`: the power-down current with CLK at 50 MHz, the bias current at the passives-against-transistors crossings and the total unadjusted error under mismatch.
+The table below is the specification table of the whole sign-off run `signoff run signoff/coeda.toml` in the clean-clone `.ci/run` of revision 2b82812 on two cores of this machine (`taskset -c 0,1`, empty HOME, 2026-12-26, 37.9 minutes and 73.5 CPU minutes with `signoff/core.toml` after it; both ended SIGNOFF PASS), copied from its `spec/table.md`. The analog figures come from transistors: the ladder core as Magic extracted it from the drawn layout, with each switch's fingers joined into one device, and the drivers, bias, buffer and test mux from their schematics with estimated wire loads; signoff words this as "on the schematic" because those blocks are not drawn. The sequencer is the block as routed by OpenROAD: on transistors with the extracted capacitance of every net in the function, wake-up and current benches and the five short test-mode segments, and as its gate-level netlist in Icarus, inside ngspice through d_cosim, in the step and wake-glitch benches and the test-mode run through all 256 codes (datasheet, section 5). The model rows come from the Verilog-A model with parameters from block runs on transistors at the same corner, the sequencer's rows from Icarus, and the flow's rows from OpenROAD's slow and fast corners. The linearity rows are the worst of ten fixed-seed mismatch samples at each corner. Items that no row judges and that are still open are listed in `signoff/pending`: the power-down current with CLK at 50 MHz, the total unadjusted error under mismatch, and the layouts of the buffer and the bias with their own configurations.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -31,15 +31,15 @@ The table below is the specification table of the whole sign-off run `signoff ru
 | DNL within 0.25 LSB, extracted core | at most 0.25 | 0.23171 | LSB | ff sample 4 | 0.13314 | 0.23171 | met on the schematic (stretch) |
 | total unadjusted error over the function codes, typical corner | at most 3 | 0.34485 | LSB | tt | 0.34485 | 0.34485 | met on the schematic |
 | total unadjusted error over the function codes, every corner | at most 3 | 0.60393 | LSB | ff | 0.23146 | 0.60393 | met on the schematic |
-| power-down release to within 0.5 LSB of the final value at code 128 | at most 2 | 1.0791 | us | ss | 0.50389 | 1.0791 | met on the schematic |
-| full-scale rising step to within 0.5 LSB into 2 pF | at most 1 | 0.45834 | us | ss | 0.24881 | 0.45834 | met on the schematic |
-| full-scale falling step to within 0.5 LSB into 2 pF | at most 1 | 0.45692 | us | ss | 0.2571 | 0.45692 | met on the schematic |
+| power-down release to within 0.5 LSB of the final value at code 128 | at most 2 | 1.0793 | us | ss | 0.50389 | 1.0793 | met on the schematic |
+| full-scale rising step to within 0.5 LSB into 2 pF | at most 1 | 0.46216 | us | ss | 0.25523 | 0.46216 | met on the schematic |
+| full-scale falling step to within 0.5 LSB into 2 pF | at most 1 | 0.46252 | us | ss | 0.25943 | 0.46252 | met on the schematic |
 | test mode at 1 MHz, every code at ATEST against its DC value at step end | at most 1 | 0.20627 | LSB | ss | 0.038063 | 0.20627 | met on the schematic |
 | buffer phase margin into 2 pF | at least 55 | 104.66 | deg | ff | 104.66 | 108.08 | met on the schematic |
 | buffer phase margin into 2 pF and the tester load through the mux | at least 55 | 64.178 | deg | ff | 64.178 | 70.084 | met on the schematic |
-| bias within 10 % of its final current after a slow VDD ramp and after PD release | at most 1 | 0.16281 | us | ss | 0.08937 | 0.16281 | met on the schematic |
-| active VDD current, code 128, clock running | at most 120 | 93.739 | uA | tt | 93.739 | 93.739 | met on the schematic |
-| power-down VDD current with the 1 MHz clock running | at most 1 | 0.16617 | uA | ff | 0.16617 | 0.16617 | met on the schematic |
+| bias within 10 % of its final current after a slow VDD ramp and after PD release | at most 1 | 0.16031 | us | ss | 0.08754 | 0.16031 | met on the schematic |
+| active VDD current, code 128, clock running | at most 120 | 93.741 | uA | tt | 93.741 | 93.741 | met on the schematic |
+| power-down VDD current with the 1 MHz clock running | at most 1 | 0.16563 | uA | ff | 0.16563 | 0.16563 | met on the schematic |
 | largest INL difference between the Verilog-A model and the transistors | at most 0.15 | 0.0082513 | LSB | ff | 0.00044845 | 0.0082513 | met on the schematic |
 | model ENOB from SINAD, coherently sampled 1024-point sine | at least 7.5 | 7.9298 | bits | ff | 7.9298 | 7.9557 | met on the schematic (stretch) |
 | failed checks of the self-checking sequencer bench | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
@@ -48,11 +48,13 @@ The table below is the specification table of the whole sign-off run `signoff ru
 | worst hold slack over the slow and fast corners | at least 0 | 0.17077 | ns | tt | 0.17077 | 0.17077 | met on the schematic |
 | violations after detailed routing | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 | OUT settled after wake-up, against the ideal 0.482 V at code 128 | at most 3 | 0.34686 | LSB | ff | 0.053701 | 0.34686 | met on the schematic |
-| OUT above its settled level after PD release at code 0 | at most 2 | 1.6847 | LSB | ff | 0.81097 | 1.6847 | met on the schematic |
+| OUT above its settled level after PD release at code 0 | at most 2 | 1.6966 | LSB | ff | 0.81065 | 1.6966 | met on the schematic |
 | OUT above its settled level after PD release at code 128 | at most 4 | 0.003672 | LSB | tt | 0 | 0.003672 | met on the schematic |
-| bias current after the supply ramp and after PD release, against its design value at the corner | at most 30 | 0.41743 | % | ss | 0.056897 | 0.41743 | met on the schematic |
+| bias current after the supply ramp and after PD release, against the bias's own operating point at the corner | at most 30 | 0.0001199 | % | ss | 1.4698e-05 | 0.0001199 | met on the schematic |
 | OUT settled before and after the full-scale steps, against the ideal 0.2 V and 0.7625 V of codes 0 and 255 | at most 3 | 0.60393 | LSB | ff | 0.12263 | 0.60393 | met on the schematic |
-| power-down current from VDD, VREFH and VREFL together, each by magnitude, 1 MHz clock running, RST_N high or low | at most 1 | 0.17125 | uA | ff | 0.17125 | 0.17125 | met on the schematic |
+| ATEST in the two clock periods past the end of code 255, against its DC value | at most 1 | 0.20625 | LSB | ss | 0.038063 | 0.20625 | met on the schematic |
+| DONE samples low while a code is presented and high after the edge that ends code 255 | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
+| power-down current from VDD, VREFH and VREFL together, each by magnitude, 1 MHz clock running, RST_N high or low | at most 1 | 0.17071 | uA | ff | 0.17071 | 0.17071 | met on the schematic |
 
 ## Commands
 
