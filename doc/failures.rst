@@ -599,9 +599,13 @@ These changes took the time out, and none of them eases a condition:
 - The step and wake-glitch benches take the sequencer in Icarus, since only
   the levels of its outputs matter there. Against the sequencer on
   transistors the step times at tt moved from 0.346 to 0.351 us and the
-  glitch from 1.146 to 1.155 LSB.
+  glitch from 1.146 to 1.155 LSB (``signoff sim`` at tt of each form,
+  schematic, the transistor figures from the working-tree run of revision
+  680e32e).
 - Every whole-macro transient runs on KLU, which took the wake-up bench at
-  tt from 509 to 304 CPU seconds with the same figures.
+  tt from 509 to 304 CPU seconds with the same figures (two scratch copies
+  of the deck, with and without KLU, run side by side on the same loaded
+  machine).
 - The wake-up bench registers its first code and ends its run 3 us sooner
   each, with the same 20.5 us sleep, and the function bench holds each code
   2 us instead of 3. Their figures are unchanged to 1e-4 LSB.
