@@ -20,10 +20,19 @@ RPD    spd     pda     1k
 VTEN   sten    0       {vdd}
 RTEN   sten    ten     1k
 
-* The network's output resistance (16R/17) feeds both buffers.
+* The network's output resistance is 16R/17. One unit of the network's
+* own resistor stands in for it, 6 % high, and follows the corner.
 VIN    sin     0       0.2
-RINL   sin     inpl    26k
-RINT   sin     inpt    26k
+XRINL  sin     inpl    0       sky130_fd_pr__res_high_po_5p73 L=240
+XRINT  sin     inpt    0       sky130_fd_pr__res_high_po_5p73 L=240
+
+* The buffer's input switch, its two devices as XMIS and XMISP of
+* coeda_opamp with their gates as when the input is selected, and 1 mV
+* across them at the input level
+VSWA   swa     0       0.2
+VSWB   swb     0       0.199
+XSWN   swa     vdd     swb     0       sky130_fd_pr__nfet_01v8_lvt W=2   L=0.15 nf=1  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XSWP   swa     0       swb     vdd     sky130_fd_pr__pfet_01v8_lvt W=2   L=0.35 nf=1  ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------
 * Copy with 2 pF on OUT
@@ -63,10 +72,17 @@ let pm_load    = 360
 let pm_tester  = 360
 let gain_worst = 1000
 let gbw_worst  = 1e12
+let switch_worst = 0
 
 foreach level 0.2 0.48 0.7625
   alter vin dc = $level
+  alter vswa dc = $level
+  alter vswb dc = $level - 1m
   op
+  let switch_ohm = 1m / i(vswb)
+  if switch_ohm > switch_worst
+    let switch_worst = switch_ohm
+  end
   ac dec 50 10 1g
 
   let loop_load    = -v(outl) / v(innl)
@@ -129,10 +145,14 @@ foreach level 0.2 0.48 0.7625
 end
 
 let gbw_mhz = gbw_worst / 1e6
+let switch_kohm = switch_worst / 1k
+let switch_us   = 1e6 / switch_worst
 echo "pm_load_deg = $&pm_load"
 echo "pm_tester_deg = $&pm_tester"
 echo "gain_db = $&gain_worst"
 echo "gbw_mhz = $&gbw_mhz"
+echo "switch_kohm = $&switch_kohm"
+echo "switch_us = $&switch_us"
 .endc
 
 .end

@@ -19,10 +19,10 @@ XMINVP  PDB  PDA  VDD  VDD  sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1  ad=0
 * the same current density, so each ratio is a width ratio.
 XMB     IB    IB   VDD  VDD  sky130_fd_pr__pfet_01v8     W=12   L=1    nf=2  ad=2.61  as=2.61  pd=18.6 ps=18.6  $ wide, so IB stays at 0.45 V or more at ss for the bias sink
 XMT     TAIL  IB   VDD  VDD  sky130_fd_pr__pfet_01v8     W=30   L=1    nf=5  ad=5.22  as=5.22  pd=36.6 ps=36.6  $ 12.5 uA tail for GBW and slew at ss, 0.1 V over Vdsat at the top
-XMBN    BIASN IB   VDD  VDD  sky130_fd_pr__pfet_01v8     W=6    L=1    nf=1  ad=1.74  as=1.74  pd=12.6 ps=12.6  $ 2.5 uA into the sink diode
+XMBN    BIASN IB   VDD  VDD  sky130_fd_pr__pfet_01v8     W=24   L=1    nf=4  ad=5.22  as=6.96  pd=36.6 ps=48.8  $ 10 uA, so the sinks' 2.6 pF gate line settles in 0.2 us at wake-up
 XMBC    CASN  IB   VDD  VDD  sky130_fd_pr__pfet_01v8     W=3    L=1    nf=1  ad=0.87  as=0.87  pd=6.58 ps=6.58  $ 1.25 uA into the cascode diode
-XMND    BIASN BIASN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=5    L=2    nf=1  ad=1.45  as=1.45  pd=10.6 ps=10.6  $ quarter of a sink
-XMCD    CASN  CASN VSS  VSS  sky130_fd_pr__nfet_01v8     W=1    L=1    nf=1  ad=0.29  as=0.29  pd=2.58 ps=2.58  $ standard Vt, so the lvt cascodes leave 0.15 V on the sinks
+XMND    BIASN BIASN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=22   L=9    nf=2  ad=3.19  as=6.38  pd=22.6 ps=45.2  $ one sink and a tenth, 9.1 uA a sink
+XMCD    CASN  CASN VSS  VSS  sky130_fd_pr__nfet_01v8     W=1    L=2    nf=1  ad=0.29  as=0.29  pd=2.58 ps=2.58  $ standard Vt, so the lvt cascodes leave 0.19 to 0.24 V on the sinks
 
 * ------------------------------------------------------------------
 * Input pair and folded cascode
@@ -30,14 +30,14 @@ XMCD    CASN  CASN VSS  VSS  sky130_fd_pr__nfet_01v8     W=1    L=1    nf=1  ad=
 
 * The pair folds into NMOS sinks because a plain NMOS mirror leaves
 * the pair in triode at INP = 0.2 V in the fast corner at 85 C.
-XM1     FOLD1 INN  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=30   L=1    nf=2  ad=6.52  as=6.52  pd=45.6 ps=45.6  $ moderate inversion, gm/Id 17 at ss for GBW and slew
-XM2     FOLD2 INPI TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=30   L=1    nf=2  ad=6.52  as=6.52  pd=45.6 ps=45.6  $ matches XM1, own n-well at TAIL
-XMN1    FOLD1 BIASN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=20   L=2    nf=2  ad=4.35  as=4.35  pd=30.6 ps=30.6  $ 10 uA, close to the tail, so nearly all of it slews Cc
-XMN2    FOLD2 BIASN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=20   L=2    nf=2  ad=4.35  as=4.35  pd=30.6 ps=30.6  $ matches XMN1
+XM1     FOLD1 INN  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=360  L=1    nf=18 ad=52.2  as=58.0  pd=383  ps=426   $ 0.81 mV pair offset at one sigma, weak inversion keeps its gate load small
+XM2     FOLD2 INPI TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=360  L=1    nf=18 ad=52.2  as=58.0  pd=383  ps=426   $ matches XM1, same n-well at TAIL
+XMN1    FOLD1 BIASN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=20   L=9    nf=2  ad=2.9   as=5.8   pd=20.6 ps=41.2  $ long, so its gm is half the pair's and its offset share 0.48 mV
+XMN2    FOLD2 BIASN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=20   L=9    nf=2  ad=2.9   as=5.8   pd=20.6 ps=41.2  $ matches XMN1
 XMC1    MIRROR CASN FOLD1 VSS sky130_fd_pr__nfet_01v8_lvt W=10  L=0.5  nf=1  ad=2.9   as=2.9   pd=20.6 ps=20.6  $ low Vgs so STAGE1 can sit at 0.4 V
 XMC2    STAGE1 CASN FOLD2 VSS sky130_fd_pr__nfet_01v8_lvt W=10  L=0.5  nf=1  ad=2.9   as=2.9   pd=20.6 ps=20.6  $ matches XMC1
-XMP1    MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8    W=10   L=2    nf=1  ad=2.9   as=2.9   pd=20.6 ps=20.6  $ long for output resistance, sets first-stage gain
-XMP2    STAGE1 MIRROR VDD VDD sky130_fd_pr__pfet_01v8    W=10   L=2    nf=1  ad=2.9   as=2.9   pd=20.6 ps=20.6  $ matches XMP1
+XMP1    MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8    W=9    L=3.5  nf=1  ad=2.61  as=2.61  pd=18.6 ps=18.6  $ 0.42 mV offset share, pole kept near 25 MHz
+XMP2    STAGE1 MIRROR VDD VDD sky130_fd_pr__pfet_01v8    W=9    L=3.5  nf=1  ad=2.61  as=2.61  pd=18.6 ps=18.6  $ matches XMP1
 
 * ------------------------------------------------------------------
 * Output stage and compensation
@@ -45,8 +45,8 @@ XMP2    STAGE1 MIRROR VDD VDD sky130_fd_pr__pfet_01v8    W=10   L=2    nf=1  ad=
 
 XM6     OUT  STAGE1 VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=200  L=0.5  nf=10 ad=31.9  as=31.9  pd=221  ps=221   $ near weak inversion for gm, saturated at OUT = 0.2 V
 XM7     OUT  IB    VDD  VDD  sky130_fd_pr__pfet_01v8     W=144  L=1    nf=24 ad=21.8  as=21.8  pd=151  ps=151   $ 60 uA, set by phase margin into the tester load
-XRZ     STAGE1 ZERO VSS      sky130_fd_pr__res_high_po_0p69 l=18                                                $ about 9 kohm, zero near the tester-load pole
-XCC     ZERO OUT             sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                               $ 1.9 pF, 2 V/us slew from the ss tail
+XRZ     STAGE1 ZERO VSS      sky130_fd_pr__res_high_po_0p69 l=22                                                $ about 11 kohm, zero near the tester-load pole
+XCC     ZERO OUT             sky130_fd_pr__cap_mim_m3_1 w=42 l=42                                               $ 3.5 pF against the pair's gm, 1.6 V/us slew from the ss sinks
 
 * ------------------------------------------------------------------
 * Wake-up sequence
@@ -63,7 +63,8 @@ XMRN1   RDYB  WRC  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=
 XMRP1   RDYB  WRC  VDD  VDD  sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ threshold near VDD / 2
 XMRN2   RDY   RDYB VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRP2   RDY   RDYB VDD  VDD  sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1  ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMIS    INP   INSEL INPI VSS sky130_fd_pr__nfet_01v8     W=2    L=0.15 nf=1  ad=0.58  as=0.58  pd=4.58 ps=4.58  $ input switch, carries no DC current
+XMIS    INP   INSEL INPI VSS sky130_fd_pr__nfet_01v8_lvt W=2   L=0.15 nf=1  ad=0.58  as=0.58  pd=4.58 ps=4.58  $ input switch, lvt for 0.3 V of drive at the top of the range at ss
+XMISP   INP   INHOLD INPI VDD sky130_fd_pr__pfet_01v8_lvt W=2   L=0.35 nf=1  ad=0.58  as=0.58  pd=4.58 ps=4.58  $ with XMIS a transmission gate, so the switch holds as VDD dips
 XMIH    INPI  INHOLD VREFL VSS sky130_fd_pr__nfet_01v8    W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ holds the input at VREFL until OUT is let go
 * While the input is held, a copy of the output stage at 0.42 scale sets
 * STAGE1 at the gate voltage that carries XM7's current, so the loop
@@ -78,7 +79,7 @@ XMPO    OUT   POG  VREFL VSS sky130_fd_pr__nfet_01v8     W=64   L=0.15 nf=4  ad=
 * loop takes OUT over gradually and the channel charge goes to VREFL.
 XMOP    POG   RDY  VDD  VDD  sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMOS    POG   RDY  POS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMOI    POS   BIASN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=2    L=2    nf=1  ad=0.58  as=0.58  pd=4.58 ps=4.58  $ 1 uA, POG falls in about 0.1 us
+XMOI    POS   BIASN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=2.2  L=9    nf=1  ad=0.64  as=0.64  pd=4.98 ps=4.98  $ 1 uA, POG falls in about 0.1 us
 
 * The input is switched to the code only once XMPO is off. While XMPO
 * still clamps OUT, a code step would wind the loop up and OUT would
@@ -97,7 +98,7 @@ XMHP    INHOLD INSEL VDD VDD sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1  ad=
 * VREFL through XMPO.
 XMPG    IB    PDB  VDD  VDD  sky130_fd_pr__pfet_01v8     W=1    L=0.15 nf=1  ad=0.29  as=0.29  pd=2.58 ps=2.58  $ gate line to VDD turns every mirror off
 XMPM    MIRROR PDB VDD  VDD  sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPT    TAIL  PDA  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPT    TAIL  RDYB VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPF1   FOLD1 PDA  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPF2   FOLD2 PDA  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPBN   BIASN PDA  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
