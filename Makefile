@@ -11,12 +11,15 @@ SEQ     := build/seq/coeda_seq.spice
 COSIM   := build/seq/coeda_seq.vvp
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 LADDER  := build/layout/coeda_ladder.gds
+OPAMP   := build/layout/coeda_opamp.gds
+BIAS    := build/layout/coeda_bias.gds
 JOINED  := build/layout/coeda_ladder_joined.spice
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RUNS    := build/signoff
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all seq gds layout core typ function_tt sweep_tt corners mc testmode model plots test check clean
+.PHONY: all seq gds layout core opamp bias typ function_tt sweep_tt corners mc testmode model noise plots test check clean
 
 all: seq layout
 
@@ -39,15 +42,15 @@ $(COSIM): $(SEQ) tb/coeda_seq_cosim.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s coeda_seq_cosim -o $@ tb/coeda_seq_cosim.sv \
 	  build/seq/coeda_seq.v $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
-gds: $(LADDER)
+gds: $(LADDER) $(BIAS)
 
-layout: $(LADDER) $(JOINED)
+layout: gds $(JOINED)
 
 # Magic exits with 0 when its script stops on an error, so the old GDS
 # is removed first and the target fails unless a new one was written.
-$(LADDER): layout/coeda_ladder.tcl
+build/layout/%.gds: layout/%.tcl
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/coeda_ladder.tcl < /dev/null
+	$(MAGIC) $< < /dev/null
 	test -s $@
 
 # The netlist that the whole-macro benches simulate: signoff's extraction
@@ -106,6 +109,11 @@ model: seq layout
 	cp $(RUNS)/coeda.sim.model/spec/model/tt/sine.csv out/sine.csv
 	$(PYTHON) -m coeda.enob out/sine.csv
 
+# Output noise at codes 0, 128 and 255, an estimate from .noise
+noise: layout
+	mkdir -p out
+	$(SIM) noise --corner tt,ss | tee out/noise.log
+
 # Every plotted run is at tt except the linearity, which takes all three corners.
 PLOT_RUNS := wakeup:wakeup.txt wakezero:wakezero.txt step:step.txt stability:loop_0.48.txt
 
@@ -116,7 +124,9 @@ plots: corners testmode layout
 	  cp $(RUNS)/coeda.sim.$$bench/spec/$$bench/tt/$$record out/$${bench}_tt.txt || exit 1; \
 	done
 	$(PYTHON) scripts/plots.py
-	$(KLAYOUT_PYTHON) scripts/layout_png.py
+	for cell in coeda_ladder coeda_opamp coeda_bias; do \
+	  $(KLAYOUT_PYTHON) scripts/layout_png.py $$cell || exit 1; \
+	done
 
 # ------------------------------------------------------------------
 # Checks
@@ -127,6 +137,12 @@ test:
 
 core: layout
 	signoff run signoff/core.toml
+
+opamp: layout
+	signoff run signoff/opamp.toml
+
+bias: layout
+	signoff run signoff/bias.toml
 
 # On four cores or more the configurations run side by side, each on
 # every core, since the core's DRC and LVS are single-threaded and fit

@@ -59,11 +59,4 @@ XMPP   vgp   pdb   VDD   VDD  sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.122
 XMPR   run   PDA   VSS   VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ arms the start-up for release
 XMPI   inj   pdb   VDD   VDD  sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ injection node to VDD, so XMSI carries nothing
 
-* ------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------
-
-CWN    vgn   VSS   5f   $ gate line to the sink and start-up
-CWP    vgp   VSS   5f   $ gate line to XMP4 and XMSR
-
 .ends coeda_bias
