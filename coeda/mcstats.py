@@ -6,7 +6,8 @@
 Every file named sweep.csv below the folders is one mismatch sample of the transfer curve.
 Gain error is in percent of the ideal span. The worst of a signed figure is the one of
 largest magnitude. DNL is also given as mean plus three sigma and as the share of samples
-at 0.25 LSB or less.
+at 0.25 LSB or less, and total unadjusted error as mean plus three sigma and as the count
+of samples above 3 LSB.
 """
 
 import argparse
@@ -17,6 +18,7 @@ from . import lin
 from .readers import RecordError, fail, read_columns
 
 FIGURES = ("dnl_lsb", "inl_lsb", "offset_lsb", "gain_error_pct", "tue_lsb")
+TUE_LIMIT_LSB = 3
 
 
 def records(folders, name="sweep.csv"):
@@ -47,6 +49,9 @@ def summary(samples):
     dnl = result["dnl_lsb"]
     result["dnl_mean_3sigma_lsb"] = dnl["mean"] + 3 * dnl["sigma"]
     result["dnl_yield_025"] = sum(sample["dnl_lsb"] <= 0.25 for sample in samples) / len(samples)
+    tue = result["tue_lsb"]
+    result["tue_mean_3sigma_lsb"] = tue["mean"] + 3 * tue["sigma"]
+    result["tue_over_limit"] = sum(sample["tue_lsb"] > TUE_LIMIT_LSB for sample in samples)
     result["samples"] = len(samples)
     return result
 
@@ -65,6 +70,8 @@ def main(argv=None):
             print(f"{name}_{key} = {result[name][key]:.6g}")
     print(f"dnl_mean_3sigma_lsb = {result['dnl_mean_3sigma_lsb']:.6g}")
     print(f"dnl_yield_025 = {result['dnl_yield_025']:.6g}")
+    print(f"tue_mean_3sigma_lsb = {result['tue_mean_3sigma_lsb']:.6g}")
+    print(f"tue_over_limit = {result['tue_over_limit']}")
 
 
 if __name__ == "__main__":

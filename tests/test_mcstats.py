@@ -35,7 +35,19 @@ def test_two_samples_in_both_orders(tmp_path, names):
     assert result["dnl_mean_3sigma_lsb"] == pytest.approx(2.0, abs=1e-9)
     assert result["dnl_yield_025"] == pytest.approx(0.5)
     assert result["tue_lsb"]["worst"] == pytest.approx(1.0, abs=1e-9)
+    assert result["tue_mean_3sigma_lsb"] == pytest.approx(2.0, abs=1e-9)
+    assert result["tue_over_limit"] == 0
     assert result["gain_error_pct"]["worst"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("names", [["ramp_ideal.csv", "ramp_double_gain.csv"],
+                                   ["ramp_double_gain.csv", "ramp_ideal.csv"]])
+def test_sample_over_the_error_limit_is_counted(tmp_path, names):
+    paths = mcstats.records([folder_of(tmp_path, names)])
+    result = mcstats.summary([mcstats.sample_figures(path) for path in paths])
+    assert result["tue_lsb"]["worst"] == pytest.approx(255.0, abs=1e-6)
+    assert result["tue_mean_3sigma_lsb"] == pytest.approx(127.5 + 3 * 127.5, abs=1e-6)
+    assert result["tue_over_limit"] == 1
 
 
 def test_worst_signed_figure_by_magnitude(tmp_path):
@@ -52,6 +64,8 @@ def test_command_prints_figures(tmp_path):
     printed = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
     assert int(printed["samples"]) == 2
     assert float(printed["dnl_lsb_worst"]) == pytest.approx(1.0, abs=1e-6)
+    assert float(printed["tue_mean_3sigma_lsb"]) == pytest.approx(2.0, abs=1e-6)
+    assert int(printed["tue_over_limit"]) == 0
 
 
 @pytest.mark.parametrize("names", [[], ["ramp_ideal.csv", "ramp_truncated.csv"], ["ramp_garbled.csv"]])
