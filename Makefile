@@ -13,7 +13,7 @@ CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 LADDER  := build/layout/coeda_ladder.gds
 OPAMP   := build/layout/coeda_opamp.gds
 BIAS    := build/layout/coeda_bias.gds
-JOINED  := build/layout/coeda_ladder_joined.spice
+JOINED  := build/layout/coeda_ladder_joined.spice build/layout/coeda_opamp_joined.spice
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RUNS    := build/signoff
 PYTHON  ?= python3
@@ -42,7 +42,7 @@ $(COSIM): $(SEQ) tb/coeda_seq_cosim.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s coeda_seq_cosim -o $@ tb/coeda_seq_cosim.sv \
 	  build/seq/coeda_seq.v $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
-gds: $(LADDER) $(BIAS)
+gds: $(LADDER) $(OPAMP) $(BIAS)
 
 layout: gds $(JOINED)
 
@@ -53,12 +53,15 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< < /dev/null
 	test -s $@
 
-# The netlist that the whole-macro benches simulate: signoff's extraction
-# of the drawn core, with each switch's fingers joined into one device.
-$(JOINED): $(LADDER) scripts/join_fingers.py
-	rm -f build/extracted/coeda_ladder.spice
-	signoff extract signoff/core.toml coeda_ladder
-	$(PYTHON) scripts/join_fingers.py build/extracted/coeda_ladder.spice $@
+# The netlists that the whole-macro benches simulate: signoff's extraction
+# of a drawn block, with each transistor's fingers joined into one device.
+EXTRACT_CONFIG_coeda_ladder := signoff/core.toml
+EXTRACT_CONFIG_coeda_opamp  := signoff/opamp.toml
+
+build/layout/%_joined.spice: build/layout/%.gds scripts/join_fingers.py
+	rm -f build/extracted/$*.spice
+	signoff extract $(EXTRACT_CONFIG_$*) $*
+	$(PYTHON) scripts/join_fingers.py build/extracted/$*.spice $@
 
 # ------------------------------------------------------------------
 # Bench runs, through the sign-off command

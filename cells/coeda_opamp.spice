@@ -36,14 +36,14 @@ XMN1    FOLD1 BIASN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=20   L=9    nf=2  ad=
 XMN2    FOLD2 BIASN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=20   L=9    nf=2  ad=2.9   as=5.8   pd=20.6 ps=41.2  $ matches XMN1
 XMC1    MIRROR CASN FOLD1 VSS sky130_fd_pr__nfet_01v8_lvt W=10  L=0.5  nf=1  ad=2.9   as=2.9   pd=20.6 ps=20.6  $ low Vgs so STAGE1 can sit at 0.4 V
 XMC2    STAGE1 CASN FOLD2 VSS sky130_fd_pr__nfet_01v8_lvt W=10  L=0.5  nf=1  ad=2.9   as=2.9   pd=20.6 ps=20.6  $ matches XMC1
-XMP1    MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8    W=9    L=3.5  nf=1  ad=2.61  as=2.61  pd=18.6 ps=18.6  $ 0.42 mV offset share, pole kept near 25 MHz
-XMP2    STAGE1 MIRROR VDD VDD sky130_fd_pr__pfet_01v8    W=9    L=3.5  nf=1  ad=2.61  as=2.61  pd=18.6 ps=18.6  $ matches XMP1
+XMP1    MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8    W=9    L=3.5  nf=2  ad=2.61  as=2.61  pd=19.2 ps=19.2  $ 0.42 mV offset share, pole kept near 25 MHz
+XMP2    STAGE1 MIRROR VDD VDD sky130_fd_pr__pfet_01v8    W=9    L=3.5  nf=2  ad=2.61  as=2.61  pd=19.2 ps=19.2  $ matches XMP1
 
 * ------------------------------------------------------------------
 * Output stage and compensation
 * ------------------------------------------------------------------
 
-XM6     OUT  STAGE1 VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=200  L=0.5  nf=10 ad=31.9  as=31.9  pd=221  ps=221   $ near weak inversion for gm, saturated at OUT = 0.2 V
+XM6     OUT  STAGE1 VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=200  L=0.5  nf=20 ad=29    as=31.9  pd=206  ps=227   $ near weak inversion for gm, saturated at OUT = 0.2 V
 XM7     OUT  IB    VDD  VDD  sky130_fd_pr__pfet_01v8     W=144  L=1    nf=24 ad=21.8  as=21.8  pd=151  ps=151   $ 60 uA, set by phase margin into the tester load
 XRZ     STAGE1 ZERO VSS      sky130_fd_pr__res_high_po_0p69 l=22                                                $ about 11 kohm, zero near the tester-load pole
 XCC     ZERO OUT             sky130_fd_pr__cap_mim_m3_1 w=42 l=42                                               $ 3.5 pF against the pair's gm, 1.6 V/us slew from the ss sinks
@@ -71,9 +71,9 @@ XMIH    INPI  INHOLD VREFL VSS sky130_fd_pr__nfet_01v8    W=0.42 L=0.15 nf=1  ad
 * starts from its working point when OUT is let go.
 XMRSW   RSRC  RDY  VDD  VDD  sky130_fd_pr__pfet_01v8     W=8    L=0.15 nf=1  ad=2.32  as=2.32  pd=16.6 ps=16.6  $ replica supply, off once ready
 XM7R    SREP  IB   RSRC VDD  sky130_fd_pr__pfet_01v8     W=60   L=1    nf=10 ad=8.7   as=10.4  pd=63   ps=75.5  $ 0.42 of XM7, 25 uA during the hold
-XM6R    SREP  SREP VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=52   L=0.5  nf=4  ad=7.54  as=11.3  pd=53.2 ps=79.7  $ a little under the XM7R share of XM6, so STAGE1 starts high and OUT is let go low
+XM6R    SREP  SREP VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=52   L=0.5  nf=5  ad=9.05  as=9.05  pd=64.2 ps=64.2  $ a little under the XM7R share of XM6, so STAGE1 starts high and OUT is let go low
 XMSP    STAGE1 RDYB SREP VSS sky130_fd_pr__nfet_01v8     W=2    L=0.15 nf=1  ad=0.58  as=0.58  pd=4.58 ps=4.58  $ joins STAGE1 to the replica until ready
-XMPO    OUT   POG  VREFL VSS sky130_fd_pr__nfet_01v8     W=64   L=0.15 nf=4  ad=9.28  as=13.9  pd=65.2 ps=97.7  $ parks OUT at VREFL until ready, 0.5 LSB at 60 uA
+XMPO    OUT   POG  VREFL VSS sky130_fd_pr__nfet_01v8     W=64   L=0.15 nf=8  ad=9.28  as=11.6  pd=66.4 ps=83.0  $ parks OUT at VREFL until ready, 0.5 LSB at 60 uA
 
 * XMPO's gate is let down slowly by a copy of the sink current, so the
 * loop takes OUT over gradually and the channel charge goes to VREFL.
@@ -104,16 +104,5 @@ XMPF2   FOLD2 PDA  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=
 XMPBN   BIASN PDA  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPCN   CASN  PDA  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPS    STAGE1 PDA VSS  VSS  sky130_fd_pr__nfet_01v8     W=1    L=0.15 nf=1  ad=0.29  as=0.29  pd=2.58 ps=2.58
-
-* ------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------
-
-CWIB    IB     VSS  5f   $ gate line across six mirror devices
-CWST    STAGE1 VSS  3f   $ first-stage output to the XM6 array
-CWTL    TAIL   VSS  2f   $ tail to the pair well
-CWBN    BIASN  VSS  2f   $ sink gate line
-CWCN    CASN   VSS  2f   $ cascode gate line
-CWIN    INPI   VSS  2f   $ held input to the pair
 
 .ends coeda_opamp

@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# join_fingers.py   One device per switch in the ladder's extraction
+# join_fingers.py   One device per transistor in an extraction
 # ------------------------------------------------------------------
-"""python3 scripts/join_fingers.py EXTRACTED OUT writes Magic's extraction of coeda_ladder
-with the fingers of each transistor joined into one device.
+"""python3 scripts/join_fingers.py EXTRACTED OUT writes Magic's extraction of a drawn block
+(coeda_ladder, coeda_opamp) with the fingers of each transistor joined into one device.
 
 Magic extracts each finger of a multi-finger transistor as a device of its own: the
 ladder's 22 switches become 448 devices, and the sweep bench on that netlist runs ten
-times as long as on the schematic. Fingers in parallel (same model, gate, bulk, length
+times as long as on the schematic. The buffer's 50 transistors become 164. Fingers in parallel (same model, gate, bulk, length
 and the same pair of source and drain nets) become one device whose w is their total,
 nf their count, and the junction area and perimeter on each of the two nets the sums of
 the fingers' on that net. The kit's models bin on the
