@@ -72,19 +72,7 @@ set trunk_outer    147.0
 # Helpers
 # ------------------------------------------------------------------
 
-proc grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc place {x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
-        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    place $x1 $y1 $x2 $y2
-    paint $layer
-}
+source layout/draw.tcl
 
 # A cut's metals must reach past it, so vias sit 0.1 um inside the box.
 proc via {layer x1 y1 x2 y2} {
@@ -113,12 +101,6 @@ proc finger_strips {x y fingers pitch inner outer} {
     }
 }
 
-proc pin {name layer x1 y1 x2 y2} {
-    place $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
 proc device {cell x y} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent [grid $x]um [grid $y]um
@@ -137,18 +119,6 @@ proc column_x {column} {
 # ------------------------------------------------------------------
 # Device cells
 # ------------------------------------------------------------------
-
-# Each generator call places a prototype, which is removed again so
-# that every use is placed about its own centre.
-proc generate {device args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device prototype {*}$args
-    set cell [instance list celldef prototype]
-    select cell prototype
-    delete
-    select clear
-    return $cell
-}
 
 file mkdir build/layout
 cd build/layout
