@@ -159,6 +159,58 @@ L = 0.25 um under a thousandth of it. The device is now W = 6 um at
 L = 0.25 um, which keeps its drive, and the power-down current is 0.16 uA
 at ff.
 
+1.8 Buffer offset from the sinks and the mirror
+-----------------------------------------------
+
+The first buffer's offset was 1.72 LSB at one sigma in the 300-sample run of
+``make mc``. From the operating point at tt and the kit's Vt mismatch
+coefficients (10.89 mV um for pfet_01v8_lvt, 5.456 for nfet_01v8_lvt and
+5.856 for pfet_01v8), the pair gave 2.81 mV, the folded-cascode sinks
+2.46 mV and the mirror 1.02 mV, 3.87 mV in all. The sinks carried 10.4 uA
+at a gm of 175 uS, twice the pair's 87 uS, so their mismatch reached the
+input doubled. Their share at a fixed current falls with their length, not
+their width, so they are now 20/9 um at 9.1 uA (gm 83 uS at ss). The pair
+is 360/1 um in weak inversion and the mirror 9/3.5 um. The hand figure is
+1.03 mV (0.47 LSB) at tt. Section 7 of the datasheet gives each pair's share
+and the mismatch run.
+
+1.9 Phase margin lost to the pair's gate load
+---------------------------------------------
+
+A first resized pair of 240/2 um took pm_tester from 68 to 38 degrees at ff
+(stability bench in a scratch copy). The pair's gate couples INP to TAIL,
+which moves with half of INN, and the network's 13 kohm output resistance
+then makes a pole near the unity-gain frequency. The same gate area at
+L = 1 um runs in weak inversion, where much less of it is channel
+capacitance, and Cc of 3.5 pF with Rz of 22 squares brings the unity-gain
+frequency back to 8 MHz at tt. pm_tester is then 61 degrees at ff and
+71 degrees at tt.
+
+1.10 Wake-up glitch from the sinks' gate line
+---------------------------------------------
+
+The longer sinks put about 2.6 pF on BIASN, which the first cut charged
+with 2.5 uA. At PD release the tail current came up long before the
+sinks, charged TAIL and both folds to about 1.3 V through the pair's
+inverted channel, and the first stage was still recovering when the
+output clamp let go. The wake-glitch bench gave 10.6 LSB at tt, 11.2 at ss
+and 5.9 at ff against the 2 LSB row. Holding the folds at VSS until ready
+was tried and made it worse (135 LSB at ss), because the cascodes then
+pulled STAGE1 off the replica's level. The sinks' diode now takes 10 uA,
+and TAIL is held at VSS until the wake sequence is ready, so the pair
+carries nothing while the sinks come up. The glitch is 1.09, 0.79 and
+1.66 LSB at tt, ss and ff (schematic buffer, extracted bias).
+
+1.11 Input pair headroom at the fast corner
+-------------------------------------------
+
+With the cascode bias diode at L = 4 um the folds sat at 0.29 V at ff,
+and at INP = 0.2 V the pair came within 0.12 V of triode. The buffer's
+systematic offset there was -1.9 mV, which took the wake-glitch figure at
+ff over its limit. The diode is now L = 2 um, the folds sit at 0.24 V at
+ff and 0.19 V at ss, and the offset at ff is -0.76 mV (operating points of
+the buffer at INP = 0.2 V).
+
 2 Logic
 =======
 
@@ -626,3 +678,65 @@ These were measured and left as they are:
 - A preset segment of the test-mode bench spends about 20 CPU seconds in
   its operating point, in dynamic gmin stepping. ``noopiter`` saved 4 s of
   it.
+
+3.12 Stability bench source resistance
+--------------------------------------
+
+The stability bench fed each buffer through 26 kohm, the network's output
+resistance with the first unit of about 28 kohm. The unit was later widened
+to about 13.7 kohm and the bench was not changed. With the larger input
+pair this resistance sets a pole near the unity-gain frequency (section
+1.9), so it must be the network's own. The bench and the buffer bench now
+feed the input through one res_high_po_5p73 unit of 240 um, which is 6 %
+above 16R/17 and follows the corner.
+
+3.13 Layout rules met while drawing the buffer and the bias
+-----------------------------------------------------------
+
+The kit's generators and straight wiring broke these rules on the first
+runs of the two scripts, and each was mended in the script:
+
+- capm.11: a via3 island under a MIM top plate sat 0.7 um from the plate,
+  where unconnected metal3 must keep 1.34 um. Both bias capacitors moved
+  0.7 um.
+- met1.6: the unused gate-contact pads of 0.15 um devices are 0.29 by
+  0.23 um, under the least metal1 area. A metal1 bar now covers both
+  contacts of every device.
+- met2.2 and via2.2: two risers of one net came within 0.3 um. The bias
+  script's clash check now treats risers of one net as any others unless
+  they share x.
+- met1.2 and met1.6 on XMPO: for multi-finger devices under 0.26 um the
+  generator alternates the gate contacts top and bottom at a 0.48 um
+  pitch. The buffer script handles that pitch and joins both gate bars
+  round the device's end.
+- met2.5: the via1 at each end of a drain strap had 0.01 um of metal2
+  beyond it. The straps run 0.2 um past the end drains.
+- The MIM generator limits w and l to 30 um without a message, so a 42 by
+  42 um Cc came out 30 by 30. Cc is drawn as two plates of 29.4 by 30 um,
+  the same area, and LVS adds them.
+
+Both blocks also lost their estimated wire loads, because LVS refuses ideal
+capacitors and the extraction now gives those loads.
+
+3.14 Compensation fault on the drawn buffer
+-------------------------------------------
+
+The planted fault cc_load_only changed the schematic's Cc only. Once the
+macro simulates the buffer's extraction, that change no longer reaches a
+bench, and signoff refuses an extraction that does not match the
+schematic, so the fault would crash instead of failing pm_tester. The
+patch now changes the drawn capacitor with the schematic (one plate
+instead of two, set between the ZERO wire and the OUT track) and the
+fault rebuilds and extracts the buffer. pm_tester then reads 29 to 46
+degrees and pm_load 63 to 79 degrees (stability bench on the faulty copy).
+
+3.15 Sweep run time with the new buffer and the drawn bias
+----------------------------------------------------------
+
+In the kit's compatibility mode every .dc point of the sweep bench is a new
+operating point found by gmin stepping. One sweep at tt took 18 s with the
+first buffer and the extracted bias, 28 s with the present buffer and the
+bias's schematic and 46 s with both as now (one scratch copy of the deck
+each, run side by side). ``.option rshunt`` and ``gminsteps`` did not
+shorten it. The sweep runs 36 times in CI, and the 300 samples of ``make
+mc`` at tt take about 70 CPU minutes more than before.
