@@ -19,7 +19,7 @@ XMINVP  PDB  PDA  VDD  VDD  sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1  ad=0
 * the same current density, so each ratio is a width ratio.
 XMB     IB    IB   VDD  VDD  sky130_fd_pr__pfet_01v8     W=12   L=1    nf=2  ad=2.61  as=2.61  pd=18.6 ps=18.6  $ wide, so IB stays at 0.45 V or more at ss for the bias sink
 XMT     TAIL  IB   VDD  VDD  sky130_fd_pr__pfet_01v8     W=30   L=1    nf=5  ad=5.22  as=5.22  pd=36.6 ps=36.6  $ 12.5 uA tail for GBW and slew at ss, 0.1 V over Vdsat at the top
-XMBN    BIASN IB   VDD  VDD  sky130_fd_pr__pfet_01v8     W=24   L=1    nf=4  ad=5.22  as=6.96  pd=36.6 ps=48.8  $ 10 uA, so the sinks' 2.6 pF gate line settles in 0.2 us at wake-up
+XMBN    BIASN IB   VDD  VDD  sky130_fd_pr__pfet_01v8     W=24   L=1    nf=4  ad=5.22  as=6.96  pd=36.6 ps=48.8  $ 10 uA, so the sinks' gate line settles within the wake sequence
 XMBC    CASN  IB   VDD  VDD  sky130_fd_pr__pfet_01v8     W=3    L=1    nf=1  ad=0.87  as=0.87  pd=6.58 ps=6.58  $ 1.25 uA into the cascode diode
 XMND    BIASN BIASN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=22   L=9    nf=2  ad=3.19  as=6.38  pd=22.6 ps=45.2  $ one sink and a tenth, 9.1 uA a sink
 XMCD    CASN  CASN VSS  VSS  sky130_fd_pr__nfet_01v8     W=1    L=2    nf=1  ad=0.29  as=0.29  pd=2.58 ps=2.58  $ standard Vt, so the lvt cascodes leave 0.19 to 0.24 V on the sinks
@@ -46,7 +46,7 @@ XMP2    STAGE1 MIRROR VDD VDD sky130_fd_pr__pfet_01v8    W=9    L=3.5  nf=2  ad=
 XM6     OUT  STAGE1 VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=200  L=0.5  nf=20 ad=29    as=31.9  pd=206  ps=227   $ near weak inversion for gm, saturated at OUT = 0.2 V
 XM7     OUT  IB    VDD  VDD  sky130_fd_pr__pfet_01v8     W=144  L=1    nf=24 ad=21.8  as=21.8  pd=151  ps=151   $ 60 uA, set by phase margin into the tester load
 XRZ     STAGE1 ZERO VSS      sky130_fd_pr__res_high_po_0p69 l=22                                                $ about 11 kohm, zero near the tester-load pole
-XCC     ZERO OUT             sky130_fd_pr__cap_mim_m3_1 w=42 l=42                                               $ 3.5 pF against the pair's gm, 1.6 V/us slew from the ss sinks
+XCC     ZERO OUT             sky130_fd_pr__cap_mim_m3_1 w=42 l=42                                               $ 3.5 pF against the pair's gm, sets GBW near 8 MHz at tt
 
 * ------------------------------------------------------------------
 * Wake-up sequence
