@@ -2,6 +2,7 @@
 # results_table.py   Types the datasheet's results table from a sign-off run
 #
 # Usage: python3 scripts/results_table.py [--corners A,B] VALUES.csv...
+#        python3 scripts/results_table.py --against SCHEMATIC.csv VALUES.csv
 #
 # Reads the figures of a `signoff run signoff/coeda.toml` (its spec/values.csv)
 # and the rows of signoff/coeda.limits.toml and signoff/coeda.toml, and prints
@@ -9,7 +10,10 @@
 # mismatch samples where the row has them), the limit and the unit. A row with
 # no figure is printed as not measured. The output is pasted into section 5 of
 # doc/datasheet.rst. With --corners and the values.csv of several runs of
-# `signoff sim` (the crossings), only rows with a figure are printed.
+# `signoff sim` (the crossings), only rows with a figure are printed. With
+# --against, the worst figure of each row over every corner and sample is set
+# beside the worst of a `signoff sim --schematic` run of the same benches;
+# rows that only one of the two runs has are left out.
 # ------------------------------------------------------------------
 
 import csv
@@ -46,7 +50,39 @@ def figures(values_csv):
     return table
 
 
+def worst(per, larger_is_worse):
+    """Worst value over every corner and sample, with its corner."""
+    pick = max if larger_is_worse else min
+    return pick(((value, corner) for corner, values in per.items() for value in values),
+                key=lambda pair: pair[0])
+
+
+def against(schematic_csv, extracted_csv):
+    drawn, plain = figures(extracted_csv), figures(schematic_csv)
+    print(".. list-table::")
+    print("   :header-rows: 1")
+    print("   :widths: 44 14 14 14 8")
+    print()
+    for head in ("Row", "Extracted", "Schematic", "Limit", "Unit"):
+        print(f"   {'*' if head == 'Row' else ' '} - {head}")
+    for name, bound, larger_is_worse, unit, about in rows():
+        if name not in drawn or name not in plain:
+            continue
+        cells = []
+        for table in (drawn, plain):
+            value, corner = worst(table[name], larger_is_worse)
+            cells.append(f"{value:.3g} ({corner})")
+        print(f"   * - {about} ({name})")
+        for cell in (*cells, bound, unit):
+            print(f"     - {cell}".rstrip())
+
+
 def main(argv):
+    if argv[1:2] == ["--against"]:
+        if len(argv) != 4:
+            sys.exit("usage: results_table.py --against SCHEMATIC.csv VALUES.csv")
+        against(argv[2], argv[3])
+        return
     corners, files = CORNERS, argv[1:]
     if files[:1] == ["--corners"]:
         if len(files) < 2:
