@@ -197,19 +197,22 @@ VREFL. When PD falls the bias restarts, and the buffer wakes in three steps:
    past an inverter threshold, the buffer input is held at VREFL, OUT is
    clamped to VREFL, and the gate of the output device (STAGE1) is set by a
    scaled copy of the output stage, so the loop starts at its working point.
+   The input pair's tail is held at VSS for as long, so the pair carries
+   nothing while the folded-cascode sinks come up.
 2. The OUT clamp is then released over about 0.1 us.
 3. Once the clamp is off, the input is switched from VREFL to the network,
    and OUT steps to the code as it would in normal use.
 
 The network follows the latched code from the fall of PD, during the first
 two steps. OUT therefore leaves VREFL only toward the code, with an
-excursion of under 2 LSB at code 0 and no overshoot at mid-scale. The wake-up time to 0.5 LSB, the settled
+excursion of under 2 LSB at code 0 and under 3 LSB of overshoot at
+mid-scale. The wake-up time to 0.5 LSB, the settled
 level, the overshoot at code 128 and the excursion above VREFL at code 0
 are given in section 5.
 
 OUT after PD release at codes 128 and 0 at tt, against its settled value,
 with the 0.5 LSB band (wakeup and wakezero benches of the run of section 5,
-extracted core and the other blocks' schematics, with the routed sequencer
+extracted core, bias and buffer and the other blocks' schematics, with the routed sequencer
 on transistors at code 128 and in Icarus at code 0, drawn by
 ``scripts/plots.py``):
 
@@ -224,17 +227,19 @@ Conditions are those of section 3, with VREFH 0.8 V and VREFL 0.2 V through
 -40 C, high resistance and capacitance) and ff (1.98 V, 85 C, low resistance
 and capacitance). The figures below come from one whole run of
 ``signoff run signoff/coeda.toml`` in the clean-clone ``.ci/run`` of
-revision 2b82812 on two cores (2026-12-26), which ended SIGNOFF PASS. They
-come from transistors: the ladder core as Magic extracted it from the drawn
-layout, with each switch's fingers joined into one device (section 9), and
-the drivers, bias, buffer and test mux from their schematics with estimated
-wire loads. The sequencer is the routed block (section 10), on transistors
-or in Icarus as the table after the results gives. The model rows come from the Verilog-A model
-(section 11), the sequencer's rows from Icarus and the flow's rows from
-OpenROAD. Each figure is
-the worst at its corner, over the ten fixed-seed mismatch samples for the
-linearity rows. A row judged at one corner only has one figure. The table was
-typed out from the run's ``spec/values.csv`` by ``scripts/results_table.py``.
+revision b62a167 on eight cores (2026-12-26), which ended SIGNOFF PASS. They
+come from transistors: the ladder core, the bias and the buffer as Magic
+extracted them from their drawn layouts, the core's and the buffer's with
+each transistor's fingers joined into one device (section 9), and the
+drivers and the test mux from their schematics with estimated wire loads.
+signoff words every row as "on the schematic" because two blocks are not
+drawn yet. The sequencer is the routed block (section 10), on transistors
+or in Icarus as the table after the results gives. The model rows come from
+the Verilog-A model (section 11), the sequencer's rows from Icarus and the
+flow's rows from OpenROAD. Each figure is the worst at its corner, over the
+ten fixed-seed mismatch samples for the linearity rows. A row judged at one
+corner only has one figure. The table was typed out from the run's
+``spec/values.csv`` by ``scripts/results_table.py``.
 
 .. list-table::
    :header-rows: 1
@@ -253,9 +258,9 @@ typed out from the run's ``spec/values.csv`` by ``scripts/results_table.py``.
      - at most 0.5
      - LSB
    * - INL, largest magnitude, endpoint fit, every corner and mismatch sample (inl)
-     - 0.363
-     - 0.325
-     - 0.422
+     - 0.367
+     - 0.328
+     - 0.561
      - at most 1
      - LSB
    * - DNL within 0.25 LSB, extracted core (dnl_fine)
@@ -265,61 +270,61 @@ typed out from the run's ``spec/values.csv`` by ``scripts/results_table.py``.
      - at most 0.25
      - LSB
    * - total unadjusted error over the function codes, typical corner (function_typ)
-     - 0.345
+     - 0.297
      -
      -
      - at most 3
      - LSB
    * - total unadjusted error over the function codes, every corner (function)
-     - 0.345
-     - 0.231
-     - 0.604
+     - 0.297
+     - 0.194
+     - 0.497
      - at most 3
      - LSB
    * - power-down release to within 0.5 LSB of the final value at code 128 (wakeup)
-     - 0.716
-     - 1.08
-     - 0.504
+     - 0.956
+     - 1.45
+     - 0.673
      - at most 2
      - us
    * - full-scale rising step to within 0.5 LSB into 2 pF (settle_rise)
-     - 0.351
-     - 0.462
-     - 0.255
+     - 0.503
+     - 0.71
+     - 0.355
      - at most 1
      - us
    * - full-scale falling step to within 0.5 LSB into 2 pF (settle_fall)
-     - 0.352
-     - 0.463
-     - 0.259
+     - 0.551
+     - 0.833
+     - 0.383
      - at most 1
      - us
    * - test mode at 1 MHz, every code at ATEST against its DC value at step end (testmode)
-     - 0.0546
+     - 0.0547
      - 0.206
-     - 0.0381
+     - 0.038
      - at most 1
      - LSB
    * - buffer phase margin into 2 pF (pm_load)
-     - 108
-     - 106
-     - 105
+     - 97.9
+     - 104
+     - 89
      - at least 55
      - deg
    * - buffer phase margin into 2 pF and the tester load through the mux (pm_tester)
-     - 68
-     - 70.1
-     - 64.2
+     - 69.1
+     - 77.7
+     - 60
      - at least 55
      - deg
    * - bias within 10 % of its final current after a slow VDD ramp and after PD release (bias_start)
-     - 0.118
-     - 0.16
-     - 0.0875
+     - 0.161
+     - 0.244
+     - 0.111
      - at most 1
      - us
    * - active VDD current, code 128, clock running (idd_active)
-     - 93.7
+     - 98.3
      -
      -
      - at most 120
@@ -327,19 +332,19 @@ typed out from the run's ``spec/values.csv`` by ``scripts/results_table.py``.
    * - power-down VDD current with the 1 MHz clock running (idd_pd)
      -
      -
-     - 0.166
+     - 0.169
      - at most 1
      - uA
    * - largest INL difference between the Verilog-A model and the transistors (model_inl)
-     - 0.000448
-     - 0.00213
-     - 0.00825
+     - 0.000908
+     - 0.00136
+     - 0.0615
      - at most 0.15
      - LSB
    * - model ENOB from SINAD, coherently sampled 1024-point sine (model_enob)
      - 7.95
      - 7.96
-     - 7.93
+     - 7.92
      - at least 7.5
      - bits
    * - failed checks of the self-checking sequencer bench (seq_failures)
@@ -373,39 +378,39 @@ typed out from the run's ``spec/values.csv`` by ``scripts/results_table.py``.
      - at most 0
      - count
    * - OUT settled after wake-up, against the ideal 0.482 V at code 128 (wake_level)
-     - 0.125
-     - 0.0537
-     - 0.347
+     - 0.0801
+     - 0.0133
+     - 0.247
      - at most 3
      - LSB
    * - OUT above its settled level after PD release at code 0 (wake_glitch)
-     - 1.16
-     - 0.811
-     - 1.7
+     - 1.09
+     - 0.79
+     - 1.71
      - at most 2
      - LSB
    * - OUT above its settled level after PD release at code 128 (wake_overshoot)
-     - 0.00367
-     - 0
-     - 0
+     - 2.77
+     - 2.91
+     - 1.93
      - at most 4
      - LSB
    * - bias current after the supply ramp and after PD release, against the bias's own operating point at the corner (bias_level)
-     - 4.14e-05
-     - 0.00012
-     - 1.47e-05
+     - 6.21e-05
+     - 0.000119
+     - 2.94e-05
      - at most 30
      - %
    * - OUT settled before and after the full-scale steps, against the ideal 0.2 V and 0.7625 V of codes 0 and 255 (step_level)
-     - 0.345
-     - 0.123
-     - 0.604
+     - 0.297
+     - 0.168
+     - 0.497
      - at most 3
      - LSB
    * - ATEST in the two clock periods past the end of code 255, against its DC value (testmode_end)
-     - 0.0546
+     - 0.0547
      - 0.206
-     - 0.0381
+     - 0.038
      - at most 1
      - LSB
    * - DONE samples low while a code is presented and high after the edge that ends code 255 (testmode_done)
@@ -417,7 +422,7 @@ typed out from the run's ``spec/values.csv`` by ``scripts/results_table.py``.
    * - power-down current from VDD, VREFH and VREFL together, each by magnitude, 1 MHz clock running, RST_N high or low (idd_pd_total)
      -
      -
-     - 0.171
+     - 0.174
      - at most 1
      - uA
 
@@ -479,7 +484,8 @@ does, and read within 0.3 % of a whole 256-code ramp at 50 MHz, which was
 run once at tt and at ff outside CI. The table gives the current bench at
 tt and ff in the run of this section, and at ss in a ``signoff sim
 signoff/coeda.toml current --corner ss`` of the same bench at revision
-2b82812 (schematic, routed sequencer on transistors).
+b62a167 (extracted ladder, bias and buffer, routed sequencer on
+transistors).
 
 .. list-table::
    :header-rows: 1
@@ -491,29 +497,29 @@ signoff/coeda.toml current --corner ss`` of the same bench at revision
      - ff
      - Unit
    * - Code 128 held, 1 MHz clock (idd_active)
-     - 93.7
-     - 62.6
-     - 134.9
+     - 98.3
+     - 65.6
+     - 142.2
      - uA
    * - Counting ramp at 1 MHz
-     - 96.1
-     - 64.5
-     - 138.7
+     - 100.6
+     - 67.5
+     - 146.0
      - uA
    * - Counting ramp at 50 MHz
-     - 233
-     - 176
-     - 307
+     - 238
+     - 179
+     - 315
      - uA
    * - Codes 127 and 128 alternating at 1 MHz
-     - 103.3
-     - 70.3
-     - 148.3
+     - 107.9
+     - 73.4
+     - 155.6
      - uA
    * - Codes 127 and 128 alternating at 50 MHz
-     - 594
-     - 466
-     - 744
+     - 598
+     - 469
+     - 752
      - uA
    * - Dynamic current of a counting ramp
      - 2.79
@@ -521,27 +527,106 @@ signoff/coeda.toml current --corner ss`` of the same bench at revision
      - 3.45
      - uA/MHz
    * - Ramp rate at which the active current reaches 120 uA
-     - 9.4
-     - 25.4
+     - 7.9
+     - 24.2
      - over 120 uA at any rate
      - MHz
 
 The 120 uA limit is therefore met at tt for a code that is held or that
-counts at up to 9.4 MHz. A code that changes every bit on every edge costs
-10.0 uA per MHz at tt and reaches 120 uA at 2.6 MHz, so a power ramp
+counts at up to 7.9 MHz. A code that changes every bit on every edge costs
+10.0 uA per MHz at tt and reaches 120 uA at 2.2 MHz, so a power ramp
 that must stay within the budget steps its code at those rates or less.
+The resized input stage, with its 10 uA sink diode, draws 4.6 uA more at
+tt than the first buffer did (93.7 uA).
 
 In power-down the VDD current rises with the clock rate through the PD
-synchroniser and the clock gate: with CLK at 50 MHz it is 1.39 uA at tt and
-3.01 uA at ff (``idd_pd_50mhz_ua`` of the current bench in the same run),
+synchroniser and the clock gate: with CLK at 50 MHz it is 1.40 uA at tt and
+3.03 uA at ff (``idd_pd_50mhz_ua`` of the current bench in the same run),
 which is why CLK is limited to 1 MHz or stopped in power-down. With RST_N
-held low in power-down the current is 0.1633 uA at ff, against 0.1656 uA with
-RST_N high. VREFH and VREFL together supply 0.005 uA at ff in power-down.
-The active VDD current at ff is 134.9 uA in the same bench; the limit is set
+held low in power-down the current is 0.1694 uA at ff, against 0.1664 uA with
+RST_N high. VDD, VREFH and VREFL together draw 0.174 uA at ff in power-down.
+The active VDD current at ff is 142.2 uA in the same bench; the limit is set
 at tt.
 
+OUT's noise is an estimate from .noise, because ngspice has no periodic
+noise analysis and its devices are silent in a transient. The noise bench
+(``make noise``, ``signoff sim signoff/coeda.toml noise --corner tt,ss`` at
+revision a5c542b) first checks one res_high_po_5p73 unit of 240 um against
+4kTR at the run's temperature (ratio 1.000 at tt and ss, 13.67 and
+15.09 kohm), then takes OUT of the analog part at three codes, with the
+extracted ladder, bias and buffer, the drivers and the mux from their
+schematics, and VREFH and VREFL through 20 ohm. The table gives the density
+at three frequencies and the noise integrated from 100 Hz to 1 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 14 14 14 16 16
+
+   * - Corner
+     - Code
+     - 1 kHz (nV/rtHz)
+     - 10 kHz (nV/rtHz)
+     - 100 kHz (nV/rtHz)
+     - 100 Hz to 1 MHz (uV rms)
+     - (LSB rms)
+   * - tt
+     - 0
+     - 65.5
+     - 33.6
+     - 29.5
+     - 32.4
+     - 0.0147
+   * - tt
+     - 128
+     - 66.1
+     - 33.9
+     - 29.8
+     - 32.7
+     - 0.0148
+   * - tt
+     - 255
+     - 66.6
+     - 34.2
+     - 30.0
+     - 33.0
+     - 0.0150
+   * - ss
+     - 0
+     - 65.1
+     - 34.7
+     - 30.9
+     - 35.3
+     - 0.0160
+   * - ss
+     - 128
+     - 65.6
+     - 35.0
+     - 31.2
+     - 35.6
+     - 0.0161
+   * - ss
+     - 255
+     - 66.7
+     - 35.9
+     - 32.2
+     - 36.9
+     - 0.0167
+
+At code 128 the network's own noise, read at VLAD, is 15.0 uV rms at tt and
+14.0 uV rms at ss, so the buffer gives about 29 and 33 uV rms of the total.
+
+The network reaches the buffer's input pair through a transmission gate of
+nfet_01v8_lvt and pfet_01v8_lvt, which the wake-up sequence closes (section
+4.4). Its largest resistance over the output range is 0.90 kohm at tt,
+4.38 kohm (229 uS) at ss, 1.62 V and -40 C, at the top of the range, and
+0.61 kohm at ff (``switch_kohm`` and ``switch_us`` of the stability bench in
+the run of this section, on a copy of the gate's two devices biased as in
+operation). The unity-gain frequency into 2 pF is 6.8, 4.0 and 8.7 MHz at
+tt, ss and ff, and the open-loop gain at least 81.6 dB (``gbw_mhz`` and
+``gain_db`` of the same bench).
+
 The curves below are drawn by ``scripts/plots.py`` from the records of the
-run of section 5, on the extracted core and the other blocks' schematics,
+run of section 5, on the extracted core, bias and buffer and the other blocks' schematics,
 with the routed sequencer in the form that each bench takes. ``make plots``
 makes the same records in runs of its own.
 
@@ -670,14 +755,71 @@ The unit therefore meets the 0.5 LSB DNL limit under either model, and the
 stretch target of 0.25 LSB under the combined one. Every branch switch is
 sized to keep its share of 2R.
 
+The buffer's offset is shared by three device pairs: the input pair, the
+folded-cascode sinks and the PMOS mirror. Each pair's share at the input is
+the kit's Vt mismatch of the pair, A sqrt(2 / W L) with A of 10.89 mV um
+for pfet_01v8_lvt, 5.456 mV um for nfet_01v8_lvt and 5.856 mV um for
+pfet_01v8 (the combined models' matching constants), times the pair's gm
+over the input pair's gm. The table is a hand calculation from that formula
+with the gm of each device from an operating point of the buffer alone at
+INP = 0.48 V (schematic, revision a5c542b). The first buffer had 2.81, 2.46
+and 1.02 mV, 3.87 mV in all, at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 13 13 13 13
+
+   * - Pair
+     - Devices
+     - Vt mismatch (mV)
+     - tt (mV)
+     - ss (mV)
+     - ff (mV)
+   * - Input pair XM1, XM2
+     - pfet_01v8_lvt, 360 / 1 um
+     - 0.812
+     - 0.812
+     - 0.812
+     - 0.812
+   * - Sinks XMN1, XMN2
+     - nfet_01v8_lvt, 20 / 9 um
+     - 0.575
+     - 0.451
+     - 0.581
+     - 0.362
+   * - Mirror XMP1, XMP2
+     - pfet_01v8, 9 / 3.5 um
+     - 1.476
+     - 0.356
+     - 0.435
+     - 0.302
+   * - Buffer offset, one sigma
+     -
+     -
+     - 0.995
+     - 1.089
+     - 0.939
+   * - The same in LSB
+     -
+     -
+     - 0.451
+     - 0.494
+     - 0.425
+
+The sinks' gm is set by their current and length, not their width, so they
+are long (9 um) and carry 8.7 uA at tt, where their gm is 0.78 of the
+pair's. At ss the bias current falls and the pair's gm with it, so the
+sinks' share is largest there.
+
 ``make mc`` runs the sweep bench over fixed-seed mismatch samples of the
-whole analog core (network, switches, drivers, bias and buffer, schematic):
-300 at tt and 30 each at ss and ff. The figures come from the ``make mc``
-run recorded with revision b496012 on 2026-12-25, before the benches took
-the extracted core, so the network there is its schematic. The table gives the largest magnitude,
-the mean and the standard deviation of each figure over the samples. DNL and
-INL use an endpoint fit, offset is OUT at code 0 against 0.2 V, gain error is
-the endpoint slope against the ideal, and the total unadjusted error is the
+whole analog core (network, switches, drivers, bias and buffer): 300 at tt
+and 30 each at ss and ff. The figures come from the ``make mc`` run at
+revision ce98357 (2026-12-26), with the ladder, the bias and the buffer as
+Magic extracted them from the drawn layouts and the drivers and the mux
+from their schematics. The table gives the largest magnitude, the mean and
+the standard deviation of each figure over the samples. DNL and INL use an
+endpoint fit, offset is OUT at code 0 against 0.2 V, gain error is the
+endpoint slope against the ideal, and the total unadjusted error is the
 largest deviation of OUT from its ideal level over all codes.
 
 .. list-table::
@@ -692,50 +834,50 @@ largest deviation of OUT from its ideal level over all codes.
      - ff worst
      - Unit
    * - DNL
-     - 0.268
-     - 0.156
-     - 0.022
-     - 0.249
-     - 0.249
+     - 0.228
+     - 0.155
+     - 0.020
+     - 0.226
+     - 0.232
      - LSB
    * - INL
-     - 0.389
-     - 0.337
+     - 0.376
+     - 0.338
      - 0.011
      - 0.328
-     - 0.425
+     - 0.561
      - LSB
    * - Offset
-     - -5.10
-     - -0.10
-     - 1.72
-     - 3.06
-     - -2.98
+     - -1.42
+     - -0.07
+     - 0.43
+     - 1.19
+     - -1.41
      - LSB
    * - Gain error
-     - -0.158
-     - -0.096
-     - 0.016
-     - -0.151
-     - -0.121
+     - -0.109
+     - -0.094
+     - 0.005
+     - -0.105
+     - -0.111
      - %
    * - Total unadjusted error
-     - 5.49
-     - 1.70
-     - 1.04
-     - 3.35
-     - 3.35
+     - 1.74
+     - 0.65
+     - 0.27
+     - 1.47
+     - 1.58
      - LSB
 
-Every sample meets the DNL and INL limits. The mean plus three sigma of DNL
-is 0.223 LSB at tt (0.244 LSB at ss and 0.249 LSB at ff), and 299 of the 300
-samples at tt have DNL of 0.25 LSB or less (all 30 at ss and at ff).
-
-The spread of the offset comes from the buffer, not the network. It takes
-the total unadjusted error of 39 of the 300 samples at tt over the 3 LSB that
-the function rows hold without mismatch. This is listed in
-``signoff/pending``, and a buffer with larger input and mirror devices is
-needed to close it.
+Every sample meets the DNL and INL limits, and all 360 have DNL of 0.25 LSB
+or less. The mean plus three sigma of DNL is 0.214 LSB at tt (0.239 LSB at
+ss and 0.244 LSB at ff). The offset's sigma of 0.43 LSB at tt is the
+buffer's, close to the hand figure of the table above. The total unadjusted
+error at mean plus three sigma is 1.45 LSB at tt (1.51 at ss and 1.61 at
+ff, over 30 samples each), and no sample exceeds 3 LSB. With the first
+buffer the offset's sigma was 1.72 LSB and 39 of the 300 samples at tt
+exceeded 3 LSB. A 100-sample run with the same sizes before the buffer was
+drawn gave an offset sigma of 0.41 LSB and a worst total error of 1.71 LSB.
 
 8 Crossings
 ===========
@@ -899,8 +1041,11 @@ ss, and at 4.67 uA at ff_rc_high, against 6.80 uA at ff, and starts within
 6.45 uA at ff_hot_low and the corner's own with the 1 ms ramps, and every
 run settled at its expectation.
 
-9 Core layout
-=============
+9 Layout
+========
+
+9.1 Core
+--------
 
 The core (coeda_ladder) is drawn by a Magic script. The 41 units lie in one
 row of 45 slots with two dummies at each end. The MSB ladder takes the 13
@@ -919,9 +1064,10 @@ The extracted core is signed off alone by ``signoff run signoff/core.toml``
 VREFH and VREFL fed through 20 ohm, over ten mismatch samples at each corner.
 
 The table gives the rows of that configuration in the clean-clone
-``.ci/run`` of revision 2b82812 on two cores (``signoff run
-signoff/core.toml`` within ``make check``, extracted core, SIGNOFF PASS).
-Every row draws its ten samples at each corner.
+``.ci/run`` of revision b62a167 on eight cores (``signoff run
+signoff/core.toml`` within ``make check``, extracted core, SIGNOFF PASS),
+the same figures as in the run of revision 2b82812 before the buffer was
+resized. Every row draws its ten samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -966,6 +1112,236 @@ The drawn core (``scripts/layout_png.py`` with KLayout on the GDS of
 
 .. image:: plots/coeda_ladder_layout.png
    :width: 480
+
+9.2 Buffer
+----------
+
+The buffer (coeda_opamp) is drawn by layout/coeda_opamp.tcl in two rows of
+devices from the kit's generators with one channel of metal3 tracks between
+them, one track a net. The input pair lies in the PMOS row as dummy, XM1,
+XM2, XM2, XM1, dummy, nine fingers of 20 um each, in one n-well at TAIL
+inside its own n-tap ring. The sinks and the PMOS mirror are each drawn as
+dummy, A, B, B, A, dummy under one gate bar. XRZ stands upright beside the
+output stage, and Cc is two MIM plates of 29.4 by 30 um beyond it (the
+generator draws no plate over 30 um). XRZ's STAGE1 end sits on the STAGE1
+track, its other end climbs to metal4 and runs straight onto Cc's top
+plate, and the OUT track runs into the bottom plate. The power-down, hold
+and wake-up devices sit beside the nodes that they clamp.
+
+9.3 Bias
+--------
+
+The bias (coeda_bias) is drawn by layout/coeda_bias.tcl. Its NMOS row holds
+the unit XMN1 in the middle, the four XMN2 units and the two output units
+about it (XMN2A, XMO1, XMN2B, XMN1, XMN2C, XMO2, XMN2D) with a dummy at
+each end, inside one p-tap ring. The PMOS pair sits in one n-well with end
+dummies, the resistor lies along the bottom with a dummy bar on each side,
+and the start-up devices and their two capacitors sit beside the core.
+
+9.4 Drawn blocks
+----------------
+
+Each drawn block is signed off alone by its own configuration (``make
+core``, ``make opamp``, ``make bias``): zero DRC errors in Magic and
+KLayout, an LVS match and its own row on the extraction. The macro's
+benches simulate all three extractions, the ladder's and the buffer's with
+their fingers joined by ``scripts/join_fingers.py`` (164 transistors of the
+buffer become 50). The table gives each block's size and its rows in the
+run named below it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 16 30 10 10
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Own row (configuration)
+     - Worst
+     - Limit
+   * - coeda_ladder
+     - 294.0 by 363.6
+     - 106,906
+     - core_dnl, core_inl (core.toml)
+     - 0.260, 0.418 LSB
+     - 0.5, 1 LSB
+   * - coeda_opamp
+     - 229.6 by 63.2
+     - 14,513
+     - buffer_pm (opamp.toml)
+     - 60.0 deg (ff)
+     - 55 deg
+   * - coeda_bias
+     - 70.7 by 28.8
+     - 2,036
+     - bias_alone_start (bias.toml)
+     - 0.244 us (ss)
+     - 1 us
+
+The sizes are the GDS's bounding boxes, the areas ``CELL.area_um2`` and the
+rows' worst figures those of the
+clean-clone ``.ci/run`` of revision b62a167 on eight cores, where every
+configuration ended SIGNOFF PASS with zero DRC errors and an LVS match.
+Magic extracts 3.1 pF of wiring capacitance in the core, 1.14 pF in the
+buffer (186 fF between VDD and VSS, 160 fF from the TAIL well to VSS and
+156 fF from OUT to ZERO, about 4 % on Cc) and 0.14 pF in the bias
+(``CELL.wiring_fF`` of the same runs). The buffer's extraction into 2 pF and
+into the tester load gives a phase margin of 69.0, 77.6 and 60.0 degrees at
+tt, ss and ff (buffer bench), and the extracted bias starts in 0.159,
+0.244 and 0.112 us after its slow supply ramp and PD release (bias bench).
+
+The table below sets the worst figure of each row of the whole macro, over
+every corner and sample, from the CI run above (ladder, bias and buffer
+extracted) beside the same benches with every block from its schematic
+(``signoff sim signoff/coeda.toml BENCH --schematic`` for every bench but
+the sequencer's and the flow's, at revision ce98357 with the
+working tree's buffer, which is the drawn one's schematic). It was typed
+out by ``scripts/results_table.py --against``. The schematic buffer and
+bias no longer carry estimated wire loads, so the schematic side has no
+wiring at all on those two blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14 8
+
+   * - Row
+     - Extracted
+     - Schematic
+     - Limit
+     - Unit
+   * - DNL, largest magnitude, endpoint fit, every corner and mismatch sample (dnl)
+     - 0.232 (ff)
+     - 0.206 (ff)
+     - at most 0.5
+     - LSB
+   * - INL, largest magnitude, endpoint fit, every corner and mismatch sample (inl)
+     - 0.561 (ff)
+     - 0.508 (ff)
+     - at most 1
+     - LSB
+   * - DNL within 0.25 LSB, extracted core (dnl_fine)
+     - 0.232 (ff)
+     - 0.206 (ff)
+     - at most 0.25
+     - LSB
+   * - total unadjusted error over the function codes, typical corner (function_typ)
+     - 0.297 (tt)
+     - 0.297 (tt)
+     - at most 3
+     - LSB
+   * - total unadjusted error over the function codes, every corner (function)
+     - 0.497 (ff)
+     - 0.497 (ff)
+     - at most 3
+     - LSB
+   * - power-down release to within 0.5 LSB of the final value at code 128 (wakeup)
+     - 1.45 (ss)
+     - 1.33 (ss)
+     - at most 2
+     - us
+   * - full-scale rising step to within 0.5 LSB into 2 pF (settle_rise)
+     - 0.71 (ss)
+     - 0.792 (ss)
+     - at most 1
+     - us
+   * - full-scale falling step to within 0.5 LSB into 2 pF (settle_fall)
+     - 0.833 (ss)
+     - 0.826 (ss)
+     - at most 1
+     - us
+   * - test mode at 1 MHz, every code at ATEST against its DC value at step end (testmode)
+     - 0.206 (ss)
+     - 0.206 (ss)
+     - at most 1
+     - LSB
+   * - buffer phase margin into 2 pF (pm_load)
+     - 89 (ff)
+     - 90.6 (ff)
+     - at least 55
+     - deg
+   * - buffer phase margin into 2 pF and the tester load through the mux (pm_tester)
+     - 60 (ff)
+     - 61.5 (ff)
+     - at least 55
+     - deg
+   * - bias within 10 % of its final current after a slow VDD ramp and after PD release (bias_start)
+     - 0.244 (ss)
+     - 0.159 (ss)
+     - at most 1
+     - us
+   * - active VDD current, code 128, clock running (idd_active)
+     - 98.3 (tt)
+     - 98.3 (tt)
+     - at most 120
+     - uA
+   * - power-down VDD current with the 1 MHz clock running (idd_pd)
+     - 0.169 (ff)
+     - 0.164 (ff)
+     - at most 1
+     - uA
+   * - largest INL difference between the Verilog-A model and the transistors (model_inl)
+     - 0.0615 (ff)
+     - 0.0615 (ff)
+     - at most 0.15
+     - LSB
+   * - model ENOB from SINAD, coherently sampled 1024-point sine (model_enob)
+     - 7.92 (ff)
+     - 7.92 (ff)
+     - at least 7.5
+     - bits
+   * - OUT settled after wake-up, against the ideal 0.482 V at code 128 (wake_level)
+     - 0.247 (ff)
+     - 0.247 (ff)
+     - at most 3
+     - LSB
+   * - OUT above its settled level after PD release at code 0 (wake_glitch)
+     - 1.71 (ff)
+     - 1.66 (ff)
+     - at most 2
+     - LSB
+   * - OUT above its settled level after PD release at code 128 (wake_overshoot)
+     - 2.91 (ss)
+     - 0 (tt)
+     - at most 4
+     - LSB
+   * - bias current after the supply ramp and after PD release, against the bias's own operating point at the corner (bias_level)
+     - 0.000119 (ss)
+     - 0.00012 (ss)
+     - at most 30
+     - %
+   * - OUT settled before and after the full-scale steps, against the ideal 0.2 V and 0.7625 V of codes 0 and 255 (step_level)
+     - 0.497 (ff)
+     - 0.497 (ff)
+     - at most 3
+     - LSB
+   * - ATEST in the two clock periods past the end of code 255, against its DC value (testmode_end)
+     - 0.206 (ss)
+     - 0.206 (ss)
+     - at most 1
+     - LSB
+   * - DONE samples low while a code is presented and high after the edge that ends code 255 (testmode_done)
+     - 0 (tt)
+     - 0 (tt)
+     - at most 0
+     - count
+   * - power-down current from VDD, VREFH and VREFL together, each by magnitude, 1 MHz clock running, RST_N high or low (idd_pd_total)
+     - 0.174 (ff)
+     - 0.169 (ff)
+     - at most 1
+     - uA
+
+The extracted buffer adds 2.9 LSB of overshoot after PD release at code 128
+at ss (none on the schematic) and moves the slowest step by under 0.01 us.
+INL at ff is 0.56 LSB extracted and 0.51 LSB on the schematics.
+
+The drawn buffer and bias (``scripts/layout_png.py`` with KLayout on the
+GDS of ``make layout`` at revision a5c542b):
+
+.. image:: plots/coeda_opamp_layout.png
+   :width: 560
+
+.. image:: plots/coeda_bias_layout.png
+   :width: 400
 
 10 Sequencer
 ============
@@ -1094,8 +1470,9 @@ constant from transients of the bias and buffer. It then runs the model's
 256-code sweep beside the transistors' sweep bench at the same corner, and
 a coherently sampled sine of 31 cycles in 1024 points at 1 us a sample. The
 table gives the parameters and the figures of the run of section 5. The
-parameters come from the extracted core and the schematics of the other
-blocks. The sweep, INL and ENOB figures marked model come from the model.
+parameters come from the extracted core, bias and buffer and the schematics
+of the drivers and the mux. The sweep, INL and ENOB figures marked model
+come from the model.
 
 .. list-table::
    :header-rows: 1
@@ -1122,34 +1499,34 @@ blocks. The sweep, INL and ENOB figures marked model come from the model.
      - 15.3
      - ohm
    * - Buffer offset at mid-span
-     - -0.223
-     - 0.227
-     - -0.735
+     - -0.126
+     - 0.138
+     - -0.538
      - mV
    * - Buffer gain
-     - 0.99997
      - 1.00000
+     - 0.99997
      - 0.99997
      -
    * - Buffer cubic term
-     - 1.47e-06
-     - 7.87e-05
-     - 6.03e-04
+     - 5.39e-05
+     - -2.63e-06
+     - 5.83e-03
      - 1/V2
    * - Slew rate
-     - 4.59
-     - 2.91
-     - 7.13
+     - 1.81
+     - 1.10
+     - 2.93
      - V/us
    * - Pole time constant
-     - 29.4
-     - 39.2
-     - 22.3
+     - 46.4
+     - 67.4
+     - 32.6
      - ns
    * - Wake-up time constant
-     - 774
-     - 1193
-     - 533
+     - 925
+     - 1449
+     - 642
      - ns
    * - Test mux resistance at 0.7625 V
      - 158
@@ -1157,39 +1534,42 @@ blocks. The sweep, INL and ENOB figures marked model come from the model.
      - 109
      - ohm
    * - INL, transistors
-     - 0.3328
-     - 0.2975
-     - 0.3853
+     - 0.3330
+     - 0.2981
+     - 0.4565
      - LSB
    * - INL, model
-     - 0.3328
-     - 0.2983
-     - 0.3813
+     - 0.3330
+     - 0.2981
+     - 0.3988
      - LSB
    * - DNL, model
-     - 0.1396
-     - 0.1338
-     - 0.1573
+     - 0.1401
+     - 0.1342
+     - 0.1572
      - LSB
    * - Largest INL difference (model_inl)
-     - 0.0004
-     - 0.0021
-     - 0.0083
+     - 0.0009
+     - 0.0014
+     - 0.0615
      - LSB
    * - SINAD, model
      - 49.60
      - 49.65
-     - 49.50
+     - 49.44
      - dB
    * - ENOB, model (model_enob)
      - 7.946
      - 7.956
-     - 7.930
+     - 7.920
      - bits
 
-The model's INL follows the transistors' to within 0.01 LSB at every corner,
-against the 0.15 LSB limit. The ENOB of about 7.9 bits is that of the 8-bit
-quantisation with the model's INL.
+The model's INL follows the transistors' to within 0.002 LSB at tt and ss
+and 0.061 LSB at ff, against the 0.15 LSB limit. At ff the buffer's input
+pair is close to the edge of saturation at the bottom of the range, and its
+transfer curve bends there more than a cubic term follows (the fit leaves
+122 uV, against 1.2 uV at tt). The ENOB of about 7.9 bits is that of the
+8-bit quantisation with the model's INL.
 
 The wake-up time constant is taken from the transistors' wake-up and not
 from the bias current, which settles in about 15 ns. OUT is held at VREFL
@@ -1197,21 +1577,21 @@ for about half a microsecond after release while the wake-up sequence
 (section 4.4) runs, and the model holds it for the same time. A compensation
 capacitor sized for the 2 pF load alone, the planted op-amp fault of the
 sign-off configuration, fails the phase margin into the tester load and
-moves the model's slew rate at tt from 4.6 to 9.5 V/us and its pole from 29
-to 13 ns (model bench on the faulty copy, ``signoff sim`` at tt).
+moves the model's slew rate at tt from 1.8 to 4.0 V/us and its pole from 46
+to 9.5 ns (model bench on the faulty copy with the buffer redrawn and
+extracted, ``signoff sim`` at tt).
 
 12 Status
 =========
 
-Every block is designed on transistors and meets its rows at tt, ss and ff,
-with the core (network and branch switches) drawn, simulated in every
-whole-macro bench as extracted, and signed off alone as extracted. The
-sequencer is verified in Icarus, placed and routed, and simulated from its
-routed netlist. The model meets its agreement row at every corner. These
-items are open and listed in ``signoff/pending``:
+Every block is designed on transistors and meets its rows at tt, ss and ff.
+The core (network and branch switches), the buffer and the bias are drawn,
+simulated in every whole-macro bench as extracted, and signed off alone as
+extracted. The sequencer is verified in Icarus, placed and routed, and
+simulated from its routed netlist. The model meets its agreement row at
+every corner. These items are open and listed in ``signoff/pending``:
 
 - The power-down current with CLK at 50 MHz is over 1 uA (section 5).
-- Under mismatch the buffer's offset takes the total unadjusted error of
-  some parts over 3 LSB (section 7).
-- The buffer and the bias are not drawn, so their own configurations, with
-  one row each on the extracted block alone, are not built yet.
+- The drivers, the test mux and the top level are not drawn, so their own
+  configurations, with one row each on the extracted block or macro, are
+  not built yet, and the macro has no GDS or LEF.

@@ -271,10 +271,14 @@ run that covers it, named as in the sign-off configuration.
      - The buffer's input switch is an NMOS alone, 30 kohm at 0.7625 V at
        ss, 1.62 V and -40 C, a pole near 26 MHz with the pair's gate.
      - low
-     - Not taken yet. The switch becomes a transmission gate or an lvt
-       device when the buffer's input stage is resized and drawn.
-     - Rows pm_load, pm_tester and wakeup meet their limits with it at
-       every corner and crossing. Open with the buffer's layout.
+     - The switch is a transmission gate of nfet_01v8_lvt (2 / 0.15 um)
+       and pfet_01v8_lvt (2 / 0.35 um), driven by the wake sequence's
+       INSEL and INHOLD. It is 4.38 kohm (229 uS) at ss, 1.62 V and -40 C
+       at the top of the range, 0.90 kohm at tt and 0.61 kohm at ff.
+     - The stability bench prints ``switch_kohm`` and ``switch_us``, the
+       worst over its three input levels, at every corner, on a copy of
+       the switch's two devices that tests/test_input_switch.py holds to
+       the cell. Rows pm_load, pm_tester, wakeup and buffer_pm.
    * - V5
      - The datasheet gave the per-device model's unit mismatch (0.100 %)
        while the runs simulate the combined model (0.056 %).
@@ -288,9 +292,15 @@ run that covers it, named as in the sign-off configuration.
      - The buffer's offset is 1.72 LSB at one sigma, so the total
        unadjusted error of 39 of 300 samples at tt exceeds 3 LSB.
      - medium
-     - Not taken yet. The input pair, the folded-cascode sinks and the
-       mirror are to be sized together from the kit's mismatch model.
-     - ``make mc``. Listed in ``signoff/pending`` as tue_mismatch.
+     - The input pair (360 / 1 um), the sinks (20 / 9 um, at a gm below
+       the pair's) and the mirror (9 / 3.5 um) were sized together from
+       the kit's Vt mismatch coefficients, with Cc and Rz set again for
+       the phase margin. Hand figure 0.45 LSB at one sigma at tt
+       (datasheet, section 7).
+     - ``make mc`` with the drawn buffer at revision ce98357: offset sigma
+       0.43 LSB, total unadjusted error 1.74 LSB worst and 1.45 LSB at mean
+       plus three sigma over 300 samples at tt, none over 3 LSB. The
+       tue_mismatch item left ``signoff/pending``.
    * - V7
      - The 12-bit version's second series resistor of 15 units gives
        14 LSB of DNL, since the first two ladders have a Thevenin

@@ -189,7 +189,8 @@ frequency back to 8 MHz at tt. pm_tester is then 61 degrees at ff and
 1.10 Wake-up glitch from the sinks' gate line
 ---------------------------------------------
 
-The longer sinks put about 2.6 pF on BIASN, which the first cut charged
+The longer sinks put about 2.5 pF of gate on BIASN (hand estimate from
+their area), which the first cut charged
 with 2.5 uA. At PD release the tail current came up long before the
 sinks, charged TAIL and both folds to about 1.3 V through the pair's
 inverted channel, and the first stage was still recovering when the
@@ -199,7 +200,8 @@ was tried and made it worse (135 LSB at ss), because the cascodes then
 pulled STAGE1 off the replica's level. The sinks' diode now takes 10 uA,
 and TAIL is held at VSS until the wake sequence is ready, so the pair
 carries nothing while the sinks come up. The glitch is 1.09, 0.79 and
-1.66 LSB at tt, ss and ff (schematic buffer, extracted bias).
+1.66 LSB at tt, ss and ff (schematic buffer and bias), and 1.09, 0.79 and
+1.71 LSB with both drawn and extracted (CI run of revision b62a167).
 
 1.11 Input pair headroom at the fast corner
 -------------------------------------------
@@ -210,6 +212,19 @@ systematic offset there was -1.9 mV, which took the wake-glitch figure at
 ff over its limit. The diode is now L = 2 um, the folds sit at 0.24 V at
 ff and 0.19 V at ss, and the offset at ff is -0.76 mV (operating points of
 the buffer at INP = 0.2 V).
+
+1.12 Slew rate under its budget share
+-------------------------------------
+
+With Cc at 3.5 pF and the sinks at 8.7 uA at tt and 5.7 uA at ss, the
+buffer slews at 1.8 V/us at tt and 1.1 V/us at ss (model bench, extracted
+buffer, revision b62a167), under the 2 V/us share of the step budget. The
+full-scale step still settles in 0.83 us at ss against the 1 us row (0.46 us
+with the first buffer), because the network settles alongside. More sink
+current would raise the sinks' offset share, which grows with the square
+root of their current, and the phase margin into the tester load needs the
+present Cc, so the slew rate stays as it is and the step rows carry the
+margin.
 
 2 Logic
 =======
@@ -739,4 +754,5 @@ first buffer and the extracted bias, 28 s with the present buffer and the
 bias's schematic and 46 s with both as now (one scratch copy of the deck
 each, run side by side). ``.option rshunt`` and ``gminsteps`` did not
 shorten it. The sweep runs 36 times in CI, and the 300 samples of ``make
-mc`` at tt take about 70 CPU minutes more than before.
+mc`` at tt took 41 s a sample on eight loaded cores, about 115 CPU minutes more
+than with the first buffer.
