@@ -21,7 +21,7 @@ XMB     IB    IB   VDD  VDD  sky130_fd_pr__pfet_01v8     W=12   L=1    nf=2  ad=
 XMT     TAIL  IB   VDD  VDD  sky130_fd_pr__pfet_01v8     W=30   L=1    nf=5  ad=5.22  as=5.22  pd=36.6 ps=36.6  $ 12.5 uA tail for GBW and slew at ss, 0.1 V over Vdsat at the top
 XMBN    BIASN IB   VDD  VDD  sky130_fd_pr__pfet_01v8     W=24   L=1    nf=4  ad=5.22  as=6.96  pd=36.6 ps=48.8  $ 10 uA, so the sinks' gate line settles within the wake sequence
 XMBC    CASN  IB   VDD  VDD  sky130_fd_pr__pfet_01v8     W=3    L=1    nf=1  ad=0.87  as=0.87  pd=6.58 ps=6.58  $ 1.25 uA into the cascode diode
-XMND    BIASN BIASN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=22   L=9    nf=2  ad=3.19  as=6.38  pd=22.6 ps=45.2  $ one sink and a tenth, 9.1 uA a sink
+XMND    BIASN BIASN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=22   L=9    nf=2  ad=3.19  as=6.38  pd=22.6 ps=45.2  $ each sink takes 20/22 of its 10 uA
 XMCD    CASN  CASN VSS  VSS  sky130_fd_pr__nfet_01v8     W=1    L=2    nf=1  ad=0.29  as=0.29  pd=2.58 ps=2.58  $ standard Vt, so the lvt cascodes leave 0.19 to 0.24 V on the sinks
 
 * ------------------------------------------------------------------
@@ -32,11 +32,11 @@ XMCD    CASN  CASN VSS  VSS  sky130_fd_pr__nfet_01v8     W=1    L=2    nf=1  ad=
 * the pair in triode at INP = 0.2 V in the fast corner at 85 C.
 XM1     FOLD1 INN  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=360  L=1    nf=18 ad=52.2  as=58.0  pd=383  ps=426   $ 0.81 mV pair offset at one sigma, weak inversion keeps its gate load small
 XM2     FOLD2 INPI TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=360  L=1    nf=18 ad=52.2  as=58.0  pd=383  ps=426   $ matches XM1, same n-well at TAIL
-XMN1    FOLD1 BIASN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=20   L=9    nf=2  ad=2.9   as=5.8   pd=20.6 ps=41.2  $ long, so its gm is half the pair's and its offset share 0.48 mV
+XMN1    FOLD1 BIASN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=20   L=9    nf=2  ad=2.9   as=5.8   pd=20.6 ps=41.2  $ long, so its gm stays under the pair's, 0.45 mV offset share at tt
 XMN2    FOLD2 BIASN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=20   L=9    nf=2  ad=2.9   as=5.8   pd=20.6 ps=41.2  $ matches XMN1
 XMC1    MIRROR CASN FOLD1 VSS sky130_fd_pr__nfet_01v8_lvt W=10  L=0.5  nf=1  ad=2.9   as=2.9   pd=20.6 ps=20.6  $ low Vgs so STAGE1 can sit at 0.4 V
 XMC2    STAGE1 CASN FOLD2 VSS sky130_fd_pr__nfet_01v8_lvt W=10  L=0.5  nf=1  ad=2.9   as=2.9   pd=20.6 ps=20.6  $ matches XMC1
-XMP1    MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8    W=9    L=3.5  nf=2  ad=2.61  as=2.61  pd=19.2 ps=19.2  $ 0.42 mV offset share, pole kept near 25 MHz
+XMP1    MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8    W=9    L=3.5  nf=2  ad=2.61  as=2.61  pd=19.2 ps=19.2  $ 0.36 mV offset share at tt, pole near 12 MHz
 XMP2    STAGE1 MIRROR VDD VDD sky130_fd_pr__pfet_01v8    W=9    L=3.5  nf=2  ad=2.61  as=2.61  pd=19.2 ps=19.2  $ matches XMP1
 
 * ------------------------------------------------------------------
@@ -63,7 +63,7 @@ XMRN1   RDYB  WRC  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=
 XMRP1   RDYB  WRC  VDD  VDD  sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ threshold near VDD / 2
 XMRN2   RDY   RDYB VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRP2   RDY   RDYB VDD  VDD  sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1  ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMIS    INP   INSEL INPI VSS sky130_fd_pr__nfet_01v8_lvt W=2   L=0.15 nf=1  ad=0.58  as=0.58  pd=4.58 ps=4.58  $ input switch, lvt for 0.3 V of drive at the top of the range at ss
+XMIS    INP   INSEL INPI VSS sky130_fd_pr__nfet_01v8_lvt W=2   L=0.15 nf=1  ad=0.58  as=0.58  pd=4.58 ps=4.58  $ input switch, lvt, 4.4 kohm with XMISP at the top of the range at ss
 XMISP   INP   INHOLD INPI VDD sky130_fd_pr__pfet_01v8_lvt W=2   L=0.35 nf=1  ad=0.58  as=0.58  pd=4.58 ps=4.58  $ with XMIS a transmission gate, so the switch holds as VDD dips
 XMIH    INPI  INHOLD VREFL VSS sky130_fd_pr__nfet_01v8    W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ holds the input at VREFL until OUT is let go
 * While the input is held, a copy of the output stage at 0.42 scale sets
@@ -98,6 +98,8 @@ XMHP    INHOLD INSEL VDD VDD sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 nf=1  ad=
 * VREFL through XMPO.
 XMPG    IB    PDB  VDD  VDD  sky130_fd_pr__pfet_01v8     W=1    L=0.15 nf=1  ad=0.29  as=0.29  pd=2.58 ps=2.58  $ gate line to VDD turns every mirror off
 XMPM    MIRROR PDB VDD  VDD  sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
+* TAIL stays at VSS until ready, so the pair cannot charge the folds
+* while the sinks' gate line is still rising after release.
 XMPT    TAIL  RDYB VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPF1   FOLD1 PDA  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPF2   FOLD2 PDA  VSS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
