@@ -79,7 +79,7 @@ XMPO    OUT   POG  VREFL VSS sky130_fd_pr__nfet_01v8     W=64   L=0.15 nf=8  ad=
 * loop takes OUT over gradually and the channel charge goes to VREFL.
 XMOP    POG   RDY  VDD  VDD  sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMOS    POG   RDY  POS  VSS  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 nf=1  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMOI    POS   BIASN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=2.2  L=9    nf=1  ad=0.64  as=0.64  pd=4.98 ps=4.98  $ 1 uA, POG falls in about 0.1 us
+XMOI    POS   BIASN VSS VSS  sky130_fd_pr__nfet_01v8_lvt W=1.5  L=9    nf=1  ad=0.44  as=0.44  pd=3.58 ps=3.58  $ 0.7 uA, so the tail settles before XMPO lets go at ss with low R
 
 * The input is switched to the code only once XMPO is off. While XMPO
 * still clamps OUT, a code step would wind the loop up and OUT would

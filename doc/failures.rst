@@ -226,6 +226,19 @@ root of their current, and the phase margin into the tester load needs the
 present Cc, so the slew rate stays as it is and the step rows carry the
 margin.
 
+1.13 Wake-up glitch at the passives-against-transistors crossing
+-----------------------------------------------------------------
+
+At ss transistors with low R and C (1.62 V, -40 C) the bias runs fast,
+so the wake sequence is ready early, while the tail, held at VSS until
+ready, still needed about 0.1 us to charge the input pair's channel. The
+output clamp let go inside that time, and the wake-glitch bench gave
+3.57 LSB against the 2 LSB row (crossings configuration, schematic). The
+clamp's gate is now let down by 0.7 uA instead of 1 uA (XMOI 1.5 / 9 um),
+which gives the tail time to settle. The glitch at the four crossings is
+then 1.38 LSB at most, and the wake-up time at ss grows from 1.45 to
+1.58 us (whole macro, extracted blocks).
+
 2 Logic
 =======
 

@@ -33,7 +33,7 @@ set nmos_row {
     }
     {
         XMND     nfet_01v8_lvt 11   9    2  BIASN  BIASN  VSS
-        XMOI     nfet_01v8_lvt 2.2  9    1  POS    BIASN  VSS
+        XMOI     nfet_01v8_lvt 1.5  9    1  POS    BIASN  VSS
     }
     {
         XMC1     nfet_01v8_lvt 10   0.5  1  MIRROR CASN   FOLD1
