@@ -1041,6 +1041,99 @@ ss, and at 4.67 uA at ff_rc_high, against 6.80 uA at ff, and starts within
 6.45 uA at ff_hot_low and the corner's own with the 1 ms ramps, and every
 run settled at its expectation.
 
+The buffer was resized and drawn, and the bias drawn, after those runs.
+The stability, wake-glitch, step and start-up benches then ran again at the
+crossings with the same command on the present schematics (revision
+59545ee). The first run of the wake-glitch bench there gave 3.57 LSB at
+ss_rc_low, which the clamp's slower release mended (Coeda design failures,
+section 1.13). The table gives the rows of these runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12 12 14 10
+
+   * - Row
+     - ss_cold_high
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+     - ss_ramp_1ms
+     - ff_ramp_1ms
+     - Limit
+     - Unit
+   * - full-scale rising step to within 0.5 LSB into 2 pF (settle_rise)
+     - 0.717
+     - 0.38
+     - 0.406
+     - 0.661
+     -
+     -
+     - at most 1
+     - us
+   * - full-scale falling step to within 0.5 LSB into 2 pF (settle_fall)
+     - 0.732
+     - 0.384
+     - 0.442
+     - 0.661
+     -
+     -
+     - at most 1
+     - us
+   * - buffer phase margin into 2 pF (pm_load)
+     - 108
+     - 93
+     - 97.2
+     - 101
+     -
+     -
+     - at least 55
+     - deg
+   * - buffer phase margin into 2 pF and the tester load through the mux (pm_tester)
+     - 78.7
+     - 64.2
+     - 67.9
+     - 72.3
+     -
+     -
+     - at least 55
+     - deg
+   * - bias within 10 % of its final current after a slow VDD ramp and after PD release (bias_start)
+     - 0.179
+     - 0.0809
+     - 0.101
+     - 0.14
+     - 0.159
+     - 0.0878
+     - at most 1
+     - us
+   * - OUT above its settled level after PD release at code 0 (wake_glitch)
+     - 0.869
+     - 1.38
+     - 1.12
+     - 1.31
+     -
+     -
+     - at most 2
+     - LSB
+   * - bias current after the supply ramp and after PD release, against the bias's own operating point at the corner (bias_level)
+     - 5.49e-05
+     - 4.65e-05
+     - 2.05e-05
+     - 2.14e-05
+     - 0.00012
+     - 1.47e-05
+     - at most 30
+     - %
+   * - OUT settled before and after the full-scale steps, against the ideal 0.2 V and 0.7625 V of codes 0 and 255 (step_level)
+     - 0.281
+     - 0.314
+     - 0.221
+     - 0.422
+     -
+     -
+     - at most 3
+     - LSB
+
 9 Layout
 ========
 
