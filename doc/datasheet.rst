@@ -227,7 +227,7 @@ Conditions are those of section 3, with VREFH 0.8 V and VREFL 0.2 V through
 -40 C, high resistance and capacitance) and ff (1.98 V, 85 C, low resistance
 and capacitance). The figures below come from one whole run of
 ``signoff run signoff/coeda.toml`` in the clean-clone ``.ci/run`` of
-revision b62a167 on eight cores (2026-12-26), which ended SIGNOFF PASS. They
+revision 26d9798 on eight cores (2026-12-26), which ended SIGNOFF PASS. They
 come from transistors: the ladder core, the bias and the buffer as Magic
 extracted them from their drawn layouts, the core's and the buffer's with
 each transistor's fingers joined into one device (section 9), and the
@@ -258,9 +258,9 @@ corner only has one figure. The table was typed out from the run's
      - at most 0.5
      - LSB
    * - INL, largest magnitude, endpoint fit, every corner and mismatch sample (inl)
-     - 0.367
+     - 0.366
      - 0.328
-     - 0.561
+     - 0.553
      - at most 1
      - LSB
    * - DNL within 0.25 LSB, extracted core (dnl_fine)
@@ -282,9 +282,9 @@ corner only has one figure. The table was typed out from the run's
      - at most 3
      - LSB
    * - power-down release to within 0.5 LSB of the final value at code 128 (wakeup)
-     - 0.956
-     - 1.45
-     - 0.673
+     - 1.04
+     - 1.58
+     - 0.733
      - at most 2
      - us
    * - full-scale rising step to within 0.5 LSB into 2 pF (settle_rise)
@@ -318,9 +318,9 @@ corner only has one figure. The table was typed out from the run's
      - at least 55
      - deg
    * - bias within 10 % of its final current after a slow VDD ramp and after PD release (bias_start)
-     - 0.161
-     - 0.244
-     - 0.111
+     - 0.159
+     - 0.245
+     - 0.113
      - at most 1
      - us
    * - active VDD current, code 128, clock running (idd_active)
@@ -332,7 +332,7 @@ corner only has one figure. The table was typed out from the run's
    * - power-down VDD current with the 1 MHz clock running (idd_pd)
      -
      -
-     - 0.169
+     - 0.168
      - at most 1
      - uA
    * - largest INL difference between the Verilog-A model and the transistors (model_inl)
@@ -390,9 +390,9 @@ corner only has one figure. The table was typed out from the run's
      - at most 2
      - LSB
    * - OUT above its settled level after PD release at code 128 (wake_overshoot)
-     - 2.77
-     - 2.91
-     - 1.93
+     - 2.86
+     - 2.85
+     - 1.92
      - at most 4
      - LSB
    * - bias current after the supply ramp and after PD release, against the bias's own operating point at the corner (bias_level)
@@ -422,7 +422,7 @@ corner only has one figure. The table was typed out from the run's
    * - power-down current from VDD, VREFH and VREFL together, each by magnitude, 1 MHz clock running, RST_N high or low (idd_pd_total)
      -
      -
-     - 0.174
+     - 0.173
      - at most 1
      - uA
 
@@ -484,7 +484,7 @@ does, and read within 0.3 % of a whole 256-code ramp at 50 MHz, which was
 run once at tt and at ff outside CI. The table gives the current bench at
 tt and ff in the run of this section, and at ss in a ``signoff sim
 signoff/coeda.toml current --corner ss`` of the same bench at revision
-b62a167 (extracted ladder, bias and buffer, routed sequencer on
+26d9798 (extracted ladder, bias and buffer, routed sequencer on
 transistors).
 
 .. list-table::
@@ -540,11 +540,11 @@ The resized input stage, with its 10 uA sink diode, draws 4.6 uA more at
 tt than the first buffer did (93.7 uA).
 
 In power-down the VDD current rises with the clock rate through the PD
-synchroniser and the clock gate: with CLK at 50 MHz it is 1.40 uA at tt and
-3.03 uA at ff (``idd_pd_50mhz_ua`` of the current bench in the same run),
+synchroniser and the clock gate: with CLK at 50 MHz it is 1.41 uA at tt and
+2.99 uA at ff (``idd_pd_50mhz_ua`` of the current bench in the same run),
 which is why CLK is limited to 1 MHz or stopped in power-down. With RST_N
-held low in power-down the current is 0.1694 uA at ff, against 0.1664 uA with
-RST_N high. VDD, VREFH and VREFL together draw 0.174 uA at ff in power-down.
+held low in power-down the current is 0.1653 uA at ff, against 0.1679 uA with
+RST_N high. VDD, VREFH and VREFL together draw 0.173 uA at ff in power-down.
 The active VDD current at ff is 142.2 uA in the same bench; the limit is set
 at tt.
 
@@ -1157,7 +1157,7 @@ The extracted core is signed off alone by ``signoff run signoff/core.toml``
 VREFH and VREFL fed through 20 ohm, over ten mismatch samples at each corner.
 
 The table gives the rows of that configuration in the clean-clone
-``.ci/run`` of revision b62a167 on eight cores (``signoff run
+``.ci/run`` of revision 26d9798 on eight cores (``signoff run
 signoff/core.toml`` within ``make check``, extracted core, SIGNOFF PASS),
 the same figures as in the run of revision 2b82812 before the buffer was
 resized. Every row draws its ten samples at each corner.
@@ -1273,7 +1273,7 @@ run named below it.
 
 The sizes are the GDS's bounding boxes, the areas ``CELL.area_um2`` and the
 rows' worst figures those of the
-clean-clone ``.ci/run`` of revision b62a167 on eight cores, where every
+clean-clone ``.ci/run`` of revision 26d9798 on eight cores, where every
 configuration ended SIGNOFF PASS with zero DRC errors and an LVS match.
 Magic extracts 3.1 pF of wiring capacitance in the core, 1.14 pF in the
 buffer (186 fF between VDD and VSS, 160 fF from the TAIL well to VSS and
@@ -1287,8 +1287,9 @@ The table below sets the worst figure of each row of the whole macro, over
 every corner and sample, from the CI run above (ladder, bias and buffer
 extracted) beside the same benches with every block from its schematic
 (``signoff sim signoff/coeda.toml BENCH --schematic`` for every bench but
-the sequencer's and the flow's, at revision ce98357 with the
-working tree's buffer, which is the drawn one's schematic). It was typed
+the sequencer's and the flow's, at revision ce98357, and the wakeup and
+wakezero benches again at revision 59545ee after the clamp's release was
+slowed, section 8). It was typed
 out by ``scripts/results_table.py --against``. The schematic buffer and
 bias no longer carry estimated wire loads, so the schematic side has no
 wiring at all on those two blocks.
@@ -1308,7 +1309,7 @@ wiring at all on those two blocks.
      - at most 0.5
      - LSB
    * - INL, largest magnitude, endpoint fit, every corner and mismatch sample (inl)
-     - 0.561 (ff)
+     - 0.553 (ff)
      - 0.508 (ff)
      - at most 1
      - LSB
@@ -1328,8 +1329,8 @@ wiring at all on those two blocks.
      - at most 3
      - LSB
    * - power-down release to within 0.5 LSB of the final value at code 128 (wakeup)
-     - 1.45 (ss)
-     - 1.33 (ss)
+     - 1.58 (ss)
+     - 1.43 (ss)
      - at most 2
      - us
    * - full-scale rising step to within 0.5 LSB into 2 pF (settle_rise)
@@ -1358,7 +1359,7 @@ wiring at all on those two blocks.
      - at least 55
      - deg
    * - bias within 10 % of its final current after a slow VDD ramp and after PD release (bias_start)
-     - 0.244 (ss)
+     - 0.245 (ss)
      - 0.159 (ss)
      - at most 1
      - us
@@ -1368,7 +1369,7 @@ wiring at all on those two blocks.
      - at most 120
      - uA
    * - power-down VDD current with the 1 MHz clock running (idd_pd)
-     - 0.169 (ff)
+     - 0.168 (ff)
      - 0.164 (ff)
      - at most 1
      - uA
@@ -1393,7 +1394,7 @@ wiring at all on those two blocks.
      - at most 2
      - LSB
    * - OUT above its settled level after PD release at code 128 (wake_overshoot)
-     - 2.91 (ss)
+     - 2.86 (tt)
      - 0 (tt)
      - at most 4
      - LSB
@@ -1418,7 +1419,7 @@ wiring at all on those two blocks.
      - at most 0
      - count
    * - power-down current from VDD, VREFH and VREFL together, each by magnitude, 1 MHz clock running, RST_N high or low (idd_pd_total)
-     - 0.174 (ff)
+     - 0.173 (ff)
      - 0.169 (ff)
      - at most 1
      - uA
@@ -1617,9 +1618,9 @@ come from the model.
      - 32.6
      - ns
    * - Wake-up time constant
-     - 925
-     - 1449
-     - 642
+     - 1040
+     - 1634
+     - 727
      - ns
    * - Test mux resistance at 0.7625 V
      - 158

@@ -769,3 +769,17 @@ each, run side by side). ``.option rshunt`` and ``gminsteps`` did not
 shorten it. The sweep runs 36 times in CI, and the 300 samples of ``make
 mc`` at tt took 41 s a sample on eight loaded cores, about 115 CPU minutes more
 than with the first buffer.
+
+3.16 CI time with the drawn buffer and bias
+-------------------------------------------
+
+With the buffer and the bias drawn, their two configurations added and the
+sweep slower (section 3.15), the clean-clone ``.ci/run`` of revision 26d9798
+took 15.0 minutes and 85.3 CPU minutes on eight cores, and that of revision
+b62a167 under ``taskset -c 0,1`` took 52.0 minutes and 100.7 CPU minutes,
+against 42.6 minutes on two cores before. Every configuration ended SIGNOFF
+PASS in both. On two cores the longest runs were the test-mode bench at
+8.5 minutes (tt), 7.9 (ss) and 7.7 (ff) against its 30, the current bench
+at 5.6 minutes (ff) and the wake-up bench at 4.1 minutes a corner (times
+from each run folder's command and log files). The buffer and bias
+configurations take under a minute each.

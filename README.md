@@ -23,24 +23,24 @@ Coeda is an 8-bit voltage-output DAC hard macro on SKY130. It sets the transmit 
 
 ## Results
 
-The table below is the specification table of the whole sign-off run `signoff run signoff/coeda.toml` in the clean-clone `.ci/run` of revision b62a167 on the eight cores of this machine (empty HOME, 2026-12-26, 16.2 minutes and 94.9 CPU minutes with `signoff/core.toml`, `signoff/opamp.toml` and `signoff/bias.toml` beside it; all four ended SIGNOFF PASS), copied from its `spec/table.md`. The analog figures come from transistors: the ladder core, the buffer and the bias as Magic extracted them from their drawn layouts (the core's and the buffer's with each transistor's fingers joined into one device), and the drivers and test mux from their schematics with estimated wire loads; signoff words this as "on the schematic" because two blocks are not drawn yet. The sequencer is the block as routed by OpenROAD: on transistors with the extracted capacitance of every net in the function, wake-up and current benches and the five short test-mode segments, and as its gate-level netlist in Icarus, inside ngspice through d_cosim, in the step and wake-glitch benches and the test-mode run through all 256 codes (datasheet, section 5). The model rows come from the Verilog-A model with parameters from block runs on transistors at the same corner, the sequencer's rows from Icarus, and the flow's rows from OpenROAD's slow and fast corners. The linearity rows are the worst of ten fixed-seed mismatch samples at each corner. Items that no row judges and that are still open are listed in `signoff/pending`: the power-down current with CLK at 50 MHz, and the layouts of the drivers, the test mux and the top level with their own configurations.
+The table below is the specification table of the whole sign-off run `signoff run signoff/coeda.toml` in the clean-clone `.ci/run` of revision 26d9798 on the eight cores of this machine (empty HOME, 2026-12-26, 15.0 minutes and 85.3 CPU minutes with `signoff/core.toml`, `signoff/opamp.toml` and `signoff/bias.toml` beside it; all four ended SIGNOFF PASS; on two cores, under `taskset -c 0,1`, revision b62a167 took 52.0 minutes and 100.7 CPU minutes with the same verdicts), copied from its `spec/table.md`. The analog figures come from transistors: the ladder core, the buffer and the bias as Magic extracted them from their drawn layouts (the core's and the buffer's with each transistor's fingers joined into one device), and the drivers and test mux from their schematics with estimated wire loads; signoff words this as "on the schematic" because two blocks are not drawn yet. The sequencer is the block as routed by OpenROAD: on transistors with the extracted capacitance of every net in the function, wake-up and current benches and the five short test-mode segments, and as its gate-level netlist in Icarus, inside ngspice through d_cosim, in the step and wake-glitch benches and the test-mode run through all 256 codes (datasheet, section 5). The model rows come from the Verilog-A model with parameters from block runs on transistors at the same corner, the sequencer's rows from Icarus, and the flow's rows from OpenROAD's slow and fast corners. The linearity rows are the worst of ten fixed-seed mismatch samples at each corner. Items that no row judges and that are still open are listed in `signoff/pending`: the power-down current with CLK at 50 MHz, and the layouts of the drivers, the test mux and the top level with their own configurations.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DNL, largest magnitude, endpoint fit, every corner and mismatch sample | at most 0.5 | 0.23179 | LSB | ff sample 4 | 0.13295 | 0.23179 | met on the schematic |
-| INL, largest magnitude, endpoint fit, every corner and mismatch sample | at most 1 | 0.5607 | LSB | ff sample 3 | 0.29262 | 0.5607 | met on the schematic |
-| DNL within 0.25 LSB, extracted core | at most 0.25 | 0.23179 | LSB | ff sample 4 | 0.13295 | 0.23179 | met on the schematic (stretch) |
+| DNL, largest magnitude, endpoint fit, every corner and mismatch sample | at most 0.5 | 0.23173 | LSB | ff sample 4 | 0.13342 | 0.23173 | met on the schematic |
+| INL, largest magnitude, endpoint fit, every corner and mismatch sample | at most 1 | 0.55287 | LSB | ff sample 1 | 0.29345 | 0.55287 | met on the schematic |
+| DNL within 0.25 LSB, extracted core | at most 0.25 | 0.23173 | LSB | ff sample 4 | 0.13342 | 0.23173 | met on the schematic (stretch) |
 | total unadjusted error over the function codes, typical corner | at most 3 | 0.29662 | LSB | tt | 0.29662 | 0.29662 | met on the schematic |
 | total unadjusted error over the function codes, every corner | at most 3 | 0.4969 | LSB | ff | 0.19406 | 0.4969 | met on the schematic |
-| power-down release to within 0.5 LSB of the final value at code 128 | at most 2 | 1.4494 | us | ss | 0.67338 | 1.4494 | met on the schematic |
-| full-scale rising step to within 0.5 LSB into 2 pF | at most 1 | 0.70987 | us | ss | 0.35453 | 0.70987 | met on the schematic |
-| full-scale falling step to within 0.5 LSB into 2 pF | at most 1 | 0.83325 | us | ss | 0.38283 | 0.83325 | met on the schematic |
+| power-down release to within 0.5 LSB of the final value at code 128 | at most 2 | 1.5806 | us | ss | 0.73284 | 1.5806 | met on the schematic |
+| full-scale rising step to within 0.5 LSB into 2 pF | at most 1 | 0.70986 | us | ss | 0.35473 | 0.70986 | met on the schematic |
+| full-scale falling step to within 0.5 LSB into 2 pF | at most 1 | 0.83334 | us | ss | 0.38276 | 0.83334 | met on the schematic |
 | test mode at 1 MHz, every code at ATEST against its DC value at step end | at most 1 | 0.20585 | LSB | ss | 0.037971 | 0.20585 | met on the schematic |
-| buffer phase margin into 2 pF | at least 55 | 89.044 | deg | ff | 89.044 | 104 | met on the schematic |
-| buffer phase margin into 2 pF and the tester load through the mux | at least 55 | 60.045 | deg | ff | 60.045 | 77.656 | met on the schematic |
-| bias within 10 % of its final current after a slow VDD ramp and after PD release | at most 1 | 0.24415 | us | ss | 0.11081 | 0.24415 | met |
+| buffer phase margin into 2 pF | at least 55 | 89.04 | deg | ff | 89.04 | 104 | met on the schematic |
+| buffer phase margin into 2 pF and the tester load through the mux | at least 55 | 60.043 | deg | ff | 60.043 | 77.656 | met on the schematic |
+| bias within 10 % of its final current after a slow VDD ramp and after PD release | at most 1 | 0.24539 | us | ss | 0.11261 | 0.24539 | met |
 | active VDD current, code 128, clock running | at most 120 | 98.263 | uA | tt | 98.263 | 98.263 | met on the schematic |
-| power-down VDD current with the 1 MHz clock running | at most 1 | 0.16935 | uA | ff | 0.16935 | 0.16935 | met on the schematic |
+| power-down VDD current with the 1 MHz clock running | at most 1 | 0.16785 | uA | ff | 0.16785 | 0.16785 | met on the schematic |
 | largest INL difference between the Verilog-A model and the transistors | at most 0.15 | 0.06148 | LSB | ff | 0.00090752 | 0.06148 | met on the schematic |
 | model ENOB from SINAD, coherently sampled 1024-point sine | at least 7.5 | 7.9199 | bits | ff | 7.9199 | 7.9558 | met on the schematic (stretch) |
 | failed checks of the self-checking sequencer bench | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
@@ -49,13 +49,13 @@ The table below is the specification table of the whole sign-off run `signoff ru
 | worst hold slack over the slow and fast corners | at least 0 | 0.17077 | ns | tt | 0.17077 | 0.17077 | met on the schematic |
 | violations after detailed routing | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 | OUT settled after wake-up, against the ideal 0.482 V at code 128 | at most 3 | 0.24704 | LSB | ff | 0.013309 | 0.24704 | met on the schematic |
-| OUT above its settled level after PD release at code 0 | at most 2 | 1.7056 | LSB | ff | 0.78975 | 1.7056 | met on the schematic |
-| OUT above its settled level after PD release at code 128 | at most 4 | 2.9147 | LSB | ss | 1.9259 | 2.9147 | met on the schematic |
+| OUT above its settled level after PD release at code 0 | at most 2 | 1.7051 | LSB | ff | 0.78975 | 1.7051 | met on the schematic |
+| OUT above its settled level after PD release at code 128 | at most 4 | 2.8616 | LSB | tt | 1.9194 | 2.8616 | met on the schematic |
 | bias current after the supply ramp and after PD release, against the bias's own operating point at the corner | at most 30 | 0.00011936 | % | ss | 2.935e-05 | 0.00011936 | met |
 | OUT settled before and after the full-scale steps, against the ideal 0.2 V and 0.7625 V of codes 0 and 255 | at most 3 | 0.4969 | LSB | ff | 0.16796 | 0.4969 | met on the schematic |
 | ATEST in the two clock periods past the end of code 255, against its DC value | at most 1 | 0.2058 | LSB | ss | 0.037971 | 0.2058 | met on the schematic |
 | DONE samples low while a code is presented and high after the edge that ends code 255 | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| power-down current from VDD, VREFH and VREFL together, each by magnitude, 1 MHz clock running, RST_N high or low | at most 1 | 0.17439 | uA | ff | 0.17439 | 0.17439 | met on the schematic |
+| power-down current from VDD, VREFH and VREFL together, each by magnitude, 1 MHz clock running, RST_N high or low | at most 1 | 0.17289 | uA | ff | 0.17289 | 0.17289 | met on the schematic |
 
 With mismatch, 300 fixed-seed samples of the sweep at tt on the drawn blocks (`make mc`) give the buffer's offset a sigma of 0.43 LSB and a total unadjusted error of 1.74 LSB at worst and 1.45 LSB at mean plus three sigma (datasheet, section 7). OUT's noise from 100 Hz to 1 MHz is 33 uV rms at tt and 37 uV rms at ss, an estimate from .noise (`make noise`, datasheet, section 5).
 
