@@ -1424,9 +1424,10 @@ wiring at all on those two blocks.
      - at most 1
      - uA
 
-The extracted buffer adds 2.9 LSB of overshoot after PD release at code 128
-at ss (none on the schematic) and moves the slowest step by under 0.01 us.
-INL at ff is 0.56 LSB extracted and 0.51 LSB on the schematics.
+The extracted buffer adds up to 2.9 LSB of overshoot after PD release at
+code 128 (at tt, none on the schematic), adds 0.15 us to the wake-up time at
+ss and moves the slowest step by under 0.01 us. INL at ff is 0.55 LSB
+extracted and 0.51 LSB on the schematics.
 
 The drawn buffer and bias (``scripts/layout_png.py`` with KLayout on the
 GDS of ``make layout`` at revision a5c542b):
