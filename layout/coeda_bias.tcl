@@ -108,13 +108,7 @@ proc clash {} {
 # Device cells
 # ------------------------------------------------------------------
 
-# A saved coeda_bias.mag would be loaded and drawn over, so it goes first.
-file mkdir build/layout
-cd build/layout
-file delete -force coeda_bias.mag
-drc off
-snap internal
-load coeda_bias
+open_cell coeda_bias
 
 # Guard rings are drawn once around each row, not per device.
 proc mos_cell {model w l nf} {
@@ -327,40 +321,13 @@ if {$problem ne ""} {
     error "risers clash: $problem"
 }
 
-foreach one $risers {
-    lassign $one net x y
-    lappend track_xs($net) $x
-    lassign [span $one] low high
-    rect metal2 [expr {$x - 0.14}] $low [expr {$x + 0.14}] $high
-    set track [track_y $net]
-    rect via2 [expr {$x - 0.14}] [expr {$track - 0.14}] [expr {$x + 0.14}] [expr {$track + 0.14}]
-}
+draw_risers
 
-foreach net $tracks {
-    set track [track_y $net]
-    set left  [expr {[tcl::mathfunc::min {*}$track_xs($net)] - 0.3}]
-    set right [expr {[tcl::mathfunc::max {*}$track_xs($net)] + 0.3}]
-    rect metal3 $left [expr {$track - 0.2}] $right [expr {$track + 0.2}]
-    if {$net in {VDD VSS PDA IB}} {
-        pin $net metal3 $left [expr {$track - 0.2}] $right [expr {$track + 0.2}]
-    }
-}
+draw_tracks {VDD VSS PDA IB}
 
 # ------------------------------------------------------------------
 # Port order and output
 # ------------------------------------------------------------------
 
-set order 0
-foreach name {VDD VSS PDA IB} {
-    port $name index [incr order]
-}
-select top cell
-drc on
-drc check
-drc catchup
-puts "coeda_bias: [drc list count total] Magic DRC errors"
-foreach {why boxes} [drc listall why] {
-    puts "  [llength $boxes] x $why"
-}
-gds write coeda_bias.gds
+finish coeda_bias {VDD VSS PDA IB}
 quit -noprompt

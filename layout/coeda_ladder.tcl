@@ -369,17 +369,5 @@ foreach sign {-1 1} {
 # Port order and output
 # ------------------------------------------------------------------
 
-set order 0
-foreach name {VREFH VREFL G7 G6 G5 G4 G3 G2 G1 G0 VLAD VDD VSS} {
-    port $name index [incr order]
-}
-select top cell
-drc on
-drc check
-drc catchup
-puts "coeda_ladder: [drc list count total] Magic DRC errors"
-foreach {why boxes} [drc listall why] {
-    puts "  [llength $boxes] x $why"
-}
-gds write coeda_ladder.gds
+finish coeda_ladder {VREFH VREFL G7 G6 G5 G4 G3 G2 G1 G0 VLAD VDD VSS}
 quit -noprompt

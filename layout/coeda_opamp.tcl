@@ -168,13 +168,7 @@ proc clash {new old} {
 # Device cells
 # ------------------------------------------------------------------
 
-# A saved coeda_opamp.mag would be loaded and drawn over, so it goes first.
-file mkdir build/layout
-cd build/layout
-file delete -force coeda_opamp.mag
-drc off
-snap internal
-load coeda_opamp
+open_cell coeda_opamp
 
 # Gate contacts face the channel only, which leaves the far side free
 # for the source strips to reach the ring. Rings are drawn per row.
@@ -509,14 +503,7 @@ set cap_right [ready_cap [expr {$x + $step * 0.05}]]
 # Risers and tracks
 # ------------------------------------------------------------------
 
-foreach one $risers {
-    lassign $one net x y
-    lappend track_xs($net) $x
-    lassign [span $one] low high
-    rect metal2 [expr {$x - 0.14}] $low [expr {$x + 0.14}] $high
-    set track [track_y $net]
-    rect via2 [expr {$x - 0.14}] [expr {$track - 0.14}] [expr {$x + 0.14}] [expr {$track + 0.14}]
-}
+draw_risers
 set channel_right [tcl::mathfunc::max {*}[lmap one $risers {lindex $one 1}]]
 
 # ------------------------------------------------------------------
@@ -551,31 +538,11 @@ device $cc_cell $cc_x $cc_y
 rect metal4 [expr {$rz_x - 0.3}] [expr {$zero_y - 0.6}] [expr {$cc_x - 14.8}] [expr {$zero_y}]
 lappend track_xs(OUT) [expr {$cc_x - 15.0}]
 
-foreach net $tracks {
-    set track [track_y $net]
-    set left  [expr {[tcl::mathfunc::min {*}$track_xs($net)] - 0.3}]
-    set right [expr {[tcl::mathfunc::max {*}$track_xs($net)] + 0.3}]
-    rect metal3 $left [expr {$track - 0.2}] $right [expr {$track + 0.2}]
-    if {$net in {VDD VSS INP INN OUT IB PDA VREFL}} {
-        pin $net metal3 $left [expr {$track - 0.2}] $right [expr {$track + 0.2}]
-    }
-}
+draw_tracks {VDD VSS INP INN OUT IB PDA VREFL}
 
 # ------------------------------------------------------------------
 # Port order and output
 # ------------------------------------------------------------------
 
-set order 0
-foreach name {VDD VSS INP INN OUT IB PDA VREFL} {
-    port $name index [incr order]
-}
-select top cell
-drc on
-drc check
-drc catchup
-puts "coeda_opamp: [drc list count total] Magic DRC errors"
-foreach {why boxes} [drc listall why] {
-    puts "  [llength $boxes] x $why"
-}
-gds write coeda_opamp.gds
+finish coeda_opamp {VDD VSS INP INN OUT IB PDA VREFL}
 quit -noprompt

@@ -95,3 +95,58 @@ proc collide {one other} {
     return [expr {$other_low < $high + 0.14 && $low < $other_high + 0.14 &&
         $apart < 0.419 && ($apart > 0.004 || [lindex $one 0] ne [lindex $other 0])}]
 }
+
+# Every recorded riser on metal2, landed on its track by a via2
+proc draw_risers {} {
+    global risers track_xs
+    foreach one $risers {
+        lassign $one net x y
+        lappend track_xs($net) $x
+        lassign [span $one] low high
+        rect metal2 [expr {$x - 0.14}] $low [expr {$x + 0.14}] $high
+        set track [track_y $net]
+        rect via2 [expr {$x - 0.14}] [expr {$track - 0.14}] [expr {$x + 0.14}] [expr {$track + 0.14}]
+    }
+}
+
+# One metal3 track a net across every place that meets it, labelled
+# where the net is a port
+proc draw_tracks {ports} {
+    global tracks track_xs
+    foreach net $tracks {
+        set track [track_y $net]
+        set left  [expr {[tcl::mathfunc::min {*}$track_xs($net)] - 0.3}]
+        set right [expr {[tcl::mathfunc::max {*}$track_xs($net)] + 0.3}]
+        rect metal3 $left [expr {$track - 0.2}] $right [expr {$track + 0.2}]
+        if {$net in $ports} {
+            pin $net metal3 $left [expr {$track - 0.2}] $right [expr {$track + 0.2}]
+        }
+    }
+}
+
+# A saved CELL.mag would be loaded and drawn over, so it goes first.
+proc open_cell {cell} {
+    file mkdir build/layout
+    cd build/layout
+    file delete -force $cell.mag
+    drc off
+    snap internal
+    load $cell
+}
+
+# Port order, Magic's DRC count and the GDS
+proc finish {cell ports} {
+    set order 0
+    foreach name $ports {
+        port $name index [incr order]
+    }
+    select top cell
+    drc on
+    drc check
+    drc catchup
+    puts "$cell: [drc list count total] Magic DRC errors"
+    foreach {why boxes} [drc listall why] {
+        puts "  [llength $boxes] x $why"
+    }
+    gds write $cell.gds
+}
