@@ -11,10 +11,8 @@ XMN1  A  D  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 p
 XMP1  A  D  VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ twice the NMOS for equal edges
 XMN2  B  A  VSS VSS sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ taper of about 4.5
 XMP2  B  A  VDD VDD sky130_fd_pr__pfet_01v8 W=6    L=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ off in power-down, and the 0.15 um bin leaks 37 nA/um at ff and 85 C
-XMN3  G  B  VSS VSS sky130_fd_pr__nfet_01v8 W=8    L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16  ps=13.74  $ 2.8 pF of switch gates in about 1 ns
-XMP3  G  B  VDD VDD sky130_fd_pr__pfet_01v8 W=16   L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-CWA   A  VSS 1f
-CWB   B  VSS 1f
+XMN3  G  B  VSS VSS sky130_fd_pr__nfet_01v8 W=8    L=0.15 nf=4 ad=1.32 as=1.9  pd=9.32  ps=13.9   $ 2.8 pF of switch gates in about 1 ns
+XMP3  G  B  VDD VDD sky130_fd_pr__pfet_01v8 W=16   L=0.15 nf=4 ad=2.64 as=3.8  pd=17.32 ps=25.9
 .ends coeda_drv_chain
 
 * ------------------------------------------------------------------
@@ -30,17 +28,4 @@ X3  VDD VSS D3 G3 coeda_drv_chain
 X2  VDD VSS D2 G2 coeda_drv_chain
 X1  VDD VSS D1 G1 coeda_drv_chain
 X0  VDD VSS D0 G0 coeda_drv_chain
-
-* ------------------------------------------------------------------
-* Gate lines to the switch row
-* ------------------------------------------------------------------
-
-CW7 G7 VSS 15f
-CW6 G6 VSS 15f
-CW5 G5 VSS 15f
-CW4 G4 VSS 15f
-CW3 G3 VSS 15f
-CW2 G2 VSS 15f
-CW1 G1 VSS 15f
-CW0 G0 VSS 15f
 .ends coeda_drv
