@@ -1,0 +1,55 @@
+Coeda extracted test mux on-resistance over the output span and off leakage
+
+* ------------------------------------------------------------------
+* tmux.sp   Extracted test mux on-resistance and leakage
+* ------------------------------------------------------------------
+
+.include ../cells/coeda_tmux.spice
+
+* ------------------------------------------------------------------
+* On: IN swept, OUT held 1 mV below it
+* ------------------------------------------------------------------
+
+* OUT sits below IN as the tester's 1 Mohm pulls it, and the mux's
+* current returns through VDROP, so R = 1 mV / i(vdrop).
+VDD      vdd      0       {vdd}
+VIN      in       0       0.2
+VDROP    in       out     1m
+XON      vdd 0 vdd in out              coeda_tmux
+
+* ------------------------------------------------------------------
+* Off: TEN low, IN at the top of the span, OUT at the bottom
+* ------------------------------------------------------------------
+
+* Own supply and terminals, so that the sweep above leaves them alone
+VDDOFF   vddoff   0       {vdd}
+VINOFF   inoff    0       0.7625
+VOUTOFF  outoff   0       0.2
+XOFF     vddoff 0 0 inoff outoff       coeda_tmux
+
+.control
+set num_threads=1
+save i(vdrop) in i(vinoff) i(voutoff) i(vddoff)
+
+dc VIN 0.2 0.7625 2.5m
+
+* On-resistance
+let ron          = 1m / abs(i(vdrop))
+let ron_peak     = vecmax(ron)
+let ron_max_kohm = ron_peak / 1k
+let ron_min_kohm = vecmin(ron) / 1k
+let ron_peak_v   = vecmax((ron ge ron_peak) * in)
+
+* Off leakage, the larger of the two terminals' currents
+let leak_in     = abs(i(vinoff)[0])
+let leak_out    = abs(i(voutoff)[0])
+let off_leak_na = leak_in * 1e9
+if leak_out > leak_in
+  let off_leak_na = leak_out * 1e9
+end
+let off_supply_na = abs(i(vddoff)[0]) * 1e9
+
+print ron_max_kohm ron_min_kohm ron_peak_v off_leak_na off_supply_na
+.endc
+
+.end
