@@ -27,8 +27,11 @@ export COEDA_SDC          = $(SDC_FILE)
 
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+# The repair works against both slow libraries. At 1.60 V the cells are
+# slower cold than hot, an inv_1 by about a quarter and a dfrtp_1 by 4 %.
+export CORNERS        = hot cold fast
+export HOT_LIB_FILES  = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export COLD_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # ------------------------------------------------------------------
@@ -38,6 +41,7 @@ export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 30
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.55
+export IO_CONSTRAINTS   = $(COEDA_FLOW)/pins.tcl
 
 # ------------------------------------------------------------------
 # Repair and routing
@@ -49,6 +53,11 @@ export PLACE_DENSITY    = 0.55
 # keep the tree's leakage down too.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
                   -clk_nets gated_clock -buf_list sky130_fd_sc_hd__clkbuf_2
+
+# The macro's DRC reads the routed GDS into Magic, whose full rules find
+# licon.8a in the clkdlybuf4s15 cells, so input and hold buffers come
+# from the other delay and buffer cells.
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2
 
 export HOLD_SLACK_MARGIN      = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1

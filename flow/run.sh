@@ -7,7 +7,6 @@ set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 work=$(mkdir -p "${SIGNOFF_DIR:-$root/build/flow}" && cd "${SIGNOFF_DIR:-$root/build/flow}" && pwd)
-variant=sky130hd/coeda_seq/base
 
 # Yosys's ABC can hang when TERM is unset and TMPDIR is long, as under
 # signoff.
@@ -19,7 +18,7 @@ export TMPDIR=/tmp
 
 # Make judges each step by file dates alone, so a changed setting would
 # leave an old step in place. Every run starts empty.
-rm -rf "$work"/{logs,objects,reports,results}
+rm -rf "$work"/{logs,objects,reports,results} "$work"/timing_*
 
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
         WORK_HOME="$work" finish > "$work/flow.log" 2>&1; then
@@ -52,25 +51,64 @@ if [ -n "${SIGNOFF_NETLIST:-}" ]; then
 fi
 
 # ------------------------------------------------------------------
+# Pins and power stripes
+# ------------------------------------------------------------------
+
+"${PYTHON_EXE:-python3}" "$root/flow/layout.py" \
+    "$work/results/sky130hd/coeda_seq/base/6_final.gds" > "$work/layout.txt" ||
+    { cat "$work/layout.txt" >&2; exit 1; }
+
+# ------------------------------------------------------------------
+# Timing at each library
+# ------------------------------------------------------------------
+
+libraries="ss_100C_1v60 ss_n40C_1v60 ff_n40C_1v95"
+
+for library in $libraries; do
+    COEDA_WORK="$work" COEDA_FLOW="$root/flow" COEDA_LIBRARY="$library" \
+        openroad -exit -no_init "$root/flow/timing.tcl" > "$work/timing_$library.log" 2>&1 ||
+        { cat "$work/timing_$library.log" >&2; exit 1; }
+done
+
+# ------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------
 
-python3 - "$work/logs/$variant" <<'PYTHON'
+python3 - "$work" $libraries <<'PYTHON'
 import json
 import sys
 from pathlib import Path
 
-logs = Path(sys.argv[1])
-figures = [("setup_slack_ns", "6_report.json", "finish__timing__setup__ws"),
-           ("hold_slack_ns", "6_report.json", "finish__timing__hold__ws"),
-           ("route_violations", "5_2_route.json", "detailedroute__route__drc_errors")]
+work = Path(sys.argv[1])
+libraries = sys.argv[2:]
+logs = work / "logs/sky130hd/coeda_seq/base"
 
-for name, report, key in figures:
+def figure(value, source):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or value != value or abs(value) > 1e20:
+        sys.exit(f"run.sh: {source} is not a figure: {value}")
+    return value
+
+slack = {"setup": {}, "hold": {}}
+for library in libraries:
+    report = work / f"timing_{library}.txt"
     try:
-        value = json.loads((logs / report).read_text())[key]
+        lines = dict(line.split() for line in report.read_text().splitlines())
+        for check in slack:
+            slack[check][library] = figure(float(lines[check]), f"{check} in {report}")
     except (OSError, ValueError, KeyError) as error:
-        sys.exit(f"run.sh: no {key} in {logs / report}: {error}")
-    if not isinstance(value, (int, float)) or value != value or abs(value) > 1e20:
-        sys.exit(f"run.sh: {key} in {logs / report} is not a figure: {value}")
-    print(f"{name} = {value:g}")
+        sys.exit(f"run.sh: no slack in {report}: {error}")
+
+for check, name in (("setup", "setup_slack_ns"), ("hold", "hold_slack_ns")):
+    print(f"{name} = {min(slack[check].values()):g}")
+    for library in libraries:
+        label = "_".join(library.lower().split("_")[:2])
+        print(f"{check}_slack_{label}_ns = {slack[check][library]:g}")
+
+report, key = logs / "5_2_route.json", "detailedroute__route__drc_errors"
+try:
+    value = json.loads(report.read_text())[key]
+except (OSError, ValueError, KeyError) as error:
+    sys.exit(f"run.sh: no {key} in {report}: {error}")
+print(f"route_violations = {figure(value, f'{key} in {report}'):g}")
 PYTHON
