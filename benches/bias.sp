@@ -20,9 +20,8 @@ Coeda extracted bias start-up after a slow supply ramp and after power-down rele
 * ------------------------------------------------------------------
 
 * The bias has its own supply, whose current is the two reference
-* branches and so tracks IB with no probe on the IB net. The DC values
-* only set the operating point behind the expected current; the
-* transient starts from 0 V.
+* branches and so tracks IB with no probe on the IB net. The transient
+* starts from 0 V.
 VDDB   vddb   0      DC {vdd} PWL(0 0 {tramp} {vdd})
 VDD    vdd    0      DC {vdd} PWL(0 0 {tramp} {vdd})
 VREFL  refl   0      0.2
@@ -44,15 +43,40 @@ CLOAD  out    0      2p
 
 BRAMP  tsupply 0     V = {tramp}
 
+* ------------------------------------------------------------------
+* Bare core for the expected current
+* ------------------------------------------------------------------
+
+* The cell's beta multiplier alone, device for device, on its own supply.
+* It has no start-up, output sink or power-down switch, and the cell
+* under test is not part of it, so a fault in the cell or its layout
+* leaves the expectation where it is; tests/test_bias_core.py holds the
+* copy to the cell. The zero state is a solution too, so the nodeset
+* starts the operating point in the conducting one.
+.subckt bias_core VDD VSS
+XMN1   vgn   vgn   VSS   VSS  sky130_fd_pr__nfet_01v8     W=2    L=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMN2A  vgp   vgn   nr    VSS  sky130_fd_pr__nfet_01v8     W=2    L=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMN2B  vgp   vgn   nr    VSS  sky130_fd_pr__nfet_01v8     W=2    L=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMN2C  vgp   vgn   nr    VSS  sky130_fd_pr__nfet_01v8     W=2    L=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMN2D  vgp   vgn   nr    VSS  sky130_fd_pr__nfet_01v8     W=2    L=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMP3   vgp   vgp   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=8    L=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMP4   vgn   vgp   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=8    L=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
+XR1    nr    VSS   VSS        sky130_fd_pr__res_high_po_0p69 l=65
+.ends bias_core
+
+VDDC   vddc   0      {vdd}
+XCORE  vddc   0      bias_core
+.nodeset v(xcore.vgn)=0.6 v(xcore.vgp)={vdd - 0.6}
+
 .control
 set num_threads=1
-save i(vddb) v(tsupply)
+save i(vddb) i(vddc) v(tsupply)
 
 * Expected current
-* The operating point's plot is left behind by the transient, so its
-* current is kept in a string variable.
+* The operating point's plot is left behind by the transient, so the
+* bare core's current is kept in a string variable.
 op
-let ib_expected = -i(vddb)
+let ib_expected = -i(vddc)
 set ib_expected = $&ib_expected
 
 * Ramp, power-down and release
@@ -73,9 +97,9 @@ let release_avg = ramp_end + 31e-6
 meas tran pd_current avg ibias from=$&pd_avg to=$&release
 
 * Level window
-* An operating point under twenty times the power-down leakage is a
-* reference that never started, not an expectation, so the window
-* closes and both events take their whole span.
+* A core under twenty times the power-down leakage has fallen into its
+* zero state, which is no expectation, so the window closes and both
+* events take their whole span.
 let ib_expected = $ib_expected
 let dead        = ib_expected lt 20 * pd_current
 let level_low   = 0.7 * ib_expected
@@ -133,7 +157,16 @@ end
 if dead
   let ib_error_pct = 100
 end
-print t_start_us t_ramp_us t_release_us ib_expected_ua ib_end_ua ib_ramp_ua ib_error_pct pd_ua
+
+* Start-up branch after start
+* The bare core draws what the cell would without its start-up, so the
+* cell's current above it is the start-up branch's, with whatever its
+* injection pulls through the mirror. The larger event is kept.
+let startup_ua = (release_final - ib_expected) * 1e6
+if ramp_final > release_final
+  let startup_ua = (ramp_final - ib_expected) * 1e6
+end
+print t_start_us t_ramp_us t_release_us ib_expected_ua ib_end_ua ib_ramp_ua ib_error_pct startup_ua pd_ua
 .endc
 
 .end
