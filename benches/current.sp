@@ -24,11 +24,11 @@ RREFL  refl   vrefl  20
 * ------------------------------------------------------------------
 
 * Three clock sources in series, each at 0 V outside its burst. The
-* 1 MHz clock runs awake to 12 us, the 50 MHz clock from 12.1 us into
+* 1 MHz clock runs awake to 12 us, the 50 MHz clock from 12.02 us into
 * power-down, and the 1 MHz clock again from 13.5 us. PD rises at 12.25 us
 * and RST_N falls at 16 us.
 VCLK   sclk   sfast  PULSE(0 {vdd} 1.5u 1n 1n 0.499u 1u 11)
-VCLKF  sfast  sslow  PULSE(0 {vdd} 12.1u 1n 1n 9n 20n 25)
+VCLKF  sfast  sslow  PULSE(0 {vdd} 12.02u 1n 1n 9n 20n 29)
 VCLKS  sslow  0      PULSE(0 {vdd} 13.5u 1n 1n 0.499u 1u 6)
 RCLK   sclk   clk    1k
 VRST   srst   0      PWL(0 0 1.3u 0 1.301u {vdd} 16u {vdd} 16.001u 0)
@@ -44,8 +44,8 @@ RTEST  stest  test   1k
 
 * CODE moves on falling CLK edges, half a period from the sampling edge.
 * It holds 128, alternates 127 and 128 at 1 MHz, counts from 130 to 132
-* at 1 MHz and on to 136 at 50 MHz, alternates again at 50 MHz, and holds
-* 128 in power-down.
+* at 1 MHz, holds 132 for four periods at 50 MHz, counts on to 136 at
+* 50 MHz, alternates again at 50 MHz, and holds 128 in power-down.
 VCODE7 scode7 0      PWL(0 {vdd}
 +                    7u {vdd} 7.001u 0  8u 0 8.001u {vdd}
 +                    12.19u {vdd} 12.191u 0  12.21u 0 12.211u {vdd}  12.23u {vdd} 12.231u 0  12.25u 0 12.251u {vdd})
@@ -121,17 +121,23 @@ let idd_toggle_1mhz_ua = -toggle_slow * 1e6
 let idd_ramp_1mhz_ua = -ramp_slow * 1e6
 
 * Awake at 50 MHz
+meas tran held_fast avg i(VDD) from=12.03u to=12.11u
 meas tran ramp_fast avg i(VDD) from=12.11u to=12.19u
 meas tran toggle_fast avg i(VDD) from=12.21u to=12.25u
+let idd_held_50mhz_ua = -held_fast * 1e6
 let idd_ramp_50mhz_ua = -ramp_fast * 1e6
 let idd_toggle_50mhz_ua = -toggle_fast * 1e6
 
-* Dynamic current per MHz of code rate, ramp rate at 120 uA. A corner
-* already over 120 uA at code 128 reads a rate of zero.
-let idd_dynamic_ua_per_mhz = (idd_ramp_50mhz_ua - idd_active_ua) / 50
-let ramp_rate_120ua_mhz = (120 - idd_active_ua) / idd_dynamic_ua_per_mhz
-if ramp_rate_120ua_mhz < 0
-  let ramp_rate_120ua_mhz = 0
+* Active current as a static term at a held code and a 1 MHz clock, a
+* clock term per MHz of clock and a code term per MHz of code rate, the
+* ramp at 50 MHz changing the code on every edge. The code rate at
+* which a 50 MHz clock reaches 120 uA is zero where the held code at
+* 50 MHz already draws 120 uA.
+let idd_clock_ua_per_mhz = (idd_held_50mhz_ua - idd_active_ua) / 49
+let idd_code_ua_per_mhz = (idd_ramp_50mhz_ua - idd_held_50mhz_ua) / 50
+let code_rate_120ua_50mhz_mhz = (120 - idd_held_50mhz_ua) / idd_code_ua_per_mhz
+if code_rate_120ua_50mhz_mhz < 0
+  let code_rate_120ua_50mhz_mhz = 0
 end
 
 * 50 MHz in power-down, from 0.14 us after PD
@@ -168,6 +174,6 @@ let irefl_pd_ua = -refl_high * 1e6
 
 print idd_active_ua idd_pd_ua idd_pd_rst_high_ua idd_pd_rst_low_ua idd_pd_50mhz_ua
 print idd_pd_total_ua total_rst_high_ua total_rst_low_ua irefh_pd_ua irefl_pd_ua
-print idd_toggle_1mhz_ua idd_toggle_50mhz_ua idd_ramp_1mhz_ua idd_ramp_50mhz_ua
-print idd_dynamic_ua_per_mhz ramp_rate_120ua_mhz
+print idd_toggle_1mhz_ua idd_toggle_50mhz_ua idd_ramp_1mhz_ua idd_held_50mhz_ua idd_ramp_50mhz_ua
+print idd_clock_ua_per_mhz idd_code_ua_per_mhz code_rate_120ua_50mhz_mhz
 .endc
