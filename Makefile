@@ -13,13 +13,17 @@ CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 LADDER  := build/layout/coeda_ladder.gds
 OPAMP   := build/layout/coeda_opamp.gds
 BIAS    := build/layout/coeda_bias.gds
+DRV     := build/layout/coeda_drv.gds
+TMUX    := build/layout/coeda_tmux.gds
+MACRO   := build/layout/coeda.gds
+BLOCKS  := $(LADDER) $(OPAMP) $(BIAS) $(DRV) $(TMUX) build/layout/coeda_seq.gds
 JOINED  := build/layout/coeda_ladder_joined.spice build/layout/coeda_opamp_joined.spice
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RUNS    := build/signoff
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all seq gds layout core opamp bias typ function_tt sweep_tt corners mc testmode model noise plots test check clean
+.PHONY: all seq gds layout core opamp bias drv tmux macro typ function_tt sweep_tt corners mc testmode model noise plots test check clean
 
 all: seq layout
 
@@ -35,16 +39,21 @@ $(SEQ): rtl/coeda_seq.sv $(wildcard flow/*)
 	bash flow/run.sh
 	mkdir -p build/seq
 	cp build/flow/coeda_seq.spice $@
+	cp build/flow/coeda_seq_lvs.spice build/seq/coeda_seq_lvs.spice
 	cp build/flow/results/sky130hd/coeda_seq/base/6_final.v build/seq/coeda_seq.v
+	mkdir -p build/layout
+	cp build/flow/results/sky130hd/coeda_seq/base/6_final.gds build/layout/coeda_seq.gds
 
 # The same routed block for d_cosim, in Icarus with the kit's cell models
 $(COSIM): $(SEQ) tb/coeda_seq_cosim.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s coeda_seq_cosim -o $@ tb/coeda_seq_cosim.sv \
 	  build/seq/coeda_seq.v $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
-gds: $(LADDER) $(OPAMP) $(BIAS)
+gds: $(LADDER) $(OPAMP) $(BIAS) $(DRV) $(TMUX)
 
-layout: gds $(JOINED)
+layout: gds $(JOINED) $(MACRO)
+
+build/layout/coeda_seq.gds: $(SEQ)
 
 # Magic exits with 0 when its script stops on an error, so the old GDS
 # is removed first and the target fails unless a new one was written.
@@ -52,6 +61,16 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	$(MAGIC) $< < /dev/null
 	test -s $@
+
+# The top level places the blocks as drawn and the sequencer as routed,
+# at their pins' positions, and writes the macro's LEF beside its GDS.
+build/layout/coeda_pins.tcl: $(BLOCKS) scripts/pins.py
+	$(KLAYOUT_PYTHON) scripts/pins.py $@ $(BLOCKS)
+
+$(MACRO): layout/coeda.tcl layout/draw.tcl build/layout/coeda_pins.tcl
+	rm -f $@ build/layout/coeda.lef
+	$(MAGIC) $< < /dev/null
+	test -s $@ && test -s build/layout/coeda.lef
 
 # The netlists that the whole-macro benches simulate: signoff's extraction
 # of a drawn block, with each transistor's fingers joined into one device.
@@ -127,7 +146,7 @@ plots: corners testmode layout
 	  cp $(RUNS)/coeda.sim.$$bench/spec/$$bench/tt/$$record out/$${bench}_tt.txt || exit 1; \
 	done
 	$(PYTHON) scripts/plots.py
-	for cell in coeda_ladder coeda_opamp coeda_bias; do \
+	for cell in coeda coeda_ladder coeda_opamp coeda_bias; do \
 	  $(KLAYOUT_PYTHON) scripts/layout_png.py $$cell || exit 1; \
 	done
 
@@ -146,6 +165,15 @@ opamp: layout
 
 bias: layout
 	signoff run signoff/bias.toml
+
+drv: layout
+	signoff run signoff/drv.toml
+
+tmux: layout
+	signoff run signoff/tmux.toml
+
+macro: layout
+	signoff run signoff/macro.toml
 
 # On four cores or more the configurations run side by side, each on
 # every core, since the core's DRC and LVS are single-threaded and fit
