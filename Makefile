@@ -17,7 +17,8 @@ DRV     := build/layout/coeda_drv.gds
 TMUX    := build/layout/coeda_tmux.gds
 MACRO   := build/layout/coeda.gds
 BLOCKS  := $(LADDER) $(OPAMP) $(BIAS) $(DRV) $(TMUX) build/layout/coeda_seq.gds
-JOINED  := build/layout/coeda_ladder_joined.spice build/layout/coeda_opamp_joined.spice
+JOINED  := build/layout/coeda_ladder_joined.spice build/layout/coeda_opamp_joined.spice \
+           build/layout/coeda_drv_joined.spice build/layout/coeda_joined.spice
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RUNS    := build/signoff
 PYTHON  ?= python3
@@ -51,7 +52,7 @@ $(COSIM): $(SEQ) tb/coeda_seq_cosim.sv
 
 gds: $(LADDER) $(OPAMP) $(BIAS) $(DRV) $(TMUX)
 
-layout: gds $(JOINED) $(MACRO)
+layout: gds $(MACRO) $(JOINED)
 
 build/layout/coeda_seq.gds: $(SEQ)
 
@@ -76,10 +77,16 @@ $(MACRO): layout/coeda.tcl layout/draw.tcl build/layout/coeda_pins.tcl
 # of a drawn block, with each transistor's fingers joined into one device.
 EXTRACT_CONFIG_coeda_ladder := signoff/core.toml
 EXTRACT_CONFIG_coeda_opamp  := signoff/opamp.toml
+EXTRACT_CONFIG_coeda_drv    := signoff/drv.toml
+EXTRACT_CONFIG_coeda        := signoff/macro.toml
+
+# The macro's configuration names the joined netlist as its extraction,
+# which does not exist yet when it is made.
+EXTRACT_FLAGS_coeda         := -D joined=
 
 build/layout/%_joined.spice: build/layout/%.gds scripts/join_fingers.py
 	rm -f build/extracted/$*.spice
-	signoff extract $(EXTRACT_CONFIG_$*) $*
+	signoff extract $(EXTRACT_FLAGS_$*) $(EXTRACT_CONFIG_$*) $*
 	$(PYTHON) scripts/join_fingers.py build/extracted/$*.spice $@
 
 # ------------------------------------------------------------------

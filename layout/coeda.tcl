@@ -381,7 +381,7 @@ set feedback_y [expr {[edge coeda_opamp top] + 2.5}]
 set enable_y   [expr {[edge coeda_opamp top] + 4.5}]
 
 lassign [landing coeda_opamp OUT $buffer_out] out_x out_y
-wire metal4 $out_x $out_y $out_x $height 1.0
+rect metal4 [expr {$out_x - 0.5}] $out_y [expr {$out_x + 0.5}] $height
 stack $out_x $out_y 3 4 1
 pin OUT metal4 [expr {$out_x - 0.5}] [expr {$height - 2.0}] [expr {$out_x + 0.5}] $height
 
@@ -402,7 +402,7 @@ set atest_x [expr {$x2 + 1.5}]
 set atest_y [expr {($y1 + $y2) / 2.0}]
 wire metal3 [expr {$x2 - 0.5}] $atest_y $atest_x $atest_y 0.5
 stack $atest_x $atest_y 3 4
-wire metal4 $atest_x $atest_y $atest_x $height 1.0
+rect metal4 [expr {$atest_x - 0.5}] $atest_y [expr {$atest_x + 0.5}] $height
 pin ATEST metal4 [expr {$atest_x - 0.5}] [expr {$height - 2.0}] [expr {$atest_x + 0.5}] $height
 
 lassign [seq_out TEN] x track
