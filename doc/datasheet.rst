@@ -211,10 +211,11 @@ level, the overshoot at code 128 and the excursion above VREFL at code 0
 are given in section 5.
 
 OUT after PD release at codes 128 and 0 at tt, against its settled value,
-with the 0.5 LSB band (wakeup and wakezero benches of the run of section 5,
-extracted core, bias and buffer and the other blocks' schematics, with the routed sequencer
-on transistors at code 128 and in Icarus at code 0, drawn by
-``scripts/plots.py``):
+with the 0.5 LSB band (wakeup and wakezero benches of the CI run of
+revision 26d9798, extracted core, bias and buffer and the drivers' and the
+mux's schematics, with the routed sequencer on transistors at code 128 and
+in Icarus at code 0, drawn by ``scripts/plots.py``). The drawn macro wakes
+in 1.04 us at tt (section 9.6):
 
 .. image:: plots/wakeup_tt.png
    :width: 480
@@ -227,19 +228,20 @@ Conditions are those of section 3, with VREFH 0.8 V and VREFL 0.2 V through
 -40 C, high resistance and capacitance) and ff (1.98 V, 85 C, low resistance
 and capacitance). The figures below come from one whole run of
 ``signoff run signoff/coeda.toml`` in the clean-clone ``.ci/run`` of
-revision 26d9798 on eight cores (2026-12-26), which ended SIGNOFF PASS. They
-come from transistors: the ladder core, the bias and the buffer as Magic
-extracted them from their drawn layouts, the core's and the buffer's with
-each transistor's fingers joined into one device (section 9), and the
-drivers and the test mux from their schematics with estimated wire loads.
-signoff words every row as "on the schematic" because two blocks are not
-drawn yet. The sequencer is the routed block (section 10), on transistors
-or in Icarus as the table after the results gives. The model rows come from
-the Verilog-A model (section 11), the sequencer's rows from Icarus and the
-flow's rows from OpenROAD. Each figure is the worst at its corner, over the
-ten fixed-seed mismatch samples for the linearity rows. A row judged at one
-corner only has one figure. The table was typed out from the run's
-``spec/values.csv`` by ``scripts/results_table.py``.
+revision 9bc98f7 on eight cores (2026-12-26), which ended SIGNOFF PASS. They
+come from transistors: every drawn block (the ladder core, the drivers, the
+bias, the buffer and the test mux) as Magic extracted it from its layout,
+the core's, the drivers' and the buffer's with each transistor's fingers
+joined into one device (section 9). The sequencer is the routed block
+(section 10), on transistors or in Icarus as the table after the results
+gives. Its transistor netlist is OpenROAD's with the flow's extracted wire
+capacitance rather than a layout that signoff extracts, so signoff words
+the rows that simulate it on transistors as "on the schematic". The model
+rows come from the Verilog-A model (section 11), the sequencer's rows from
+Icarus and the flow's rows from OpenROAD. Each figure is the worst at its
+corner, over the ten fixed-seed mismatch samples for the linearity rows. A
+row judged at one corner only has one figure. The table was typed out from
+the run's ``spec/values.csv`` by ``scripts/results_table.py``.
 
 .. list-table::
    :header-rows: 1
@@ -289,7 +291,7 @@ corner only has one figure. The table was typed out from the run's
      - us
    * - full-scale rising step to within 0.5 LSB into 2 pF (settle_rise)
      - 0.503
-     - 0.71
+     - 0.709
      - 0.355
      - at most 1
      - us
@@ -301,8 +303,8 @@ corner only has one figure. The table was typed out from the run's
      - us
    * - test mode at 1 MHz, every code at ATEST against its DC value at step end (testmode)
      - 0.0547
-     - 0.206
-     - 0.038
+     - 0.21
+     - 0.0379
      - at most 1
      - LSB
    * - buffer phase margin into 2 pF (pm_load)
@@ -324,7 +326,7 @@ corner only has one figure. The table was typed out from the run's
      - at most 1
      - us
    * - active VDD current, code 128, clock running (idd_active)
-     - 98.3
+     - 98.2
      -
      -
      - at most 120
@@ -332,7 +334,7 @@ corner only has one figure. The table was typed out from the run's
    * - power-down VDD current with the 1 MHz clock running (idd_pd)
      -
      -
-     - 0.168
+     - 0.163
      - at most 1
      - uA
    * - largest INL difference between the Verilog-A model and the transistors (model_inl)
@@ -360,13 +362,13 @@ corner only has one figure. The table was typed out from the run's
      - at most 0
      - count
    * - worst setup slack over the slow and fast corners (flow_setup)
-     - 1.89
+     - 1.15
      -
      -
      - at least 0
      - ns
    * - worst hold slack over the slow and fast corners (flow_hold)
-     - 0.171
+     - 0.102
      -
      -
      - at least 0
@@ -390,15 +392,15 @@ corner only has one figure. The table was typed out from the run's
      - at most 2
      - LSB
    * - OUT above its settled level after PD release at code 128 (wake_overshoot)
-     - 2.86
-     - 2.85
-     - 1.92
+     - 2.87
+     - 2.94
+     - 1.93
      - at most 4
      - LSB
-   * - bias current after the supply ramp and after PD release, against the bias's own operating point at the corner (bias_level)
-     - 6.21e-05
-     - 0.000119
-     - 2.94e-05
+   * - bias current after the supply ramp and after PD release, against the operating point of the bare beta-multiplier core copied into the bench, at the corner (bias_level)
+     - 0.0409
+     - 0.459
+     - 0.169
      - at most 30
      - %
    * - OUT settled before and after the full-scale steps, against the ideal 0.2 V and 0.7625 V of codes 0 and 255 (step_level)
@@ -409,8 +411,8 @@ corner only has one figure. The table was typed out from the run's
      - LSB
    * - ATEST in the two clock periods past the end of code 255, against its DC value (testmode_end)
      - 0.0547
-     - 0.206
-     - 0.038
+     - 0.21
+     - 0.0379
      - at most 1
      - LSB
    * - DONE samples low while a code is presented and high after the edge that ends code 255 (testmode_done)
@@ -422,7 +424,7 @@ corner only has one figure. The table was typed out from the run's
    * - power-down current from VDD, VREFH and VREFL together, each by magnitude, 1 MHz clock running, RST_N high or low (idd_pd_total)
      -
      -
-     - 0.173
+     - 0.168
      - at most 1
      - uA
 
@@ -470,22 +472,23 @@ segment after the first starts with the counter's flip-flops preset to the
 code before its first. The long run and the last segment go on for two
 clock periods past code 255, where ATEST must still hold code 255
 (testmode_end), and DONE must be low at every code and high in those two
-periods (testmode_done). Where both forms read a code they agree to
-1e-5 LSB at every corner (records of the run of this section). The worst
-code is 255 at every corner.
+periods (testmode_done). Where both forms read a code they agreed to
+1e-5 LSB at every corner in the records of the CI run of revision 26d9798,
+which were compared for that; those of this section's run were not. The
+worst code is 255 at every corner in both runs.
 
-The idd_active row holds code 128 with the 1 MHz clock running. Each code
-bit moves about 2.9 pF of switch gate and driver at VDD, so the active
-current also grows with the rate at which the code changes. The current
-bench reads it with CODE counting up one code a clock and with codes 127
-and 128 alternating, which changes every bit, at 1 MHz and at the 50 MHz
-awake clock. The ramp windows move two bits a code, as a whole 256-code ramp
-does, and read within 0.3 % of a whole 256-code ramp at 50 MHz, which was
-run once at tt and at ff outside CI. The table gives the current bench at
-tt and ff in the run of this section, and at ss in a ``signoff sim
-signoff/coeda.toml current --corner ss`` of the same bench at revision
-26d9798 (extracted ladder, bias and buffer, routed sequencer on
-transistors).
+The idd_active row holds code 128 with the 1 MHz clock running. The active
+current also grows with the clock rate, through the register and the clock
+tree, and with the rate at which the code changes, since each code bit
+moves its switch gates and driver at VDD. The current bench therefore reads
+it with code 128 held at 1 MHz, with the code held at the 50 MHz awake
+clock, and with CODE counting up one code a clock and codes 127 and 128
+alternating, which changes every bit, at 1 MHz and at 50 MHz. The ramp
+windows move two bits a code, as a whole 256-code ramp does, and read
+within 0.3 % of a whole 256-code ramp at 50 MHz, which was run once at tt
+and at ff outside CI. The table gives the current bench at tt and ff in the
+run of this section, and at ss in a ``signoff sim signoff/coeda.toml
+current --corner ss`` of the same bench and revision.
 
 .. list-table::
    :header-rows: 1
@@ -496,57 +499,72 @@ transistors).
      - ss
      - ff
      - Unit
-   * - Code 128 held, 1 MHz clock (idd_active)
-     - 98.3
-     - 65.6
-     - 142.2
+   * - Code 128 held, 1 MHz clock (idd_active), the static term
+     - 98.2
+     - 65.5
+     - 142.1
+     - uA
+   * - Code held, 50 MHz clock
+     - 118.2
+     - 81.6
+     - 167.5
      - uA
    * - Counting ramp at 1 MHz
      - 100.6
-     - 67.5
-     - 146.0
+     - 67.4
+     - 145.9
      - uA
    * - Counting ramp at 50 MHz
-     - 238
-     - 179
-     - 315
+     - 237.3
+     - 178.1
+     - 313.7
      - uA
    * - Codes 127 and 128 alternating at 1 MHz
      - 107.9
-     - 73.4
+     - 73.3
      - 155.6
      - uA
    * - Codes 127 and 128 alternating at 50 MHz
-     - 598
-     - 469
-     - 752
+     - 598.7
+     - 470.0
+     - 752.7
      - uA
-   * - Dynamic current of a counting ramp
-     - 2.79
-     - 2.26
-     - 3.45
+   * - Clock term, per MHz of clock (code held)
+     - 0.41
+     - 0.33
+     - 0.52
      - uA/MHz
-   * - Ramp rate at which the active current reaches 120 uA
-     - 7.9
-     - 24.2
+   * - Code term, per MHz of code rate (counting ramp, 50 MHz clock)
+     - 2.38
+     - 1.93
+     - 2.92
+     - uA/MHz
+   * - Code rate at which a 50 MHz clock reaches 120 uA
+     - 0.75
+     - 19.9
      - over 120 uA at any rate
      - MHz
 
-The 120 uA limit is therefore met at tt for a code that is held or that
-counts at up to 7.9 MHz. A code that changes every bit on every edge costs
-10.0 uA per MHz at tt and reaches 120 uA at 2.2 MHz, so a power ramp
-that must stay within the budget steps its code at those rates or less.
-The resized input stage, with its 10 uA sink diode, draws 4.6 uA more at
-tt than the first buffer did (93.7 uA).
+The active current is therefore the static term, plus the clock term times
+the clock rate above 1 MHz, plus the code term times the code rate. At tt
+the static term and the clock term draw 118.2 uA at 50 MHz, so a counting
+code may change at up to 0.75 MHz with a 50 MHz clock before the active
+current reaches 120 uA. With a 1 MHz clock the counting ramp draws
+100.6 uA. A code that changes every bit on every edge costs 9.6 uA per MHz
+of code rate at tt (alternating codes at 50 MHz against the held code), so
+a power ramp that must stay within the budget with a 50 MHz clock steps its
+code by one or two bits at a time, at those rates or less. The clock term
+was 0.4 uA per MHz from 1 to 50 MHz, which the earlier per-MHz figure
+counted as code activity (design review, case W2).
 
 In power-down the VDD current rises with the clock rate through the PD
 synchroniser and the clock gate: with CLK at 50 MHz it is 1.41 uA at tt and
-2.99 uA at ff (``idd_pd_50mhz_ua`` of the current bench in the same run),
-which is why CLK is limited to 1 MHz or stopped in power-down. With RST_N
-held low in power-down the current is 0.1653 uA at ff, against 0.1679 uA with
-RST_N high. VDD, VREFH and VREFL together draw 0.173 uA at ff in power-down.
-The active VDD current at ff is 142.2 uA in the same bench; the limit is set
-at tt.
+3.10 uA at ff (``idd_pd_50mhz_ua`` of the current bench in the same run,
+and the figures of ``signoff/pending``), which is why CLK is limited to
+1 MHz or stopped in power-down. With RST_N held low in power-down the
+current is 0.1627 uA at ff, against 0.1618 uA with RST_N high. VDD, VREFH
+and VREFL together draw 0.168 uA at ff in power-down. The active VDD
+current at ff is 142.1 uA in the same bench; the limit is set at tt.
 
 OUT's noise is an estimate from .noise, because ngspice has no periodic
 noise analysis and its devices are silent in a transient. The noise bench
@@ -626,8 +644,11 @@ tt, ss and ff, and the open-loop gain at least 81.6 dB (``gbw_mhz`` and
 ``gain_db`` of the same bench).
 
 The curves below are drawn by ``scripts/plots.py`` from the records of the
-run of section 5, on the extracted core, bias and buffer and the other blocks' schematics,
-with the routed sequencer in the form that each bench takes. ``make plots``
+clean-clone CI run of revision 26d9798, before the drivers and the test mux
+were drawn (extracted core, bias and buffer, the drivers' and the mux's
+schematics with estimated wire loads), with the routed sequencer in the
+form that each bench takes. The run of this section moves the figures that
+they show by under 0.1 us and 0.3 LSB (table above). ``make plots``
 makes the same records in runs of its own.
 
 INL and DNL at tt, ss and ff, endpoint fit, without mismatch (the
@@ -658,8 +679,10 @@ read 10 ns before the clock edge that ends the code (testmode bench):
 
 The sequencer is placed and routed by the kit's stock OpenROAD flow on
 sky130_fd_sc_hd (section 10). Its constraints set the timing that the pins
-need, and the flow meets them at the slow (ss, 1.60 V, 100 C) and fast (ff,
-1.95 V, -40 C) Liberty corners with a 5 % derate on every delay. The times
+need, and the flow meets them at the kit's two slow libraries (ss, 1.60 V,
+100 C and -40 C) and its fast one (ff, 1.95 V, -40 C) with a 5 % derate on
+every delay. At 1.60 V the cells are slower cold than hot, so the cold
+library sets the setup slack. The times
 below count from the rising CLK edge as it reaches the registers, which is
 the mean arrival of the built clock tree.
 
@@ -1134,6 +1157,17 @@ section 1.13). The table gives the rows of these runs.
      - at most 3
      - LSB
 
+The bias_level figures of this table are against the bias's own operating
+point, as the bench then took it. The start-up bench now takes its
+expectation from a copy of the bare beta-multiplier core in the bench
+(Coeda design failures, section 3.20), and its two
+passives-against-transistors runs were repeated with it (``signoff sim
+crossings/crossings.toml startup --corner ss_rc_low`` and ``ff_rc_high``
+with ``--samples 0``, schematics, after revision 8325445): bias_level reads
+0.0002 % at ss_rc_low and 0.030 % at ff_rc_high, against expected currents
+of 4.890 and 4.672 uA, bias_start 0.101 and 0.140 us, and the start-up
+branch draws 0.00001 and 0.0014 uA after start (``startup_ua``).
+
 9 Layout
 ========
 
@@ -1231,16 +1265,187 @@ each end, inside one p-tap ring. The PMOS pair sits in one n-well with end
 dummies, the resistor lies along the bottom with a dummy bar on each side,
 and the start-up devices and their two capacitors sit beside the core.
 
-9.4 Drawn blocks
+9.4 Drivers
+-----------
+
+The drivers (coeda_drv) are drawn by layout/coeda_drv.tcl as eight equal
+chains in one row at the switch row's column pitch of 28.5 um, in the
+columns' bit order (3, 2, 6, 5, 7, 4, 0, 1 from the left). Each chain has
+its NMOS below and its PMOS above in one n-well at VDD, with the VSS and VDD
+rails along the bottom and top edges. D enters on metal2 at the bottom edge
+under its column, and G leaves on metal3 at the top edge 1.5 um right of the
+column's centre, where it climbs straight into the switch row, so the eight
+gate lines of the macro have one length. The drivers' extraction is
+finger-joined like the core's (96 transistors become 48).
+
+9.5 Test mux
+------------
+
+The test mux (coeda_tmux) is drawn by layout/coeda_tmux.tcl as two columns
+4.2 um wide in all, the enable inverter on the left and the pass pair on the
+right, the NMOS below and the PMOS above in one n-well at VDD. IN enters on
+metal3 at the left edge, OUT (ATEST) leaves on metal3 at the right edge and
+TEN enters on metal2 at the bottom edge. The extracted mux is 0.607
+kohm at ss and the top of the range, against 0.596 kohm on its schematic,
+and 78.2 ohm at ff at the bottom of the range, where the buffer's phase
+margin into the tester load is least (78.3 ohm on the schematic).
+
+9.6 Top level
+-------------
+
+The top level (layout/coeda.tcl) places the five drawn blocks and the
+sequencer's GDS as the OpenROAD flow wrote it, and joins them with straight
+wires on metal2 to metal4. From the bottom edge up the macro holds the
+digital pins, the routed sequencer, ten metal3 tracks for the sequencer's
+outputs, the drivers, the ladder core with its switch row at the bottom,
+the buffer, and the bias and the test mux above the buffer. Each block's
+outline and pin shapes are read from its GDS by scripts/pins.py, so the top
+level follows a block that is drawn again. The whole macro measures 340.0
+by 599.4 um, 203,803 um2 (``coeda.area_um2`` of signoff/macro.toml).
+
+Each D line rises on metal2 from the sequencer's top edge to its own metal3
+track and climbs on metal4 to its driver's input. The eight gate lines run
+on metal3 from the drivers' top edge to the bottom gate bar of each PMOS
+switch, each 24.7 um long. The network output VLAD meets the buffer's INP
+on one metal4 line, IB and PDA reach the buffer and the bias above it on
+metal4, and PDA and TEN climb on metal4 in the channel right of the core.
+The buffer's INN joins OUT above the buffer, OUT runs on metal4 to the top
+edge with the mux beside it, and ATEST runs on metal4 from the mux to the
+top edge.
+
+VSS and VDD form two rings 4 um wide, VSS outside, with metal4 sides and
+metal5 across the top and bottom, so that every signal leaves under them.
+The drivers', the core's and the mux's metal1 rails are carried to the
+rings' sides, the buffer's and the bias's metal3 supply tracks are strapped
+on metal4 to the top of the rings, and the core's VDD, which holds only the
+termination gates, takes one metal4 strap. The routed sequencer has its own
+metal4 and metal5 straps, so the top level keeps its metal off the
+sequencer's area and meets the metal5 straps at their ends from both sides
+of the rings. VREFH and VREFL enter at the left edge on metal2 as wide as
+the switch row's rails (8.4 and 4.0 um), each on its own wire. The buffer's
+pull-down to VREFL takes a separate 1 um metal3 wire from the VREFL pin,
+so the network's reference wire carries the network's current alone.
+
+Magic writes the macro's GDS and LEF (``make layout``, ``lef write -hide``,
+which covers every layer outside the pins with obstructions). The LEF's
+pins are given below, each as the rectangle of its own net's metal at the
+macro's edge, with the power rings' left sides as VDD and VSS (typed out by
+``scripts/lef_pins.py build/layout/coeda.lef``). The origin is the lower
+left corner of the outline.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 40
+
+   * - Pin
+     - Side
+     - Layer
+     - Position (um)
+   * - VDD
+     - ring
+     - metal4
+     - x 7.000 to 11.000, y 7.000 to 592.420
+   * - VSS
+     - ring
+     - metal4
+     - x 1.000 to 5.000, y 1.000 to 598.420
+   * - VREFH
+     - left
+     - metal2
+     - y 139.595 to 147.995
+   * - VREFL
+     - left
+     - metal2
+     - y 121.105 to 125.105
+   * - CLK
+     - bottom
+     - metal2
+     - x 181.830, 0.14 wide
+   * - RST_N
+     - bottom
+     - metal2
+     - x 186.890, 0.14 wide
+   * - PD
+     - bottom
+     - metal2
+     - x 191.950, 0.14 wide
+   * - TEST
+     - bottom
+     - metal2
+     - x 197.010, 0.14 wide
+   * - CODE7
+     - bottom
+     - metal2
+     - x 141.350, 0.14 wide
+   * - CODE6
+     - bottom
+     - metal2
+     - x 146.410, 0.14 wide
+   * - CODE5
+     - bottom
+     - metal2
+     - x 151.470, 0.14 wide
+   * - CODE4
+     - bottom
+     - metal2
+     - x 156.530, 0.14 wide
+   * - CODE3
+     - bottom
+     - metal2
+     - x 161.590, 0.14 wide
+   * - CODE2
+     - bottom
+     - metal2
+     - x 166.650, 0.14 wide
+   * - CODE1
+     - bottom
+     - metal2
+     - x 171.710, 0.14 wide
+   * - CODE0
+     - bottom
+     - metal2
+     - x 176.770, 0.14 wide
+   * - OUT
+     - top
+     - metal4
+     - x 269.545, 1.00 wide
+   * - ATEST
+     - top
+     - metal4
+     - x 278.245, 1.00 wide
+   * - DONE
+     - bottom
+     - metal2
+     - x 136.290, 0.14 wide
+
+The whole macro is signed off by ``signoff run signoff/macro.toml`` (``make
+macro``): zero DRC errors in Magic's full rules and in the kit's KLayout
+deck, an LVS match of the whole macro, the routed sequencer included, with
+the list of every leaf block's file, the two upper levels and the
+sequencer's netlist without wire capacitors as its schematic, the LEF
+check, and row macro_wakeup on the extraction at every corner: 1.04, 1.53 and 0.74 us at tt, ss and ff.
+Magic extracts 6.53 pF of wiring capacitance in the whole macro
+(``coeda.wiring_fF``). The bench simulates the extraction with each
+transistor's fingers joined (2342 transistors become 1671), which takes
+its run at tt from 6.6 to 4.2 minutes with a wake-up time within 0.01 us.
+
+The whole macro (``scripts/layout_png.py coeda`` with KLayout on the GDS of
+``make layout``):
+
+.. image:: plots/coeda_layout.png
+   :width: 420
+
+9.7 Drawn blocks
 ----------------
 
 Each drawn block is signed off alone by its own configuration (``make
-core``, ``make opamp``, ``make bias``): zero DRC errors in Magic and
-KLayout, an LVS match and its own row on the extraction. The macro's
-benches simulate all three extractions, the ladder's and the buffer's with
-their fingers joined by ``scripts/join_fingers.py`` (164 transistors of the
-buffer become 50). The table gives each block's size and its rows in the
-run named below it.
+core``, ``make opamp``, ``make bias``, ``make drv``, ``make tmux``): zero
+DRC errors in Magic and KLayout, an LVS match and its own row on the
+extraction. The macro's benches in signoff/coeda.toml simulate all five
+extractions, the ladder's, the buffer's and the drivers' with their fingers
+joined by ``scripts/join_fingers.py`` (164 transistors of the buffer become
+50), and signoff/macro.toml the extraction of the whole drawn macro. The
+table gives each block's size and its rows in the run named below it.
 
 .. list-table::
    :header-rows: 1
@@ -1270,29 +1475,51 @@ run named below it.
      - bias_alone_start (bias.toml)
      - 0.244 us (ss)
      - 1 us
+   * - coeda_drv
+     - 228.0 by 13.6
+     - 3,101
+     - drv_edge (drv.toml)
+     - 1.10 ns (ss)
+     - 2 ns
+   * - coeda_tmux
+     - 4.2 by 19.5
+     - 82
+     - tmux_ron (tmux.toml)
+     - 0.607 kohm (ss)
+     - 0.7 kohm
+   * - coeda_seq
+     - 67.4 by 67.4
+     - 4,543
+     - flow_setup, flow_hold (coeda.toml)
+     - 1.147, 0.102 ns
+     - 0, 0 ns
+   * - coeda (macro)
+     - 340.0 by 599.4
+     - 203,803
+     - macro_wakeup (macro.toml)
+     - 1.53 us (ss)
+     - 2 us
 
-The sizes are the GDS's bounding boxes, the areas ``CELL.area_um2`` and the
-rows' worst figures those of the
-clean-clone ``.ci/run`` of revision 26d9798 on eight cores, where every
-configuration ended SIGNOFF PASS with zero DRC errors and an LVS match.
-Magic extracts 3.1 pF of wiring capacitance in the core, 1.14 pF in the
-buffer (186 fF between VDD and VSS, 160 fF from the TAIL well to VSS and
-156 fF from OUT to ZERO, about 4 % on Cc) and 0.14 pF in the bias
-(``CELL.wiring_fF`` of the same runs). The buffer's extraction into 2 pF and
-into the tester load gives a phase margin of 69.0, 77.6 and 60.0 degrees at
-tt, ss and ff (buffer bench), and the extracted bias starts in 0.159,
-0.244 and 0.112 us after its slow supply ramp and PD release (bias bench).
+The sizes are the GDS's bounding boxes (the sequencer's its die), the areas
+``CELL.area_um2`` and the rows' worst figures those of the clean-clone
+``.ci/run`` of revision 9bc98f7 on eight cores, where every configuration
+ended SIGNOFF PASS with zero DRC errors and an LVS match. Magic extracts
+3.1 pF of wiring capacitance in the core, 1.14 pF in the buffer (186 fF between VDD and VSS, 160 fF from the TAIL well to VSS and 156 fF from OUT to ZERO, about 4 % on Cc), 0.14 pF in the bias, 0.37 pF in the drivers (about 6 fF on each gate line inside the block), 22 fF in the mux and 6.5 pF in the whole macro (``CELL.wiring_fF`` of the same runs). The buffer's extraction into
+2 pF and into the tester load gives a phase margin of 69.0, 77.6 and 60.0 degrees
+at tt, ss and ff (buffer bench), the extracted bias starts in 0.160, 0.244 and 0.112
+us after its slow supply ramp and PD release (bias bench), the extracted
+drivers give a slowest gate-line edge of 0.80, 1.10 and 0.70 ns into the extracted
+switch row (drv bench), and the extracted mux 0.157, 0.607 and 0.109 kohm at most over
+the output span (tmux bench).
 
 The table below sets the worst figure of each row of the whole macro, over
-every corner and sample, from the CI run above (ladder, bias and buffer
+every corner and sample, from the CI run above (every drawn block
 extracted) beside the same benches with every block from its schematic
 (``signoff sim signoff/coeda.toml BENCH --schematic`` for every bench but
-the sequencer's and the flow's, at revision ce98357, and the wakeup and
-wakezero benches again at revision 59545ee after the clamp's release was
-slowed, section 8). It was typed
-out by ``scripts/results_table.py --against``. The schematic buffer and
-bias no longer carry estimated wire loads, so the schematic side has no
-wiring at all on those two blocks.
+the sequencer's and the flow's, at revision 9bc98f7 with the CI's build).
+It was typed out by ``scripts/results_table.py --against``. No schematic
+carries estimated wire loads any more, so the schematic side has no wiring
+at all in the analog blocks.
 
 .. list-table::
    :header-rows: 1
@@ -1334,7 +1561,7 @@ wiring at all on those two blocks.
      - at most 2
      - us
    * - full-scale rising step to within 0.5 LSB into 2 pF (settle_rise)
-     - 0.71 (ss)
+     - 0.709 (ss)
      - 0.792 (ss)
      - at most 1
      - us
@@ -1344,7 +1571,7 @@ wiring at all on those two blocks.
      - at most 1
      - us
    * - test mode at 1 MHz, every code at ATEST against its DC value at step end (testmode)
-     - 0.206 (ss)
+     - 0.21 (ss)
      - 0.206 (ss)
      - at most 1
      - LSB
@@ -1364,13 +1591,13 @@ wiring at all on those two blocks.
      - at most 1
      - us
    * - active VDD current, code 128, clock running (idd_active)
-     - 98.3 (tt)
+     - 98.2 (tt)
      - 98.3 (tt)
      - at most 120
      - uA
    * - power-down VDD current with the 1 MHz clock running (idd_pd)
-     - 0.168 (ff)
-     - 0.164 (ff)
+     - 0.163 (ff)
+     - 0.161 (ff)
      - at most 1
      - uA
    * - largest INL difference between the Verilog-A model and the transistors (model_inl)
@@ -1394,13 +1621,13 @@ wiring at all on those two blocks.
      - at most 2
      - LSB
    * - OUT above its settled level after PD release at code 128 (wake_overshoot)
-     - 2.86 (tt)
+     - 2.94 (ss)
      - 0 (tt)
      - at most 4
      - LSB
-   * - bias current after the supply ramp and after PD release, against the bias's own operating point at the corner (bias_level)
-     - 0.000119 (ss)
-     - 0.00012 (ss)
+   * - bias current after the supply ramp and after PD release, against the operating point of the bare beta-multiplier core copied into the bench, at the corner (bias_level)
+     - 0.459 (ss)
+     - 0.0156 (ff)
      - at most 30
      - %
    * - OUT settled before and after the full-scale steps, against the ideal 0.2 V and 0.7625 V of codes 0 and 255 (step_level)
@@ -1409,7 +1636,7 @@ wiring at all on those two blocks.
      - at most 3
      - LSB
    * - ATEST in the two clock periods past the end of code 255, against its DC value (testmode_end)
-     - 0.206 (ss)
+     - 0.21 (ss)
      - 0.206 (ss)
      - at most 1
      - LSB
@@ -1419,15 +1646,67 @@ wiring at all on those two blocks.
      - at most 0
      - count
    * - power-down current from VDD, VREFH and VREFL together, each by magnitude, 1 MHz clock running, RST_N high or low (idd_pd_total)
-     - 0.173 (ff)
-     - 0.169 (ff)
+     - 0.168 (ff)
+     - 0.166 (ff)
      - at most 1
      - uA
 
+The blocks' own rows and the whole macro's row are set beside their
+schematics in the same way (``signoff sim signoff/NAME.toml BENCH
+--schematic`` for core, opamp, bias, drv, tmux and macro at the same
+revision; the macro's schematic is the list of section 9.6, with the
+routed sequencer's netlist and its wire capacitance):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14 8
+
+   * - Row (configuration)
+     - Extracted
+     - Schematic
+     - Limit
+     - Unit
+   * - DNL of the core alone (core_dnl, core.toml)
+     - 0.260 (ff)
+     - 0.211 (ss)
+     - at most 0.5
+     - LSB
+   * - INL of the core alone (core_inl, core.toml)
+     - 0.418 (ff)
+     - 0.411 (ff)
+     - at most 1
+     - LSB
+   * - Buffer phase margin into the tester load (buffer_pm, opamp.toml)
+     - 60.0 (ff)
+     - 61.5 (ff)
+     - at least 55
+     - deg
+   * - Bias start alone (bias_alone_start, bias.toml)
+     - 0.244 (ss)
+     - 0.159 (ss)
+     - at most 1
+     - us
+   * - Slowest gate-line edge (drv_edge, drv.toml)
+     - 1.099 (ss)
+     - 1.088 (ss)
+     - at most 2
+     - ns
+   * - Largest mux on-resistance (tmux_ron, tmux.toml)
+     - 0.607 (ss)
+     - 0.596 (ss)
+     - at most 0.7
+     - kohm
+   * - Wake-up of the whole macro (macro_wakeup, macro.toml)
+     - 1.53 (ss)
+     - 1.44 (ss)
+     - at most 2
+     - us
+
 The extracted buffer adds up to 2.9 LSB of overshoot after PD release at
-code 128 (at tt, none on the schematic), adds 0.15 us to the wake-up time at
-ss and moves the slowest step by under 0.01 us. INL at ff is 0.55 LSB
-extracted and 0.51 LSB on the schematics.
+code 128 (none on the schematic) and 0.1 to 0.15 us to the wake-up time at
+ss, and the extracted bias starts 0.085 us later at ss. INL at ff is
+0.55 LSB extracted and 0.51 LSB on the schematics. The drivers' own wiring
+slows the gate-line edge by 0.01 ns.
 
 The drawn buffer and bias (``scripts/layout_png.py`` with KLayout on the
 GDS of ``make layout`` at revision a5c542b):
@@ -1501,9 +1780,18 @@ samples on each.
 
 ``flow/run.sh`` runs the stock OpenROAD flow on the kit's sky130hd platform
 (configuration in flow/) from the RTL to a routed layout, with the
-constraints of section 6. The clock tree is built on the gated clock alone,
-so that no buffer on CLK switches in power-down. The table gives the flow's
-figures from the run of section 5.
+constraints of section 6. The flow repairs against three corners, the
+kit's ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 libraries, and the flow
+bench then times the routed block with its extracted parasitics at each
+library alone, in its own OpenSTA session (``flow/timing.tcl``), and gives
+the worst of the three. The clock tree is built on the gated clock alone,
+so that no buffer on CLK switches in power-down. The clkdlybuf4s15 cells
+are not used, because Magic's full rules find licon.8a in them as they are
+read into the macro (input and hold buffers are clkdlybuf4s25_1 instead).
+``flow/pins.tcl`` fixes the pins on metal2 for the top level: D3, D2, D6,
+D5, D7, D4, D0, D1, PDA and TEN on the top edge in the order of the
+drivers' columns, and DONE, CODE7 to CODE0, CLK, RST_N, PD and TEST on the
+bottom edge. The table gives the flow's figures from the run of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -1513,20 +1801,28 @@ figures from the run of section 5.
      - Value
      - Limit
      - Unit
-   * - Worst setup slack, slow and fast corners
-     - 1.887
+   * - Worst setup slack, three libraries
+     - 1.147
      - at least 0
      - ns
-   * - Worst hold slack, slow and fast corners
-     - 0.171
+   * - Setup slack at ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95
+     - 1.525, 1.147, 3.741
+     -
+     - ns
+   * - Worst hold slack, three libraries
+     - 0.102
      - at least 0
+     - ns
+   * - Hold slack at ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95
+     - 0.385, 0.359, 0.102
+     -
      - ns
    * - Violations after detailed routing
      - 0
      - at most 0
      - count
    * - Cells without taps
-     - 117
+     - 111
      -
      -
    * - Die area
@@ -1534,14 +1830,22 @@ figures from the run of section 5.
      -
      - um2
 
+The worst setup path at both slow libraries runs from TEST to D3, which
+the constraints hold to 5 ns. With all three libraries loaded in one
+session OpenROAD's own end-of-flow report gives 1.071 ns of setup
+slack, because it then takes the mean clock arrival over the corners together,
+so the bench's figures come from one library a session, as signoff times
+a block.
+
 The sequencer that the whole-macro benches simulate on transistors is
 OpenROAD's CDL netlist of the routed design (write_cdl with the kit's cell
 netlists), with a capacitor on every net that carries the wire capacitance
 of the flow's own extraction (``flow/netlist.tcl``, made by ``make seq``).
-The benches that take it in Icarus run the flow's routed gate-level
-netlist, compiled by ``make seq`` with the kit's cell models and a unit
-delay, and the testmode bench first checks that it holds the same cells as
-the CDL netlist.
+The same run writes the netlist without the capacitors, which the macro's
+LVS takes as the sequencer's schematic. The benches that take the sequencer
+in Icarus run the flow's routed gate-level netlist, compiled by ``make
+seq`` with the kit's cell models and a unit delay, and the testmode bench
+first checks that it holds the same cells as the CDL netlist.
 
 11 Behavioural model
 ====================
@@ -1565,8 +1869,8 @@ constant from transients of the bias and buffer. It then runs the model's
 256-code sweep beside the transistors' sweep bench at the same corner, and
 a coherently sampled sine of 31 cycles in 1024 points at 1 us a sample. The
 table gives the parameters and the figures of the run of section 5. The
-parameters come from the extracted core, bias and buffer and the schematics
-of the drivers and the mux. The sweep, INL and ENOB figures marked model
+parameters come from every drawn block as extracted, the mux's resistance
+from its extraction (598 ohm at ss on its schematic). The sweep, INL and ENOB figures marked model
 come from the model.
 
 .. list-table::
@@ -1625,7 +1929,7 @@ come from the model.
      - ns
    * - Test mux resistance at 0.7625 V
      - 158
-     - 598
+     - 609
      - 109
      - ohm
    * - INL, transistors
@@ -1680,13 +1984,13 @@ extracted, ``signoff sim`` at tt).
 =========
 
 Every block is designed on transistors and meets its rows at tt, ss and ff.
-The core (network and branch switches), the buffer and the bias are drawn,
-simulated in every whole-macro bench as extracted, and signed off alone as
-extracted. The sequencer is verified in Icarus, placed and routed, and
-simulated from its routed netlist. The model meets its agreement row at
-every corner. These items are open and listed in ``signoff/pending``:
-
-- The power-down current with CLK at 50 MHz is over 1 uA (section 5).
-- The drivers, the test mux and the top level are not drawn, so their own
-  configurations, with one row each on the extracted block or macro, are
-  not built yet, and the macro has no GDS or LEF.
+The core (network and branch switches), the drivers, the buffer, the bias
+and the test mux are drawn, simulated in every whole-macro bench as
+extracted, and signed off alone as extracted. The sequencer is verified in
+Icarus, placed and routed, timed at three libraries and simulated from its
+routed netlist. The top level is drawn, with its GDS and LEF, and the whole
+macro is signed off extracted (DRC, LVS with the routed sequencer, LEF and
+the wake-up row). The model meets its agreement row at every corner. One
+item is open and listed in ``signoff/pending``: the power-down current with
+CLK at 50 MHz is over 1 uA (section 5), so the datasheet limits CLK in
+power-down to 1 MHz or stopped.

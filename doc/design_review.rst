@@ -15,7 +15,11 @@ specification. The first landed design was then reviewed against the
 specification from its netlists, benches, logic and documents, with a
 clean-clone CI run and scratch bench runs (cases L1 to L9), and the built
 macro once more, with one confirming stability run and a direct measurement
-of the kit's resistor mismatch (cases V1 to V7). The table below
+of the kit's resistor mismatch (cases V1 to V7). The CI and repairs
+landing was reviewed from a clean-clone CI run with five faulty copies of
+the bias (cases W1 to W5), and the plan of the drawn top level and the
+12-bit version against the specification and the sign-off tool (case P2
+here, the others with the 12-bit version). The table below
 lists every fault that was shown, with the fix taken and the sign-off row or
 run that covers it, named as in the sign-off configuration.
 
@@ -310,3 +314,75 @@ run that covers it, named as in the sign-off configuration.
        in series shunted by eight in parallel) and a unit near eight
        times the present area.
      - Not built. It is the first review of the 12-bit version.
+   * - W1
+     - The bias rows took the expected current from an operating point of
+       the netlist under test, so with the start-up injector's gate at VDD
+       (40.4 uA against 4.84 uA) or the resistor doubled (2.11 uA) both
+       bias_level and bias_start passed at tt.
+     - medium
+     - The start-up and bias benches hold a copy of the bare
+       beta-multiplier core (XMN1, XMN2A to XMN2D, XMP3, XMP4, the
+       resistor) on its own supply, set conducting by a nodeset, whose
+       operating point at the corner is the expectation. Both print
+       ``startup_ua``, the current above that expectation after the ramp
+       and after PD release (0.015 uA or less at every corner).
+     - Row bias_level at every corner. Fault startup_injector_on (the
+       injector's gate at VDD in the schematic and the drawn bias) fails
+       it at 735, 791 and 673 % at tt, ss and ff. A doubled resistor read
+       56 % at tt in a scratch copy. tests/test_bias_core.py holds the
+       copies to the cell. The crossings ss_rc_low and ff_rc_high read
+       0.0002 and 0.03 % (start-up bench, schematic).
+   * - W2
+     - The per-MHz figure of the active current booked the clock's own
+       rise from 1 to 50 MHz as code activity.
+     - low
+     - The current bench adds a window with the code held at 50 MHz and
+       prints a clock term per MHz of clock, a code term per MHz of code
+       rate and the code rate at which a 50 MHz clock reaches 120 uA.
+     - Current bench at every corner (datasheet, section 5). The
+       power-down figure at 50 MHz in ``signoff/pending`` and the
+       datasheet come from the same run.
+   * - W3
+     - The sequencer was timed at ss_100C_1v60 only, where the kit's
+       ss_n40C_1v60 cells are slower.
+     - medium
+     - The flow repairs at both slow libraries and the fast one (three
+       corners of the flow), and the flow bench times the routed block at
+       ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 alone, each in its own
+       OpenSTA session with the routed parasitics, and prints the worst
+       setup and hold and each library's figure.
+     - Rows flow_setup and flow_hold (flow bench). ss_n40C_1v60 is the
+       slower slow library: 1.15 ns of setup slack against 1.53 ns at
+       ss_100C_1v60, and the worst hold is 0.10 ns at ff_n40C_1v95 (CI
+       of revision 9bc98f7).
+   * - W4
+     - The buffer's input switch was still an NMOS alone.
+     - low
+     - Built as V4: a transmission gate, whose conductance the stability
+       bench prints.
+     - As V4.
+   * - W5
+     - The 12-bit network from three ladders of the present unit with
+       20 ohm references gives 3.6 LSB12 of DNL and 8.2 LSB12 of INL from
+       the references alone.
+     - high, plan
+     - The 12-bit plan states a 2 ohm reference source impedance, keeps R
+       for every ladder and gives the most significant ladder's units 16
+       times the area, with the slower network mode in its settling
+       budget.
+     - Not built. The 12-bit version follows the drawn 8-bit macro.
+   * - P2
+     - signoff finds subcircuits only in a cell's own files, other listed
+       cells and the kit, and LVS refuses ideal elements, so a top cell
+       whose schematic includes only the upper levels stops on coeda_seq,
+       and the routed sequencer's netlist carries a capacitor on every
+       net. The routed block also has its own metal4 and metal5 straps.
+     - high
+     - signoff/macro.toml gives coeda's schematic as a list of every leaf
+       block's file, the two upper levels and the sequencer's netlist
+       without wire capacitors, which flow/netlist.tcl writes beside the
+       simulated one. layout/coeda.tcl keeps its own metal off the
+       sequencer and meets its metal5 straps at their ends from the ring.
+     - signoff/macro.toml: DRC (Magic and KLayout), LVS of the whole macro
+       with the routed sequencer, pex, the LEF check and row
+       macro_wakeup at every corner on the extraction.

@@ -783,3 +783,59 @@ PASS in both. On two cores the longest runs were the test-mode bench at
 at 5.6 minutes (ff) and the wake-up bench at 4.1 minutes a corner (times
 from each run folder's command and log files). The buffer and bias
 configurations take under a minute each.
+
+3.17 Layout rules met while drawing the drivers and the test mux
+----------------------------------------------------------------
+
+At L = 0.15 um with more than one finger the kit's generator places the
+gate contacts at alternate ends, finger by finger, and the strips 0.48 um
+apart. The last driver stage and the mux's pass NMOS therefore join both
+ends of their gates (an li spine beside each driver, metal1 round the mux
+device), or half the fingers would float. Metal2 ending flush with a via1
+or a via2 failed the one-direction enclosure (met2.4, via2.4a, 256 and 32
+markers in the drivers), so every such end now runs 0.03 um past a via1 and
+0.2 um past a via2. The last stage's gate contacts sat 0.145 um from the
+p-tap's implant (licon.9, psdm.5a), and the tap strip was lowered. In the
+mux a device with one gate pad is centred on its bounding box, which moved
+the inverter's diffusion by up to 0.18 um (met1.2, met1.6); it is placed with
+the measured offsets.
+
+3.18 The routed sequencer inside the macro's DRC
+------------------------------------------------
+
+The first top level read the sequencer's GDS into Magic as any other cell.
+Magic then wrote the standard cells' implants and the high-Vt layer again
+from its own layers, which left slivers at cell abutments that the kit's
+KLayout deck finds (hvtp.2, nsdm.2 and licon.4, six markers), though every
+cell alone is clean. The GDS is now read with ``gds readonly true``, which
+writes the routed block out as it was read. Magic's full rules still found
+44 licon.8a markers in the 22 clkdlybuf4s15_1 input and hold buffers, so the
+flow lists both clkdlybuf4s15 sizes as cells not to use and takes
+clkdlybuf4s25_1 in their place. The macro then has zero DRC errors in both
+decks.
+
+3.19 Gate lines landed short of the switch row
+----------------------------------------------
+
+The first LVS of the whole macro found six switch-pair gates without their
+drivers and one gate line on VDD. The top level took the ladder's gate bar
+from the pin shape under the G label, which is the 2 um port rectangle in
+the middle of the switch row, not the metal1 bar 2.8 um above it, so the
+metal3 lines ended short. scripts/pins.py now gives both the pin shape and
+the drawn metal under the label, and the gate lines land on the bar. The
+via's metal1 pad there was 0.13 um from the PMOS source strips (met1.2, 32
+markers) and is now widened along the bar only.
+
+3.20 Bias level judged against its own netlist
+----------------------------------------------
+
+The start-up bench took the expected bias current from an operating point
+of the same netlist, so with the start-up injector's gate tied to VDD the
+bias settled at 40.4 uA against 4.84 uA, and with the resistor doubled at
+2.11 uA, and bias_level passed both. Each bias bench now holds a copy of
+the bare beta-multiplier core (XMN1, XMN2A to XMN2D, XMP3, XMP4 and the
+resistor) on its own supply, steered into conduction by a nodeset, and
+judges the cell against that copy's operating point at the corner.
+tests/test_bias_core.py holds the copy's devices to the cell's. The
+injector fault now reads 735, 791 and 673 % at tt, ss and ff, and the
+doubled resistor 56 % at tt.

@@ -50,7 +50,7 @@ source build/layout/coeda_pins.tcl
 
 proc block {cell x y} {
     global origin
-    set origin($cell) [list $x $y]
+    set origin($cell) [list [grid $x] [grid $y]]
     box values 0 0 0 0
     getcell $cell child 0 0 parent [grid $x]um [grid $y]um
 }

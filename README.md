@@ -6,15 +6,15 @@ Coeda is an 8-bit voltage-output DAC hard macro on SKY130. It sets the transmit 
   CODE[7:0] CLK RST_N PD TEST
        |     |    |    |   |
   +----v-----v----v----v---v----+ D[7:0] +-----------+ G[7:0] +-----------------------+
-  | coeda_seq                   |------->| coeda_drv |------->| coeda_ladder (drawn)  |
+  | coeda_seq (routed)          |------->| coeda_drv |------->| coeda_ladder          |
   | code register and latch,    |        +-----------+        | MSB R-2R ----+-- VLAD |
   | clock gate, test counter    |                             | LSB R-2R -Rs-+        |
   +--+----------+-----------+---+                             +-----------+-----------+
      | DONE     | PDA       | TEN                                         | INP
                 |    +------------+ IB  +-------------------------+       |
-                +--->| coeda_bias |---->| coeda_opamp (drawn),    |<------+
-                |    | (drawn)    |     | unity gain, PD parks    |---+-----------> OUT
-                |    +------------+     | OUT at VREFL            |   |
+                +--->| coeda_bias |---->| coeda_opamp,            |<------+
+                |    +------------+     | unity gain, PD parks    |---+-----------> OUT
+                |                       | OUT at VREFL            |   |
                 +---------------------->+-------------------------+   |
                             TEN ------->| coeda_tmux              |<--+
                                         +------------+------------+
@@ -23,41 +23,54 @@ Coeda is an 8-bit voltage-output DAC hard macro on SKY130. It sets the transmit 
 
 ## Results
 
-The table below is the specification table of the whole sign-off run `signoff run signoff/coeda.toml` in the clean-clone `.ci/run` of revision 26d9798 on the eight cores of this machine (empty HOME, 2026-12-26, 15.0 minutes and 85.3 CPU minutes with `signoff/core.toml`, `signoff/opamp.toml` and `signoff/bias.toml` beside it; all four ended SIGNOFF PASS; on two cores, under `taskset -c 0,1`, revision b62a167 took 52.0 minutes and 100.7 CPU minutes with the same verdicts), copied from its `spec/table.md`. The analog figures come from transistors: the ladder core, the buffer and the bias as Magic extracted them from their drawn layouts (the core's and the buffer's with each transistor's fingers joined into one device), and the drivers and test mux from their schematics with estimated wire loads; signoff words this as "on the schematic" because two blocks are not drawn yet. The sequencer is the block as routed by OpenROAD: on transistors with the extracted capacitance of every net in the function, wake-up and current benches and the five short test-mode segments, and as its gate-level netlist in Icarus, inside ngspice through d_cosim, in the step and wake-glitch benches and the test-mode run through all 256 codes (datasheet, section 5). The model rows come from the Verilog-A model with parameters from block runs on transistors at the same corner, the sequencer's rows from Icarus, and the flow's rows from OpenROAD's slow and fast corners. The linearity rows are the worst of ten fixed-seed mismatch samples at each corner. Items that no row judges and that are still open are listed in `signoff/pending`: the power-down current with CLK at 50 MHz, and the layouts of the drivers, the test mux and the top level with their own configurations.
+The macro is drawn: 340.0 by 599.4 um (203,803 um2), with its GDS and LEF written by `make layout` into `build/layout/` (datasheet, section 9). The first table is the specification table of the whole sign-off run `signoff run signoff/coeda.toml` in the clean-clone `.ci/run` of revision 9bc98f7 on the eight cores of this machine (empty HOME, 2026-12-26, 22.2 minutes and 128.3 CPU minutes with the six other configurations beside it; all seven ended SIGNOFF PASS), copied from its `spec/table.md`. The analog figures come from transistors: every drawn block (ladder core, drivers, bias, buffer and test mux) as Magic extracted it from its layout, the core's, the drivers' and the buffer's with each transistor's fingers joined into one device. The sequencer is the block as routed by OpenROAD: on transistors with the extracted capacitance of every net in the function, wake-up and current benches and the five short test-mode segments, and as its gate-level netlist in Icarus, inside ngspice through d_cosim, in the step and wake-glitch benches and the test-mode run through all 256 codes (datasheet, section 5). signoff words the rows that take the sequencer on transistors "on the schematic", because its netlist is OpenROAD's rather than a layout that signoff extracts. The model rows come from the Verilog-A model with parameters from block runs on transistors at the same corner, the sequencer's rows from Icarus, and the flow's rows from OpenSTA at the kit's two slow libraries and its fast one. The linearity rows are the worst of ten fixed-seed mismatch samples at each corner. Items that are still open are listed in `signoff/pending`: the power-down current with CLK at 50 MHz, and the 12-bit version, which is not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DNL, largest magnitude, endpoint fit, every corner and mismatch sample | at most 0.5 | 0.23173 | LSB | ff sample 4 | 0.13342 | 0.23173 | met on the schematic |
-| INL, largest magnitude, endpoint fit, every corner and mismatch sample | at most 1 | 0.55287 | LSB | ff sample 1 | 0.29345 | 0.55287 | met on the schematic |
-| DNL within 0.25 LSB, extracted core | at most 0.25 | 0.23173 | LSB | ff sample 4 | 0.13342 | 0.23173 | met on the schematic (stretch) |
+| DNL, largest magnitude, endpoint fit, every corner and mismatch sample | at most 0.5 | 0.23173 | LSB | ff sample 4 | 0.13342 | 0.23173 | met |
+| INL, largest magnitude, endpoint fit, every corner and mismatch sample | at most 1 | 0.55287 | LSB | ff sample 1 | 0.29345 | 0.55287 | met |
+| DNL within 0.25 LSB, extracted core | at most 0.25 | 0.23173 | LSB | ff sample 4 | 0.13342 | 0.23173 | met (stretch) |
 | total unadjusted error over the function codes, typical corner | at most 3 | 0.29662 | LSB | tt | 0.29662 | 0.29662 | met on the schematic |
 | total unadjusted error over the function codes, every corner | at most 3 | 0.4969 | LSB | ff | 0.19406 | 0.4969 | met on the schematic |
-| power-down release to within 0.5 LSB of the final value at code 128 | at most 2 | 1.5806 | us | ss | 0.73284 | 1.5806 | met on the schematic |
-| full-scale rising step to within 0.5 LSB into 2 pF | at most 1 | 0.70986 | us | ss | 0.35473 | 0.70986 | met on the schematic |
-| full-scale falling step to within 0.5 LSB into 2 pF | at most 1 | 0.83334 | us | ss | 0.38276 | 0.83334 | met on the schematic |
-| test mode at 1 MHz, every code at ATEST against its DC value at step end | at most 1 | 0.20585 | LSB | ss | 0.037971 | 0.20585 | met on the schematic |
-| buffer phase margin into 2 pF | at least 55 | 89.04 | deg | ff | 89.04 | 104 | met on the schematic |
-| buffer phase margin into 2 pF and the tester load through the mux | at least 55 | 60.043 | deg | ff | 60.043 | 77.656 | met on the schematic |
+| power-down release to within 0.5 LSB of the final value at code 128 | at most 2 | 1.5826 | us | ss | 0.73284 | 1.5826 | met on the schematic |
+| full-scale rising step to within 0.5 LSB into 2 pF | at most 1 | 0.70925 | us | ss | 0.35529 | 0.70925 | met |
+| full-scale falling step to within 0.5 LSB into 2 pF | at most 1 | 0.83324 | us | ss | 0.38297 | 0.83324 | met |
+| test mode at 1 MHz, every code at ATEST against its DC value at step end | at most 1 | 0.20958 | LSB | ss | 0.037893 | 0.20958 | met on the schematic |
+| buffer phase margin into 2 pF | at least 55 | 89.04 | deg | ff | 89.04 | 104 | met |
+| buffer phase margin into 2 pF and the tester load through the mux | at least 55 | 60.035 | deg | ff | 60.035 | 77.653 | met |
 | bias within 10 % of its final current after a slow VDD ramp and after PD release | at most 1 | 0.24539 | us | ss | 0.11261 | 0.24539 | met |
-| active VDD current, code 128, clock running | at most 120 | 98.263 | uA | tt | 98.263 | 98.263 | met on the schematic |
-| power-down VDD current with the 1 MHz clock running | at most 1 | 0.16785 | uA | ff | 0.16785 | 0.16785 | met on the schematic |
-| largest INL difference between the Verilog-A model and the transistors | at most 0.15 | 0.06148 | LSB | ff | 0.00090752 | 0.06148 | met on the schematic |
-| model ENOB from SINAD, coherently sampled 1024-point sine | at least 7.5 | 7.9199 | bits | ff | 7.9199 | 7.9558 | met on the schematic (stretch) |
+| active VDD current, code 128, clock running | at most 120 | 98.244 | uA | tt | 98.244 | 98.244 | met on the schematic |
+| power-down VDD current with the 1 MHz clock running | at most 1 | 0.16274 | uA | ff | 0.16274 | 0.16274 | met on the schematic |
+| largest INL difference between the Verilog-A model and the transistors | at most 0.15 | 0.06148 | LSB | ff | 0.00090752 | 0.06148 | met |
+| model ENOB from SINAD, coherently sampled 1024-point sine | at least 7.5 | 7.9199 | bits | ff | 7.9199 | 7.9558 | met (stretch) |
 | failed checks of the self-checking sequencer bench | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 | unknown output bits after reset | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| worst setup slack over the slow and fast corners | at least 0 | 1.8866 | ns | tt | 1.8866 | 1.8866 | met on the schematic |
-| worst hold slack over the slow and fast corners | at least 0 | 0.17077 | ns | tt | 0.17077 | 0.17077 | met on the schematic |
+| worst setup slack over the slow and fast corners | at least 0 | 1.1474 | ns | tt | 1.1474 | 1.1474 | met on the schematic |
+| worst hold slack over the slow and fast corners | at least 0 | 0.10202 | ns | tt | 0.10202 | 0.10202 | met on the schematic |
 | violations after detailed routing | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 | OUT settled after wake-up, against the ideal 0.482 V at code 128 | at most 3 | 0.24704 | LSB | ff | 0.013309 | 0.24704 | met on the schematic |
-| OUT above its settled level after PD release at code 0 | at most 2 | 1.7051 | LSB | ff | 0.78975 | 1.7051 | met on the schematic |
-| OUT above its settled level after PD release at code 128 | at most 4 | 2.8616 | LSB | tt | 1.9194 | 2.8616 | met on the schematic |
-| bias current after the supply ramp and after PD release, against the bias's own operating point at the corner | at most 30 | 0.00011936 | % | ss | 2.935e-05 | 0.00011936 | met |
-| OUT settled before and after the full-scale steps, against the ideal 0.2 V and 0.7625 V of codes 0 and 255 | at most 3 | 0.4969 | LSB | ff | 0.16796 | 0.4969 | met on the schematic |
-| ATEST in the two clock periods past the end of code 255, against its DC value | at most 1 | 0.2058 | LSB | ss | 0.037971 | 0.2058 | met on the schematic |
+| OUT above its settled level after PD release at code 0 | at most 2 | 1.7051 | LSB | ff | 0.78975 | 1.7051 | met |
+| OUT above its settled level after PD release at code 128 | at most 4 | 2.9397 | LSB | ss | 1.9275 | 2.9397 | met on the schematic |
+| bias current after the supply ramp and after PD release, against the operating point of the bare beta-multiplier core copied into the bench, at the corner | at most 30 | 0.45905 | % | ss | 0.040889 | 0.45905 | met |
+| OUT settled before and after the full-scale steps, against the ideal 0.2 V and 0.7625 V of codes 0 and 255 | at most 3 | 0.4969 | LSB | ff | 0.16796 | 0.4969 | met |
+| ATEST in the two clock periods past the end of code 255, against its DC value | at most 1 | 0.20952 | LSB | ss | 0.037893 | 0.20952 | met on the schematic |
 | DONE samples low while a code is presented and high after the edge that ends code 255 | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| power-down current from VDD, VREFH and VREFL together, each by magnitude, 1 MHz clock running, RST_N high or low | at most 1 | 0.17289 | uA | ff | 0.17289 | 0.17289 | met on the schematic |
+| power-down current from VDD, VREFH and VREFL together, each by magnitude, 1 MHz clock running, RST_N high or low | at most 1 | 0.16778 | uA | ff | 0.16778 | 0.16778 | met on the schematic |
 
-With mismatch, 300 fixed-seed samples of the sweep at tt on the drawn blocks (`make mc`) give the buffer's offset a sigma of 0.43 LSB and a total unadjusted error of 1.74 LSB at worst and 1.45 LSB at mean plus three sigma (datasheet, section 7). OUT's noise from 100 Hz to 1 MHz is 33 uV rms at tt and 37 uV rms at ss, an estimate from .noise (`make noise`, datasheet, section 5).
+The second table gives the rows of the drawn blocks' own configurations and of the whole drawn macro in the same CI run (`signoff/core.toml`, `opamp.toml`, `bias.toml`, `drv.toml`, `tmux.toml` and `macro.toml`, each on its block's extraction, the last on the extraction of the whole macro from its top-level layout with the routed sequencer; every one with zero DRC errors in Magic and KLayout and an LVS match). The stretch row of the core, DNL within 0.25 LSB on the core alone, is printed as missed and gates nothing.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| DNL of the extracted ladders, Rs and branch switches alone, endpoint fit, every corner and mismatch sample | at most 0.5 | 0.26028 | LSB | ff sample 1 | 0.11986 | 0.26028 | met |
+| DNL within 0.25 LSB, extracted core | at most 0.25 | 0.26028 | LSB | ff sample 1 | 0.11986 | 0.26028 | missed (stretch) |
+| INL of the extracted core, every corner and mismatch sample | at most 1 | 0.4183 | LSB | ff sample 1 | 0.29012 | 0.4183 | met |
+| phase margin of the extracted buffer at unity gain into 2 pF and the tester load through the mux | at least 55 | 60.045 | deg | ff | 60.045 | 77.62 | met |
+| extracted bias within 10 % of its final current after a slow VDD ramp and after PD release | at most 1 | 0.24357 | us | ss | 0.11231 | 0.24357 | met |
+| slowest 10 to 90 % edge, rising or falling, at a gate line of the extracted drivers into the branch switches of one bit | at most 2 | 1.0986 | ns | ss | 0.69929 | 1.0986 | met |
+| largest on-resistance of the extracted test mux with IN anywhere from 0.2 to 0.7625 V | at most 0.7 | 0.60671 | kohm | ss | 0.10861 | 0.60671 | met |
+| power-down release to within 0.5 LSB of the final value at code 128, on the whole macro extracted from its top-level layout | at most 2 | 1.5304 | us | ss | 0.74361 | 1.5304 | met |
+
+With mismatch, 300 fixed-seed samples of the sweep at tt on the drawn blocks (`make mc`, revision ce98357, before the drivers and the mux were drawn) give the buffer's offset a sigma of 0.43 LSB and a total unadjusted error of 1.74 LSB at worst and 1.45 LSB at mean plus three sigma (datasheet, section 7). OUT's noise from 100 Hz to 1 MHz is 33 uV rms at tt and 37 uV rms at ss, an estimate from .noise (`make noise`, datasheet, section 5).
 
 ## Commands
 
@@ -66,13 +79,13 @@ Two commands set up and run everything on a fresh machine:
 | Command | Runs |
 |---|---|
 | `make typ` | the function and sweep benches at tt, writing `out/sweep_tt.csv` |
-| `make check` | the OpenROAD flow of the sequencer and its routed SPICE netlist, the Magic layouts of the ladder core, the buffer and the bias, the Python tests and `signoff run` on each configuration in `signoff/` |
+| `make check` | the OpenROAD flow of the sequencer and its routed SPICE netlists, the Magic layouts of the five blocks and of the top level with the macro's GDS and LEF, the Python tests and `signoff run` on each configuration in `signoff/` |
 
-Further targets are `make corners` (the sweep at tt, ss and ff), `make mc` (300 fixed-seed mismatch samples of the sweep at tt and 30 each at ss and ff, with worst, mean and sigma of DNL, INL, offset, gain error and total unadjusted error, the total error at mean plus three sigma and the count of samples over 3 LSB in `out/mc_CORNER.txt`), `make testmode` (all 256 codes at 1 MHz, `out/testmode_tt.csv`; the bench runs its reference sweep, all 256 codes with the routed sequencer in Icarus behind ngspice's d_cosim, and five short segments with the routed sequencer on transistors, one after the other) and `make model` (the Verilog-A model's bench at tt: parameters from block runs on transistors, the model's INL against the transistors' and the ENOB of a 1024-point sine, written to `out/sine.csv`). `make seq` runs the OpenROAD flow of the sequencer into `build/flow` (`flow/run.sh`), writes its routed netlist with extracted wire loads to `build/seq/coeda_seq.spice`, and compiles its routed gate-level netlist for d_cosim into `build/seq/coeda_seq.vvp`; `python3 -m coeda.seq` runs the sequencer's Icarus testbench and reset test. `make layout` draws the ladder core, the buffer and the bias into `build/layout/` (coeda_ladder.gds, coeda_opamp.gds, coeda_bias.gds, from the Magic scripts in `layout/`) and writes `coeda_ladder_joined.spice` and `coeda_opamp_joined.spice` there, signoff's extractions of the core and the buffer with each transistor's fingers joined into one device. Every bench of `signoff/coeda.toml` simulates those two and the extracted bias. `make core`, `make opamp` and `make bias` sign each drawn block off alone with `signoff/core.toml`, `signoff/opamp.toml` and `signoff/bias.toml`. `make noise` runs the output-noise bench at tt and ss (`out/noise.log`), an estimate from .noise. The benches of the specification's crossings run outside CI, on the ladder's schematic, with `signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0`. `make plots` redraws the datasheet's curves in `doc/plots/` from the sweep at three corners and tt runs of the testmode, wakeup, wakezero, step and stability benches, and the picture of the layout with KLayout's Python module. `python3 -m coeda.lin out/sweep_tt.csv` prints INL, DNL, gain and offset of a sweep, and `python3 -m coeda.enob out/sine.csv` prints the ENOB of a coherently sampled sine.
+Further targets are `make corners` (the sweep at tt, ss and ff), `make mc` (300 fixed-seed mismatch samples of the sweep at tt and 30 each at ss and ff, with worst, mean and sigma of DNL, INL, offset, gain error and total unadjusted error, the total error at mean plus three sigma and the count of samples over 3 LSB in `out/mc_CORNER.txt`), `make testmode` (all 256 codes at 1 MHz, `out/testmode_tt.csv`; the bench runs its reference sweep, all 256 codes with the routed sequencer in Icarus behind ngspice's d_cosim, and five short segments with the routed sequencer on transistors, one after the other) and `make model` (the Verilog-A model's bench at tt: parameters from block runs on transistors, the model's INL against the transistors' and the ENOB of a 1024-point sine, written to `out/sine.csv`). `make seq` runs the OpenROAD flow of the sequencer into `build/flow` (`flow/run.sh`), writes its routed netlist with extracted wire loads to `build/seq/coeda_seq.spice`, and compiles its routed gate-level netlist for d_cosim into `build/seq/coeda_seq.vvp`; `python3 -m coeda.seq` runs the sequencer's Icarus testbench and reset test. `make layout` draws the ladder core, the drivers, the buffer, the bias and the test mux into `build/layout/` (from the Magic scripts in `layout/`), places them with the routed sequencer's GDS in the top level (`layout/coeda.tcl`, with the blocks' outlines and pins read by `scripts/pins.py`), writes the macro's `coeda.gds` and `coeda.lef`, and writes `coeda_ladder_joined.spice`, `coeda_drv_joined.spice`, `coeda_opamp_joined.spice` and `coeda_joined.spice` there, signoff's extractions of the core, the drivers, the buffer and the whole macro with each transistor's fingers joined into one device. Every bench of `signoff/coeda.toml` simulates the five extracted blocks. `make core`, `make opamp`, `make bias`, `make drv` and `make tmux` sign each drawn block off alone with its configuration in `signoff/`, and `make macro` signs off the whole drawn macro with `signoff/macro.toml` (DRC, LVS with the routed sequencer, LEF and the wake-up row on the extraction). `make noise` runs the output-noise bench at tt and ss (`out/noise.log`), an estimate from .noise. The benches of the specification's crossings run outside CI, on the ladder's schematic, with `signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0`. `make plots` redraws the datasheet's curves in `doc/plots/` from the sweep at three corners and tt runs of the testmode, wakeup, wakezero, step and stability benches, and the pictures of the macro and the blocks' layouts with KLayout's Python module. `python3 -m coeda.lin out/sweep_tt.csv` prints INL, DNL, gain and offset of a sweep, and `python3 -m coeda.enob out/sine.csv` prints the ENOB of a coherently sampled sine.
 
 ## Tools
 
-The project needs ngspice with its XSPICE code models and the Icarus shim of d_cosim (`ivlng.so`, which the step, wake-glitch and test-mode benches load), Magic, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Icarus Verilog, Python 3 with NumPy, pytest and Matplotlib, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` runs every bench at the corners and samples of the locked limits and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`. `.ci/run` checks that the tools are present, installs the Python packages and calls `make check`.
+The project needs ngspice with its XSPICE code models and the Icarus shim of d_cosim (`ivlng.so`, which the step, wake-glitch and test-mode benches load), Magic, netgen, KLayout with its Python module, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Icarus Verilog, Python 3 with NumPy, pytest and Matplotlib, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` runs every bench at the corners and samples of the locked limits and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`. `.ci/run` checks that the tools are present, installs the Python packages and calls `make check`.
 
 ## Documents
 
