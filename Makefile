@@ -42,8 +42,6 @@ $(SEQ): rtl/coeda_seq.sv $(wildcard flow/*)
 	cp build/flow/coeda_seq.spice $@
 	cp build/flow/coeda_seq_lvs.spice build/seq/coeda_seq_lvs.spice
 	cp build/flow/results/sky130hd/coeda_seq/base/6_final.v build/seq/coeda_seq.v
-	mkdir -p build/layout
-	cp build/flow/results/sky130hd/coeda_seq/base/6_final.gds build/layout/coeda_seq.gds
 
 # The same routed block for d_cosim, in Icarus with the kit's cell models
 $(COSIM): $(SEQ) tb/coeda_seq_cosim.sv
@@ -54,7 +52,10 @@ gds: $(LADDER) $(OPAMP) $(BIAS) $(DRV) $(TMUX)
 
 layout: gds $(MACRO) $(JOINED)
 
+# The routed sequencer's GDS, as the flow wrote it with the netlist above
 build/layout/coeda_seq.gds: $(SEQ)
+	mkdir -p build/layout
+	cp build/flow/results/sky130hd/coeda_seq/base/6_final.gds $@
 
 # Magic exits with 0 when its script stops on an error, so the old GDS
 # is removed first and the target fails unless a new one was written.

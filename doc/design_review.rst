@@ -328,7 +328,8 @@ run that covers it, named as in the sign-off configuration.
        and after PD release (0.015 uA or less at every corner).
      - Row bias_level at every corner. Fault startup_injector_on (the
        injector's gate at VDD in the schematic and the drawn bias) fails
-       it at 735, 791 and 673 % at tt, ss and ff. A doubled resistor read
+       it at 735, 791 and 673 % at tt, ss and ff (fault run of the CI of
+       revision 9bc98f7, extracted bias). A doubled resistor read
        56 % at tt in a scratch copy. tests/test_bias_core.py holds the
        copies to the cell. The crossings ss_rc_low and ff_rc_high read
        0.0002 and 0.03 % (start-up bench, schematic).

@@ -839,3 +839,23 @@ judges the cell against that copy's operating point at the corner.
 tests/test_bias_core.py holds the copy's devices to the cell's. The
 injector fault now reads 735, 791 and 673 % at tt, ss and ff, and the
 doubled resistor 56 % at tt.
+
+3.21 CI time with every block drawn
+-----------------------------------
+
+With the drivers, the mux and the top level drawn, the first clean-clone
+``.ci/run`` (revision 47ef12e) took 23.2 minutes and 138.8 CPU minutes on
+eight cores. One sweep at tt took 110 s against 77 s with the drivers'
+and the mux's schematics, because Magic extracts each of the drivers' 48
+transistors as its fingers (96 devices) and every .dc point solves them
+again; the macro bench took 6.6 minutes a corner on the unjoined
+extraction of the whole macro. ``make layout`` now joins the fingers of
+the drivers and of the whole macro as it does the core's and the buffer's
+(sweep 72 s, macro bench 4.2 minutes at tt, unloaded). The clean-clone
+run of revision 9bc98f7 then took 22.2 minutes and 128.3 CPU minutes on
+eight cores, and that of revision 80b5b42 under ``taskset -c 0,1`` 69.3
+minutes and 128.6 CPU minutes, every configuration SIGNOFF PASS. On two
+cores the longest runs were the test-mode bench at 10.1 minutes (tt)
+against its 30, the current bench at 6.6 minutes (ff), the macro bench at
+6.1 minutes (tt) and the wake-up bench at 4.6 minutes a corner; the macro's
+configuration took 12.3 minutes in all.
