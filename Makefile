@@ -183,19 +183,24 @@ tmux: layout
 macro: layout
 	signoff run signoff/macro.toml
 
-# On four cores or more the configurations run side by side, each on
-# every core, since the core's DRC and LVS are single-threaded and fit
-# beside the macro's benches. On fewer they run one after the other, so
-# that no long bench shares its core and nears its time-out.
+# On four cores or more the flow, the layouts and the tests build side
+# by side, and the configurations run side by side, each on every core,
+# since the blocks' DRC and LVS are single-threaded and fit beside the
+# macro's benches. signoff/coeda.toml takes longest, so the others run at
+# a lower priority. On fewer cores everything runs one after the other,
+# so that no long bench shares its core and nears its time-out.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: seq layout test
+check:
+	if [ "$$(nproc)" -ge 4 ]; then $(MAKE) -j4 seq layout test; else $(MAKE) seq layout test; fi
 	cat signoff/pending
 	status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \
-	  if [ "$$(nproc)" -ge 4 ]; then \
+	  if [ "$$(nproc)" -ge 4 ] && [ $$config = $(CONFIG) ]; then \
 	    signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	  elif [ "$$(nproc)" -ge 4 ]; then \
+	    nice -n 5 signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
 	  else \
 	    signoff run $$config > $$log 2>&1 || status=1; \
 	  fi; \
