@@ -16,6 +16,10 @@ export TMPDIR=/tmp
 # Flow
 # ------------------------------------------------------------------
 
+# The flow's steps must run in order, so a parallel make above this
+# script does not pass its jobs on.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # Make judges each step by file dates alone, so a changed setting would
 # leave an old step in place. Every run starts empty.
 rm -rf "$work"/{logs,objects,reports,results} "$work"/timing_*
