@@ -858,4 +858,10 @@ minutes and 128.6 CPU minutes, every configuration SIGNOFF PASS. On two
 cores the longest runs were the test-mode bench at 10.1 minutes (tt)
 against its 30, the current bench at 6.6 minutes (ff), the macro bench at
 6.1 minutes (tt) and the wake-up bench at 4.6 minutes a corner; the macro's
-configuration took 12.3 minutes in all.
+configuration took 12.3 minutes in all. Two later clean-clone runs on eight
+cores, of revisions b7a1488 and d8f6fd2, took 24.0 and 24.2 minutes and
+141.1 and 154.1 CPU minutes for the same work (the second with the flow,
+layouts and tests built side by side and the shorter configurations at a
+lower priority), so the machine's load moves the eight-core time by two
+minutes, close to the 25-minute limit. The test-mode bench, at 8 to 10
+minutes a corner, is the run to shorten next.
