@@ -146,12 +146,12 @@ gds read coeda_seq.gds
 gds readonly false
 load coeda
 
-lassign $outline(coeda_ladder) ladder_x1 ladder_y1 ladder_x2 ladder_y2
-lassign $outline(coeda_seq) seq_x1 seq_y1 seq_x2 seq_y2
-lassign $outline(coeda_drv) drv_x1 drv_y1 drv_x2 drv_y2
-lassign $outline(coeda_opamp) buffer_x1 buffer_y1 buffer_x2 buffer_y2
-lassign $outline(coeda_bias) bias_x1 bias_y1 bias_x2 bias_y2
-lassign $outline(coeda_tmux) mux_x1 mux_y1 mux_x2 mux_y2
+lassign $outline(coeda_ladder) ladder_x1 ladder_y1
+lassign $outline(coeda_seq) seq_x1 seq_y1 seq_x2
+lassign $outline(coeda_drv) drv_x1 drv_y1
+lassign $outline(coeda_opamp) buffer_x1 buffer_y1 buffer_x2
+lassign $outline(coeda_bias) bias_x1 bias_y1
+lassign $outline(coeda_tmux) mux_x1 mux_y1
 
 set centre [expr {$ladder_left - $ladder_x1}]
 set seq_x  [expr {$centre - ($seq_x2 + $seq_x1) / 2.0}]
@@ -264,9 +264,8 @@ rail_to_ring coeda_tmux VSS right
 # The ladder's VDD holds only the termination gates, so one metal4
 # strap from the middle of the switch row reaches the ring.
 lassign [at coeda_ladder VDD] x y
-set x [expr {$centre + 0.0}]
-stack $x $y 2 4 1
-wire metal4 [ring_x VDD left] $y $x $y 1.0
+stack $centre $y 2 4 1
+wire metal4 [ring_x VDD left] $y $centre $y 1.0
 
 track_to_ring coeda_opamp VDD $buffer_vdd
 track_to_ring coeda_opamp VSS $buffer_vss
