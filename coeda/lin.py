@@ -7,13 +7,19 @@ The record has the columns code and out_v, one row for each of the 2**bits codes
 order. INL and DNL are taken against the line through the two end codes (endpoint fit).
 Gain is the measured span over the ideal one and offset is code 0 against VREFL, in LSB.
 Total unadjusted error is the largest distance of any code from its ideal level, in LSB.
+
+With --codes carries the record holds exactly the codes on both sides of every transition
+of bit 4 or above, the single-bit codes and both ends. INL is then taken at those codes
+and DNL at the steps into a code whose lower neighbour is there too.
 """
 
 import argparse
 
 from .readers import RecordError, fail, read_columns
 
-IDEAL_STEPS = 272
+# The span in LSB: radix-16 ladders joined through Rs give 2**bits codes
+# plus 2**(bits - 4) plus ... plus 16 steps up to VREFH.
+IDEAL_STEPS = {8: 272, 12: 4368}
 
 
 def curves(levels):
@@ -29,11 +35,47 @@ def curves(levels):
     return step, inl, dnl
 
 
-def linearity(levels, vrefl=0.2, vrefh=0.8):
+def carry_codes(bits):
+    """Both sides of every transition of bit 4 or above, the single-bit codes and both ends."""
+    codes = {0, 2 ** bits - 1} | {1 << bit for bit in range(bits)}
+    for group in range(1, 2 ** (bits - 4)):
+        codes |= {16 * group - 1, 16 * group}
+    return sorted(codes)
+
+
+def sparse_linearity(codes, levels, vrefl=0.2, vrefh=0.8, bits=12):
+    """linearity() of a curve known only at the listed codes, which hold both ends."""
+    top = 2 ** bits - 1
+    level = dict(zip(codes, levels))
+    if len(level) != len(codes) or 0 not in level or top not in level:
+        raise RecordError(f"a sparse curve needs distinct codes with 0 and {top}")
+    step = (level[top] - level[0]) / top
+    if step == 0:
+        raise RecordError("the curve is flat: the two end codes give the same output")
+    inl = {code: (value - level[0] - code * step) / step for code, value in level.items()}
+    dnl = {code: (value - level[code - 1]) / step - 1 for code, value in level.items() if code - 1 in level}
+    if not dnl:
+        raise RecordError("no two neighbouring codes to take a step from")
+    inl_code = max(inl, key=lambda code: abs(inl[code]))
+    dnl_code = max(dnl, key=lambda code: abs(dnl[code]))
+    ideal_step = (vrefh - vrefl) / IDEAL_STEPS[bits]
+    unadjusted = [abs(value - vrefl - code * ideal_step) / ideal_step for code, value in level.items()]
+    return {
+        "inl_lsb": abs(inl[inl_code]),
+        "dnl_lsb": abs(dnl[dnl_code]),
+        "inl_code": inl_code,
+        "dnl_code": dnl_code,
+        "gain": step / ideal_step,
+        "offset_lsb": (level[0] - vrefl) / ideal_step,
+        "tue_lsb": max(unadjusted),
+    }
+
+
+def linearity(levels, vrefl=0.2, vrefh=0.8, bits=8):
     step, inl, dnl = curves(levels)
     inl_code = max(range(len(inl)), key=lambda code: abs(inl[code]))
     dnl_code = max(range(len(dnl)), key=lambda code: abs(dnl[code]))
-    ideal_step = (vrefh - vrefl) / IDEAL_STEPS
+    ideal_step = (vrefh - vrefl) / IDEAL_STEPS[bits]
     unadjusted = [abs(level - vrefl - code * ideal_step) / ideal_step for code, level in enumerate(levels)]
     return {
         "inl_lsb": abs(inl[inl_code]),
@@ -49,13 +91,19 @@ def linearity(levels, vrefl=0.2, vrefh=0.8):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m coeda.lin", description=__doc__.split("\n")[0])
     parser.add_argument("record")
-    parser.add_argument("--bits", type=int, default=8)
+    parser.add_argument("--bits", type=int, choices=sorted(IDEAL_STEPS), default=8)
+    parser.add_argument("--codes", choices=("all", "carries"), default="all")
     parser.add_argument("--vrefl", type=float, default=0.2)
     parser.add_argument("--vrefh", type=float, default=0.8)
     args = parser.parse_args(argv)
     try:
-        levels = read_columns(args.record, "code", "out_v", 2 ** args.bits)
-        figures = linearity(levels, args.vrefl, args.vrefh)
+        if args.codes == "carries":
+            codes = carry_codes(args.bits)
+            levels = read_columns(args.record, "code", "out_v", 2 ** args.bits, codes)
+            figures = sparse_linearity(codes, levels, args.vrefl, args.vrefh, args.bits)
+        else:
+            levels = read_columns(args.record, "code", "out_v", 2 ** args.bits)
+            figures = linearity(levels, args.vrefl, args.vrefh, args.bits)
     except RecordError as error:
         fail(error)
     for name, value in figures.items():

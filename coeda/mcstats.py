@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------
 """python3 -m coeda.mcstats FOLDER... prints worst, mean and sigma of the static figures.
 
-Every file named sweep.csv below the folders is one mismatch sample of the transfer curve.
+Every file named sweep.csv (sweep12.csv with --bits 12) below the folders is one mismatch
+sample of the transfer curve.
 Gain error is in percent of the ideal span. The worst of a signed figure is the one of
 largest magnitude. DNL is also given as mean plus three sigma and as the share of samples
 at 0.25 LSB or less, and total unadjusted error as mean plus three sigma and as the count
@@ -33,8 +34,8 @@ def records(folders, name="sweep.csv"):
     return found
 
 
-def sample_figures(path):
-    figures = lin.linearity(read_columns(path, "code", "out_v", 256))
+def sample_figures(path, bits=8):
+    figures = lin.linearity(read_columns(path, "code", "out_v", 2 ** bits), bits=bits)
     figures["gain_error_pct"] = (figures["gain"] - 1) * 100
     return figures
 
@@ -59,9 +60,12 @@ def summary(samples):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m coeda.mcstats", description=__doc__.split("\n")[0])
     parser.add_argument("folders", nargs="+")
+    parser.add_argument("--bits", type=int, choices=(8, 12), default=8,
+                        help="12 reads the sweep12 bench's sweep12.csv of all 4096 codes")
     args = parser.parse_args(argv)
+    name = "sweep.csv" if args.bits == 8 else "sweep12.csv"
     try:
-        result = summary([sample_figures(path) for path in records(args.folders)])
+        result = summary([sample_figures(path, args.bits) for path in records(args.folders, name)])
     except RecordError as error:
         fail(error)
     print(f"samples = {result['samples']}")

@@ -12,8 +12,9 @@ class RecordError(Exception):
     """The record is missing, short or garbled."""
 
 
-def read_columns(path, index_name, value_name, count):
-    """Return the values ordered by their integer index, which must run 0 to count - 1 exactly once."""
+def read_columns(path, index_name, value_name, count, indexes=None):
+    """Return the values ordered by their integer index, which must run 0 to count - 1 exactly once,
+    or hold exactly the listed indexes once each."""
     try:
         with open(path, newline="") as stream:
             rows = list(csv.reader(stream))
@@ -40,6 +41,13 @@ def read_columns(path, index_name, value_name, count):
             raise RecordError(f"{path}:{number}: {index_name} {int(index)} appears twice")
         values[int(index)] = value
 
+    if indexes is not None:
+        missing = [index for index in indexes if index not in values]
+        extra = [index for index in values if index not in set(indexes)]
+        if missing or extra:
+            raise RecordError(f"{path}: expected {len(indexes)} listed {index_name}s, "
+                              f"{len(missing)} missing, {len(extra)} not listed")
+        return [values[index] for index in indexes]
     missing = [index for index in range(count) if index not in values]
     extra = [index for index in values if not 0 <= index < count]
     if missing or extra:

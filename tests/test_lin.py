@@ -87,3 +87,60 @@ def test_bad_records_fail(name):
     assert done.returncode != 0
     assert "error:" in done.stderr
     assert "inl_lsb" not in done.stdout
+
+
+# ------------------------------------------------------------------
+# 12-bit records
+# ------------------------------------------------------------------
+
+def run12(name, *options):
+    return subprocess.run([sys.executable, "-m", "coeda.lin", str(CASES / name), "--bits", "12", *options],
+                          capture_output=True, text=True)
+
+
+def printed(done):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+
+
+def test_ideal_4096_code_ramp_is_exact():
+    done = run12("ramp12_ideal.csv")
+    assert done.returncode == 0
+    figures = printed(done)
+    for name in ("inl_lsb", "dnl_lsb", "offset_lsb", "tue_lsb"):
+        assert figures[name] == pytest.approx(0, abs=1e-6)
+    assert figures["gain"] == pytest.approx(1, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["ramp12_code2048_up.csv", "ramp12_code2048_up_descending.csv"])
+def test_displaced_code_in_both_orders(name):
+    figures = printed(run12(name))
+    assert figures["inl_lsb"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["dnl_lsb"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["inl_code"] == 2048
+
+
+def test_carry_codes():
+    codes = lin.carry_codes(12)
+    assert len(codes) == 516
+    assert {2047, 2048, 4079, 4080, 1, 2, 4, 8, 4095} <= set(codes)
+    assert 3 not in codes and 2049 not in codes
+
+
+def test_carry_record_sees_displaced_code():
+    figures = printed(run12("ramp12_carries_code2048_up.csv", "--codes", "carries"))
+    assert figures["dnl_lsb"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["dnl_code"] == 2048
+    assert figures["inl_lsb"] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, options", [("ramp12_truncated.csv", ()),
+                                           ("ramp12_carries_short.csv", ("--codes", "carries")),
+                                           ("ramp12_carries_code2048_up.csv", ()),
+                                           ("ramp12_ideal.csv", ("--codes", "carries")),
+                                           ("ramp_ideal.csv", ())])
+def test_bad_12_bit_records_fail(name, options):
+    done = run12(name, *options)
+    assert done.returncode != 0
+    assert "error:" in done.stderr
+    assert "inl_lsb" not in done.stdout

@@ -9,11 +9,25 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 LSB = 0.6 / 272
+LSB12 = 0.6 / 4368
 
 
 def ramp(errors=None, gain=1.0):
     errors = errors or {}
     return [(code, 0.2 + gain * (code + errors.get(code, 0.0)) * LSB) for code in range(256)]
+
+
+def ramp12(errors=None, codes=None):
+    errors = errors or {}
+    codes = range(4096) if codes is None else codes
+    return [(code, 0.2 + (code + errors.get(code, 0.0)) * LSB12) for code in codes]
+
+
+def carries():
+    codes = {0, 4095} | {1 << bit for bit in range(12)}
+    for group in range(1, 256):
+        codes |= {16 * group - 1, 16 * group}
+    return sorted(codes)
 
 
 def inverted(rows):
@@ -51,6 +65,12 @@ if __name__ == "__main__":
     write("ramp_truncated.csv", header, ramp(), cut=2000)
     garbled = ramp()
     write("ramp_garbled.csv", header, garbled[:50] + [(50, float("nan"))] + garbled[51:])
+    write("ramp12_ideal.csv", header, ramp12())
+    write("ramp12_code2048_up.csv", header, ramp12({2048: 1.0}))
+    write("ramp12_code2048_up_descending.csv", header, ramp12({2048: 1.0})[::-1])
+    write("ramp12_truncated.csv", header, ramp12(), cut=40000)
+    write("ramp12_carries_code2048_up.csv", header, ramp12({2048: 1.0}, carries()))
+    write("ramp12_carries_short.csv", header, ramp12(codes=carries()[:-3]))
     write("sine_8bit.csv", "sample,out_v", sine(bits=8))
     write("sine_third_harmonic.csv", "sample,out_v", sine(harmonic=0.01))
     write("sine_third_harmonic_reversed.csv", "sample,out_v", sine(harmonic=0.01)[::-1])
