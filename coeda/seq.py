@@ -1,8 +1,10 @@
 # ------------------------------------------------------------------
 # seq.py   Sequencer testbench and reset test in Icarus
 # ------------------------------------------------------------------
-"""python3 -m coeda.seq prints the sequencer's failed checks and unknown outputs after reset."""
+"""python3 -m coeda.seq [--width 12] prints the sequencer's failed checks and unknown outputs
+after reset."""
 
+import argparse
 import os
 import re
 import shutil
@@ -10,9 +12,11 @@ import subprocess
 import sys
 import tempfile
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "coeda_seq.sv"
+RTL12 = ROOT / "rtl" / "coeda12_seq.sv"
 SYNTHESIS = ROOT / "rtl" / "coeda_seq.tcl"
 BENCH = ROOT / "tb" / "coeda_seq_tb.sv"
 RESET_TEST = ROOT / "tb" / "coeda_seq_reset_tb.sv"
@@ -20,10 +24,6 @@ RESET_TEST = ROOT / "tb" / "coeda_seq_reset_tb.sv"
 CELL_MODELS = Path("sky130A/libs.ref/sky130_fd_sc_hd/verilog")
 CELL_FILES = ("primitives.v", "sky130_fd_sc_hd.v")
 DEFINES = ("-DFUNCTIONAL", "-DUNIT_DELAY=#1")
-SPICE_NETLIST = ROOT / "build" / "seq" / "coeda_seq.spice"
-MODULE = "coeda_seq"
-PORTS = {"VDD", "VSS", "CLK", "RST_N", "PD", "TEST", "PDA", "TEN", "DONE",
-         *(f"CODE{bit}" for bit in range(8)), *(f"D{bit}" for bit in range(8))}
 TOOLS = ("yosys", "iverilog", "vvp")
 
 SYNTHESIS_SECONDS = 300
@@ -35,11 +35,37 @@ PRINTED_LINES = 20
 # strength. The delay cells (dlygate, dlymetal) are not storage.
 STORAGE = re.compile(r"^sky130_fd_sc_hd__(s?e?d(?:f|l(?!y))[a-z]*)_\d+$")
 NETLIST_LINE = re.compile(r"^[ \t]*set[ \t]+netlist[ \t]+\S+[ \t]*$", re.M)
+TOP_LINE = re.compile(r"^[ \t]*set[ \t]+top[ \t]+\S+[ \t]*$", re.M)
 REPORTED_LINE = re.compile(r"^(miss|unknown):")
 
 
 class BenchError(Exception):
     """A tool is missing, or a synthesis, compile or simulation failed or left no figure."""
+
+
+# ------------------------------------------------------------------
+# Widths
+# ------------------------------------------------------------------
+
+class Design(NamedTuple):
+    """A sequencer top, with its RTL, its routed SPICE netlist and the target that writes it."""
+    width: int
+    module: str
+    sources: tuple
+    spice: Path
+    target: str
+
+    @property
+    def ports(self):
+        return {"VDD", "VSS", "CLK", "RST_N", "PD", "TEST", "PDA", "TEN", "DONE",
+                *(f"CODE{bit}" for bit in range(self.width)), *(f"D{bit}" for bit in range(self.width))}
+
+
+DESIGNS = {8:  Design(8, "coeda_seq", (RTL,), ROOT / "build" / "seq" / "coeda_seq.spice", "make seq"),
+           12: Design(12, "coeda12_seq", (RTL, RTL12), ROOT / "build" / "seq12" / "coeda12_seq.spice",
+                      "make seq12")}
+EIGHT = DESIGNS[8]
+MODULE = EIGHT.module
 
 
 # ------------------------------------------------------------------
@@ -91,24 +117,25 @@ def verilog_cells(text):
     return re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s+\S+\s*\(", text, re.M)
 
 
-def spice_cells(text, source):
-    """(ports, cell names) of subcircuit coeda_seq in a SPICE netlist."""
+def spice_cells(text, source, module=MODULE):
+    """(ports, cell names) of subcircuit module in a SPICE netlist."""
     joined = re.sub(r"\n\+", " ", text)
-    body = re.search(rf"(?ims)^\.subckt\s+{MODULE}\s+([^\n]*)\n(.*?)^\.ends", joined)
+    body = re.search(rf"(?ims)^\.subckt\s+{module}\s+([^\n]*)\n(.*?)^\.ends", joined)
     if not body:
-        raise BenchError(f"{source}: no subcircuit {MODULE}")
+        raise BenchError(f"{source}: no subcircuit {module}")
     ports = [word for word in body[1].split() if "=" not in word]
     cells = [[word for word in line.split() if "=" not in word][-1]
              for line in body[2].split("\n") if line[:1] in ("x", "X")]
     return ports, cells
 
 
-def compare_netlists(spice_text, verilog_text, source):
+def compare_netlists(spice_text, verilog_text, source, design=EIGHT):
     """Raise unless the SPICE cell has the block's ports and the same storage cells as the
     netlist that was simulated, so that the figures are those of the circuit in the benches."""
-    ports, cells = spice_cells(spice_text, source)
-    if set(ports) != PORTS or len(ports) != len(PORTS):
-        raise BenchError(f"{source}: {MODULE} has ports {' '.join(ports)}, expected {' '.join(sorted(PORTS))}")
+    module, expected = design.module, design.ports
+    ports, cells = spice_cells(spice_text, source, module)
+    if set(ports) != expected or len(ports) != len(expected):
+        raise BenchError(f"{source}: {module} has ports {' '.join(ports)}, expected {' '.join(sorted(expected))}")
     simulated, in_spice = storage(verilog_cells(verilog_text)), storage(cells)
     if not simulated:
         raise BenchError("the synthesised netlist holds no storage cell")
@@ -117,7 +144,8 @@ def compare_netlists(spice_text, verilog_text, source):
     if differ:
         counts = ", ".join(f"{family} {in_spice.get(family, 0)} against {simulated.get(family, 0)}"
                            for family in differ)
-        raise BenchError(f"{source}: {MODULE} is not the logic simulated here ({counts}); rebuild it with make seq")
+        raise BenchError(f"{source}: {module} is not the logic simulated here ({counts}); "
+                         f"rebuild it with {design.target}")
     return sum(simulated.values())
 
 
@@ -161,18 +189,21 @@ def run(command, log, seconds, folder, environment=None):
 # Synthesis
 # ------------------------------------------------------------------
 
-def synthesis_script(text, netlist):
-    """The synthesis script with its netlist written to netlist instead of build/."""
-    if len(NETLIST_LINE.findall(text)) != 1:
-        raise BenchError(f"{SYNTHESIS.name} must set netlist on exactly one line")
-    return NETLIST_LINE.sub(lambda _: f"set netlist {{{netlist}}}", text)
+def synthesis_script(text, netlist, module=MODULE):
+    """The synthesis script with its netlist written to netlist instead of build/, and with
+    module as its top."""
+    for name, line in (("netlist", NETLIST_LINE), ("top", TOP_LINE)):
+        if len(line.findall(text)) != 1:
+            raise BenchError(f"{SYNTHESIS.name} must set {name} on exactly one line")
+    text = NETLIST_LINE.sub(lambda _: f"set netlist {{{netlist}}}", text)
+    return TOP_LINE.sub(lambda _: f"set top      {module}", text)
 
 
-def synthesise(folder):
+def synthesise(folder, design=EIGHT):
     """Synthesise the RTL into folder with the project's own script. Returns the netlist."""
-    netlist = folder / "coeda_seq.v"
-    script = folder / "coeda_seq.tcl"
-    script.write_text(synthesis_script(SYNTHESIS.read_text(), netlist))
+    netlist = folder / f"{design.module}.v"
+    script = folder / f"{design.module}.tcl"
+    script.write_text(synthesis_script(SYNTHESIS.read_text(), netlist, design.module))
     scratch = folder / "yosys_tmp"
     scratch.mkdir(exist_ok=True)
 
@@ -188,12 +219,14 @@ def synthesise(folder):
 # Simulation
 # ------------------------------------------------------------------
 
-def simulate(folder, name, design, bench, models):
-    """Compile and run one testbench on one design. Returns the simulation log's text."""
+def simulate(folder, name, sources, bench, models, width=8):
+    """Compile and run one testbench on the design in sources at its width. Returns the
+    simulation log's text."""
     binary = folder / f"{name}.vvp"
-    sources = [str(path) for path in [*models, design, bench]]
-    run(["iverilog", "-g2012", *DEFINES, "-o", str(binary), *sources], folder / f"{name}_compile.log",
-        COMPILE_SECONDS, folder)
+    top = Path(bench).stem
+    files = [str(path) for path in [*models, *sources, bench]]
+    run(["iverilog", "-g2012", *DEFINES, f"-P{top}.WIDTH={width}", "-s", top, "-o", str(binary), *files],
+        folder / f"{name}_compile.log", COMPILE_SECONDS, folder)
     return run(["vvp", "-n", str(binary)], folder / f"{name}.log", RUN_SECONDS, folder)
 
 
@@ -217,32 +250,40 @@ def run_folder():
     return Path(tempfile.mkdtemp(prefix="seq_", dir=build))
 
 
-def main():
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m coeda.seq", description=__doc__)
+    parser.add_argument("--width", type=int, choices=sorted(DESIGNS), default=8,
+                        help="sequencer width in bits (default 8)")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    design = DESIGNS[arguments(argv).width]
     folder = run_folder().resolve()
     try:
         check_tools()
         models = cell_models()
-        netlist = synthesise(folder)
+        netlist = synthesise(folder, design)
 
         # the SPICE cell that the analog benches simulate
-        spice = Path(os.environ.get("SIGNOFF_NETLIST") or SPICE_NETLIST)
+        spice = Path(os.environ.get("SIGNOFF_NETLIST") or design.spice)
         try:
             spice_text = spice.read_text()
         except OSError as error:
-            raise BenchError(f"{spice}: {error.strerror}, make seq writes it") from None
-        flops = compare_netlists(spice_text, netlist.read_text(), spice)
+            raise BenchError(f"{spice}: {error.strerror}, {design.target} writes it") from None
+        flops = compare_netlists(spice_text, netlist.read_text(), spice, design)
 
         # The RTL places kit cells by hand (the clock gate and the wake
         # latches), so the kit's models are compiled with both designs.
-        designs = [("rtl", RTL), ("netlist", netlist)]
+        designs = [("rtl", design.sources), ("netlist", (netlist,))]
         tests = [("bench", BENCH, bench_figures, "checks", "failed"),
                  ("reset", RESET_TEST, reset_figures, "samples", "unknown output bits")]
         totals = {"bench": 0, "reset": 0}
-        lines = [f"{spice}: {MODULE} holds the {flops} storage cells of the synthesised netlist"]
+        lines = [f"{spice}: {design.module} holds the {flops} storage cells of the synthesised netlist"]
         for kind, source, figures, counted, missed in tests:
-            for design_name, design in designs:
+            for design_name, sources in designs:
                 name = f"{kind}_{design_name}"
-                text = simulate(folder, name, design, source, models)
+                text = simulate(folder, name, sources, source, models, design.width)
                 made, misses = figures(text, f"{name}.log")
                 totals[kind] += misses
                 lines += reported(text, name)

@@ -1,10 +1,10 @@
 # ------------------------------------------------------------------
-# constraint.sdc   Timing constraints of coeda_seq
+# constraint.sdc   Timing constraints of both sequencers
 # ------------------------------------------------------------------
 
 source /opt/signoff/sdc.tcl
 
-current_design coeda_seq
+current_design $::env(DESIGN_NAME)
 
 # ------------------------------------------------------------------
 # Clock

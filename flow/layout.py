@@ -1,15 +1,21 @@
 # ------------------------------------------------------------------
-# layout.py   Pins and power stripes of the routed coeda_seq
+# layout.py   Pins and power stripes of a routed sequencer
 # ------------------------------------------------------------------
 
 import sys
 
 import klayout.db as db
 
-EDGES = {"top":    ["D[3]", "D[2]", "D[6]", "D[5]", "D[7]", "D[4]", "D[0]", "D[1]",
-                    "PDA", "TEN"],
-         "bottom": ["DONE", "CODE[7]", "CODE[6]", "CODE[5]", "CODE[4]", "CODE[3]",
-                    "CODE[2]", "CODE[1]", "CODE[0]", "CLK", "RST_N", "PD", "TEST"]}
+EDGES_OF = {
+    "coeda_seq":   {"top":    ["D[3]", "D[2]", "D[6]", "D[5]", "D[7]", "D[4]", "D[0]", "D[1]",
+                               "PDA", "TEN"],
+                    "bottom": ["DONE", "CODE[7]", "CODE[6]", "CODE[5]", "CODE[4]", "CODE[3]",
+                               "CODE[2]", "CODE[1]", "CODE[0]", "CLK", "RST_N", "PD", "TEST"]},
+    "coeda12_seq": {"top":    [*(f"D[{bit}]" for bit in range(11, -1, -1)), "PDA", "TEN"],
+                    "bottom": ["DONE", *(f"CODE[{bit}]" for bit in range(11, -1, -1)),
+                               "CLK", "RST_N", "PD", "TEST"]},
+}
+EDGES = EDGES_OF[sys.argv[2] if len(sys.argv) > 2 else "coeda_seq"]
 
 MET2_PIN   = (69, 16)
 MET2_LABEL = (69, 5)

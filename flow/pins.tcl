@@ -1,12 +1,19 @@
 # ------------------------------------------------------------------
-# pins.tcl   Pin order of coeda_seq for the top level
+# pins.tcl   Pin order of both sequencers for their top levels
 # ------------------------------------------------------------------
 
 # Pins run left to right, as the top level meets them.
-set edges {
-    top    {D[3] D[2] D[6] D[5] D[7] D[4] D[0] D[1] PDA TEN}
-    bottom {DONE CODE[7] CODE[6] CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0]
-            CLK RST_N PD TEST}
+set pin_edges {
+    coeda_seq {
+        top    {D[3] D[2] D[6] D[5] D[7] D[4] D[0] D[1] PDA TEN}
+        bottom {DONE CODE[7] CODE[6] CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0]
+                CLK RST_N PD TEST}
+    }
+    coeda12_seq {
+        top    {D[11] D[10] D[9] D[8] D[7] D[6] D[5] D[4] D[3] D[2] D[1] D[0] PDA TEN}
+        bottom {DONE CODE[11] CODE[10] CODE[9] CODE[8] CODE[7] CODE[6] CODE[5] CODE[4]
+                CODE[3] CODE[2] CODE[1] CODE[0] CLK RST_N PD TEST}
+    }
 }
 set layer met2
 
@@ -15,6 +22,7 @@ set layer met2
 # ------------------------------------------------------------------
 
 set block  [ord::get_db_block]
+set edges  [dict get $pin_edges [$block getName]]
 set micron [$block getDbUnitsPerMicron]
 set die    [$block getDieArea]
 set tracks [[$block findTrackGrid [[ord::get_db_tech] findLayer $layer]] getGridX]

@@ -1,12 +1,22 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------
-# run.sh   OpenROAD flow and routed netlist of coeda_seq
+# run.sh   OpenROAD flow and routed netlist of a sequencer
 # ------------------------------------------------------------------
 
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-work=$(mkdir -p "${SIGNOFF_DIR:-$root/build/flow}" && cd "${SIGNOFF_DIR:-$root/build/flow}" && pwd)
+
+# The design comes from the first argument or COEDA_DESIGN.
+design=${1:-${COEDA_DESIGN:-coeda_seq}}
+case $design in
+    coeda_seq)   config=config.mk;   folder=flow;   target=seq;   width=8  ;;
+    coeda12_seq) config=config12.mk; folder=flow12; target=seq12; width=12 ;;
+    *)           echo "run.sh: no flow for $design, only coeda_seq and coeda12_seq" >&2; exit 1 ;;
+esac
+export DESIGN_NAME=$design
+
+work=$(mkdir -p "${SIGNOFF_DIR:-$root/build/$folder}" && cd "${SIGNOFF_DIR:-$root/build/$folder}" && pwd)
 
 # Yosys's ABC can hang when TERM is unset and TMPDIR is long, as under
 # signoff.
@@ -24,7 +34,7 @@ unset MAKEFLAGS MFLAGS MAKELEVEL
 # leave an old step in place. Every run starts empty.
 rm -rf "$work"/{logs,objects,reports,results} "$work"/timing_*
 
-if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/$config" \
         WORK_HOME="$work" finish > "$work/flow.log" 2>&1; then
     tail -n 40 "$work/flow.log" >&2
     echo "run.sh: the flow failed, see $work/flow.log" >&2
@@ -35,21 +45,22 @@ fi
 # Netlist
 # ------------------------------------------------------------------
 
-COEDA_WORK="$work" openroad -exit -no_init "$root/flow/netlist.tcl" > "$work/netlist.log" 2>&1 ||
-    { cat "$work/netlist.log" >&2; exit 1; }
+COEDA_WORK="$work" COEDA_WIDTH=$width openroad -exit -no_init "$root/flow/netlist.tcl" \
+    > "$work/netlist.log" 2>&1 || { cat "$work/netlist.log" >&2; exit 1; }
 
 # The benches must simulate this routed block, so a netlist from another
 # run of the flow fails here.
 subcircuit() {
-    awk 'tolower($1) == ".subckt" && $2 == "coeda_seq" { found = 1 }
+    awk -v design="$design" \
+        'tolower($1) == ".subckt" && $2 == design { found = 1 }
          found && NF && !/^\*/ { print }
          tolower($1) == ".ends" { found = 0 }' "$1"
 }
 if [ -n "${SIGNOFF_NETLIST:-}" ]; then
-    routed=$(subcircuit "$work/coeda_seq.spice")
+    routed=$(subcircuit "$work/$design.spice")
     simulated=$(subcircuit "$SIGNOFF_NETLIST")
     if [ -z "$routed" ] || [ "$routed" != "$simulated" ]; then
-        echo "run.sh: coeda_seq in $SIGNOFF_NETLIST is not this routed block, make seq rebuilds it" >&2
+        echo "run.sh: $design in $SIGNOFF_NETLIST is not this routed block, make $target rebuilds it" >&2
         exit 1
     fi
 fi
@@ -59,7 +70,7 @@ fi
 # ------------------------------------------------------------------
 
 "${PYTHON_EXE:-python3}" "$root/flow/layout.py" \
-    "$work/results/sky130hd/coeda_seq/base/6_final.gds" > "$work/layout.txt" ||
+    "$work/results/sky130hd/$design/base/6_final.gds" $design > "$work/layout.txt" ||
     { cat "$work/layout.txt" >&2; exit 1; }
 
 # ------------------------------------------------------------------
@@ -78,14 +89,14 @@ done
 # Figures
 # ------------------------------------------------------------------
 
-python3 - "$work" $libraries <<'PYTHON'
+python3 - "$work" $design $libraries <<'PYTHON'
 import json
 import sys
 from pathlib import Path
 
 work = Path(sys.argv[1])
-libraries = sys.argv[2:]
-logs = work / "logs/sky130hd/coeda_seq/base"
+libraries = sys.argv[3:]
+logs = work / "logs/sky130hd" / sys.argv[2] / "base"
 
 def figure(value, source):
     if isinstance(value, bool) or not isinstance(value, (int, float)) \

@@ -1,10 +1,10 @@
 # ------------------------------------------------------------------
-# timing.tcl   Routed coeda_seq timed at one library
+# timing.tcl   Routed sequencer timed at one library
 # ------------------------------------------------------------------
 
 set work    $::env(COEDA_WORK)
 set library $::env(COEDA_LIBRARY)
-set results $work/results/sky130hd/coeda_seq/base
+set results $work/results/sky130hd/$::env(DESIGN_NAME)/base
 set target  $work/timing_$library.txt
 set kit     $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 

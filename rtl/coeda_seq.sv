@@ -2,16 +2,18 @@
 // coeda_seq.sv   Input register and test sequencer
 // ------------------------------------------------------------------
 
-module coeda_seq (
-    input  logic       CLK,
-    input  logic       RST_N,
-    input  logic       PD,
-    input  logic       TEST,
-    input  logic [7:0] CODE,
-    output logic [7:0] D,
-    output logic       PDA,
-    output logic       TEN,
-    output logic       DONE
+module coeda_seq #(
+    parameter int WIDTH = 8
+) (
+    input  logic             CLK,
+    input  logic             RST_N,
+    input  logic             PD,
+    input  logic             TEST,
+    input  logic [WIDTH-1:0] CODE,
+    output logic [WIDTH-1:0] D,
+    output logic             PDA,
+    output logic             TEN,
+    output logic             DONE
 );
 
     // ------------------------------------------------------------------
@@ -62,7 +64,7 @@ module coeda_seq (
     // Code register
     // ------------------------------------------------------------------
 
-    logic [7:0] code_register;
+    logic [WIDTH-1:0] code_register;
 
     always_ff @(posedge gated_clock or negedge reset_n)
         if (!reset_n) code_register <= '0;
@@ -77,9 +79,9 @@ module coeda_seq (
     // The kit's latch with a true reset is placed by hand, because Yosys
     // folds the reset into the data and gate, and the latch could then
     // close on a mix of 0 and CODE as RST_N rises.
-    logic [7:0] code_latch;
+    logic [WIDTH-1:0] code_latch;
 
-    for (genvar bit_index = 0; bit_index < 8; bit_index++) begin : wake_latch
+    for (genvar bit_index = 0; bit_index < WIDTH; bit_index++) begin : wake_latch
         sky130_fd_sc_hd__dlrtp_1 latch (
             .D       (CODE[bit_index]),
             .GATE    (PD),
@@ -105,7 +107,7 @@ module coeda_seq (
         if (!wake_clear_n) register_selected <= 1'b0;
         else               register_selected <= register_loaded;
 
-    logic [7:0] code_selected;
+    logic [WIDTH-1:0] code_selected;
 
     assign code_selected = register_selected ? code_register : code_latch;
 
@@ -120,8 +122,12 @@ module coeda_seq (
         if (!test_clear_n) test_sync <= '0;
         else               test_sync <= {test_sync[0], 1'b1};
 
-    // count, hold at 255, then flag
-    logic [7:0] count;
+    // Count, hold the last code, then flag. At 12 bits a phase bit sits
+    // below the code, so each code is held for two periods, time that the
+    // slower network needs to settle at 1 MHz.
+    localparam int PHASE_BITS = WIDTH > 8 ? 1 : 0;
+
+    logic [WIDTH+PHASE_BITS-1:0] count;
 
     always_ff @(posedge gated_clock or negedge test_clear_n)
         if (!test_clear_n) begin
@@ -141,6 +147,6 @@ module coeda_seq (
     // 0 until the synchroniser lets it step.
     assign PDA = PD;
     assign TEN = TEST & ~PD;
-    assign D   = PD ? 8'd0 : (TEST ? count : code_selected);
+    assign D   = PD ? '0 : (TEST ? count[PHASE_BITS +: WIDTH] : code_selected);
 
 endmodule

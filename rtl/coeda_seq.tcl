@@ -5,6 +5,7 @@
 yosys -import
 
 set liberty  $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+set top      coeda_seq
 set netlist  build/seq/coeda_seq.v
 
 # Keep out cells with extra supplies, because the SPICE writer ties only
@@ -26,14 +27,17 @@ foreach pattern {
 # ------------------------------------------------------------------
 
 read_liberty -lib $liberty
-read_slang rtl/coeda_seq.sv --top coeda_seq
-hierarchy -check -top coeda_seq
+
+# The 12-bit top keeps its core instance, so the testbench probes the
+# same hierarchical names in the RTL and in this netlist.
+read_slang rtl/coeda_seq.sv rtl/coeda12_seq.sv --top $top --keep-hierarchy
+hierarchy -check -top $top
 
 # ------------------------------------------------------------------
 # Map
 # ------------------------------------------------------------------
 
-synth -top coeda_seq -flatten
+synth -top $top
 dfflibmap -liberty $liberty {*}$dont_use
 abc -liberty $liberty {*}$dont_use
 opt_clean -purge

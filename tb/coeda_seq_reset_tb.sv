@@ -4,14 +4,16 @@
 
 `timescale 1ns / 1ps
 
-module coeda_seq_reset_tb;
+module coeda_seq_reset_tb #(
+    parameter int WIDTH = 8
+);
 
-    localparam real        PERIOD       = 20.0;
-    localparam int         STATES       = 8;
-    localparam int         BITS         = 11;
-    localparam int         RESET_CYCLES = 4;
-    localparam int         AFTER_CYCLES = 12;
-    localparam logic [7:0] CODE         = 8'hA5;
+    localparam real              PERIOD       = 20.0;
+    localparam int               STATES       = 8;
+    localparam int               BITS         = WIDTH + 3;
+    localparam int               RESET_CYCLES = 4;
+    localparam int               AFTER_CYCLES = 12;
+    localparam logic [WIDTH-1:0] CODE         = 12'h5A5;   // A5 at 8 bits
 
     // Every flop starts unknown, so the run begins with RST_N high and
     // reads nothing until RST_N has fallen.
@@ -32,22 +34,36 @@ module coeda_seq_reset_tb;
     for (genvar state = 0; state < STATES; state++) begin : instance_of_state
         localparam logic [2:0] INPUTS = state;
 
-        logic [7:0] D;
-        logic       PDA;
-        logic       TEN;
-        logic       DONE;
+        logic [WIDTH-1:0] D;
+        logic             PDA;
+        logic             TEN;
+        logic             DONE;
 
-        coeda_seq dut (
-            .CLK   (INPUTS[2] ? 1'b0 : CLK),
-            .RST_N (RST_N),
-            .PD    (INPUTS[1]),
-            .TEST  (INPUTS[0]),
-            .CODE  (CODE),
-            .D     (D),
-            .PDA   (PDA),
-            .TEN   (TEN),
-            .DONE  (DONE)
-        );
+        if (WIDTH == 8) begin : sequencer
+            coeda_seq dut (
+                .CLK   (INPUTS[2] ? 1'b0 : CLK),
+                .RST_N (RST_N),
+                .PD    (INPUTS[1]),
+                .TEST  (INPUTS[0]),
+                .CODE  (CODE),
+                .D     (D),
+                .PDA   (PDA),
+                .TEN   (TEN),
+                .DONE  (DONE)
+            );
+        end else begin : sequencer
+            coeda12_seq dut (
+                .CLK   (INPUTS[2] ? 1'b0 : CLK),
+                .RST_N (RST_N),
+                .PD    (INPUTS[1]),
+                .TEST  (INPUTS[0]),
+                .CODE  (CODE),
+                .D     (D),
+                .PDA   (PDA),
+                .TEN   (TEN),
+                .DONE  (DONE)
+            );
+        end
 
         assign outputs[state] = {DONE, TEN, PDA, D};
     end
@@ -76,10 +92,10 @@ module coeda_seq_reset_tb;
 
     function automatic string name_of(input int bit_index);
         case (bit_index)
-            8:       return "PDA";
-            9:       return "TEN";
-            10:      return "DONE";
-            default: return $sformatf("D[%0d]", bit_index);
+            WIDTH:     return "PDA";
+            WIDTH + 1: return "TEN";
+            WIDTH + 2: return "DONE";
+            default:   return $sformatf("D[%0d]", bit_index);
         endcase
     endfunction
 
