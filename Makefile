@@ -9,6 +9,8 @@ CONFIG  := signoff/coeda.toml
 SIM     := signoff sim $(CONFIG)
 SEQ     := build/seq/coeda_seq.spice
 COSIM   := build/seq/coeda_seq.vvp
+SEQ12   := build/seq12/coeda12_seq.spice
+COSIM12 := build/seq12/coeda12_seq.vvp
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 LADDER  := build/layout/coeda_ladder.gds
 OPAMP   := build/layout/coeda_opamp.gds
@@ -24,9 +26,10 @@ RUNS    := build/signoff
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all seq gds layout core opamp bias drv tmux macro typ function_tt sweep_tt corners mc testmode model noise plots test check clean
+.PHONY: all seq seq12 gds layout core opamp bias drv tmux macro typ function_tt sweep_tt corners mc testmode model noise plots test check clean \
+        typ12 refs12 corners12 mc12 testmode12 noise12
 
-all: seq layout
+all: seq seq12 layout
 
 # ------------------------------------------------------------------
 # Sources to netlists
@@ -47,6 +50,24 @@ $(SEQ): rtl/coeda_seq.sv $(wildcard flow/*)
 $(COSIM): $(SEQ) tb/coeda_seq_cosim.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s coeda_seq_cosim -o $@ tb/coeda_seq_cosim.sv \
 	  build/seq/coeda_seq.v $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+
+seq12: $(SEQ12) $(COSIM12)
+
+# The 12-bit sequencer, routed in build/flow12
+$(SEQ12): rtl/coeda_seq.sv rtl/coeda12_seq.sv $(wildcard flow/*)
+	bash flow/run.sh coeda12_seq
+	mkdir -p build/seq12
+	cp build/flow12/coeda12_seq.spice $@
+	cp build/flow12/coeda12_seq_lvs.spice build/seq12/coeda12_seq_lvs.spice
+	cp build/flow12/results/sky130hd/coeda12_seq/base/6_final.v build/seq12/coeda12_seq.v
+
+# Its d_cosim build takes a start code (+start=N), which forces the
+# routed counter flops listed in a generated include.
+$(COSIM12): $(SEQ12) tb/coeda12_seq_cosim.sv scripts/start_code.py
+	$(PYTHON) scripts/start_code.py build/seq12/coeda12_seq.v build/seq12/coeda12_seq_start.vh
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -I build/seq12 -s coeda12_seq_cosim -o $@ \
+	  tb/coeda12_seq_cosim.sv build/seq12/coeda12_seq.v \
+	  $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
 gds: $(LADDER) $(OPAMP) $(BIAS) $(DRV) $(TMUX)
 
@@ -139,6 +160,48 @@ model: seq layout
 	cp $(RUNS)/coeda.sim.model/spec/model/tt/sine.csv out/sine.csv
 	$(PYTHON) -m coeda.enob out/sine.csv
 
+# ------------------------------------------------------------------
+# 12-bit runs, through the sign-off command
+# ------------------------------------------------------------------
+
+SIM12 := signoff sim signoff/coeda12.toml
+
+# CI reads both sides of every transition of bit 4 or above and the
+# single-bit codes; these targets sweep all 4096 codes.
+typ12: seq12 layout
+	mkdir -p out
+	$(SIM12) sweep12 --corner tt --samples 0 | tee out/sweep12_tt.log
+
+# The network's references through 20 ohm, as the 8-bit's benches feed them
+refs12: seq12 layout
+	mkdir -p out
+	COEDA12_SOURCE_OHMS=20 $(SIM12) sweep12 --corner tt --samples 0 | tee out/sweep12_tt_20ohm.log
+
+corners12: seq12 layout
+	mkdir -p out
+	COEDA12_CODES=all $(SIM12) sweep12 --corner tt,ss,ff --samples 0 | tee out/sweep12_corners.log
+	for corner in tt ss ff; do \
+	  cp $(RUNS)/coeda12.sim.sweep12/spec/sweep12/$$corner/sweep12.csv out/sweep12_$$corner.csv; \
+	done
+
+mc12: seq12 layout
+	mkdir -p out
+	COEDA12_CODES=all $(SIM12) sweep12 --corner tt --samples 300 --out build/mc12-tt | tee out/mc12_tt.log
+	$(PYTHON) -m coeda.mcstats --bits 12 build/mc12-tt/spec/sweep12 | tee out/mc12_tt.txt
+
+# All 4096 codes of the test at tt, in eight stretches of 512
+testmode12: seq12 layout
+	mkdir -p out
+	for chunk in 0 1 2 3 4 5 6 7; do \
+	  COEDA12_TESTMODE=chunk$$chunk $(SIM12) testmode12 --corner tt | tee out/testmode12_chunk$$chunk.log || exit 1; \
+	  cp $(RUNS)/coeda12.sim.testmode12/spec/testmode12/tt/testmode12.csv out/testmode12_chunk$$chunk.csv || exit 1; \
+	done
+
+# Output noise at codes 0, 2048 and 4095, an estimate from .noise
+noise12: seq12 layout
+	mkdir -p out
+	$(SIM12) noise12 --corner tt,ss | tee out/noise12.log
+
 # Output noise at codes 0, 128 and 255, an estimate from .noise
 noise: layout
 	mkdir -p out
@@ -192,7 +255,7 @@ macro: layout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 check:
-	if [ "$$(nproc)" -ge 4 ]; then $(MAKE) -j4 seq layout test; else $(MAKE) seq layout test; fi
+	if [ "$$(nproc)" -ge 4 ]; then $(MAKE) -j4 seq seq12 layout test; else $(MAKE) seq seq12 layout test; fi
 	cat signoff/pending
 	status=0; pids=""; \
 	for config in $(CONFIGS); do \
