@@ -18,8 +18,8 @@ macro once more, with one confirming stability run and a direct measurement
 of the kit's resistor mismatch (cases V1 to V7). The CI and repairs
 landing was reviewed from a clean-clone CI run with five faulty copies of
 the bias (cases W1 to W5), and the plan of the drawn top level and the
-12-bit version against the specification and the sign-off tool (case P2
-here, the others with the 12-bit version). The table below
+12-bit version against the specification and the sign-off tool (cases P1
+to P5). The table below
 lists every fault that was shown, with the fix taken and the sign-off row or
 run that covers it, named as in the sign-off configuration.
 
@@ -371,7 +371,11 @@ run that covers it, named as in the sign-off configuration.
        for every ladder and gives the most significant ladder's units 16
        times the area, with the slower network mode in its settling
        budget.
-     - Not built. The 12-bit version follows the drawn 8-bit macro.
+     - signoff/coeda12.toml: rows dnl12, inl12, dnl12_mismatch and
+       inl12_mismatch with 1 ohm feeds at every corner; section 12.3 of the
+       datasheet gives DNL12 and INL12 from 0.5 to 20 ohm (nodal, and on
+       transistors at 1 and 20 ohm at tt). The most significant ladder's
+       units became 5 x 5 arrays by P5.
    * - P2
      - signoff finds subcircuits only in a cell's own files, other listed
        cells and the kit, and LVS refuses ideal elements, so a top cell
@@ -387,3 +391,59 @@ run that covers it, named as in the sign-off configuration.
      - signoff/macro.toml: DRC (Magic and KLayout), LVS of the whole macro
        with the routed sequencer, pex, the LEF check and row
        macro_wakeup at every corner on the extraction.
+   * - P1
+     - At k = 5 the network's slowest mode is 176 ns at tt and 194 ns at
+       ss, so after a 1 us step across a carry of H the network alone is
+       still 6.7 to 11.3 LSB12 off, a full-scale step needs 1.8 us at ss,
+       and the carry from 2047 to 2048 moves OUT by about 79 mV for
+       about 0.7 us.
+     - high
+     - The test counter holds each code for two clock periods at 12 bits.
+       The step row is 2.5 us and the wake-up row 3 us. The carry
+       excursion is measured on transistors and given in the datasheet.
+     - Rows testmode12 and testmode12_done (all 15 carries of H, codes 0
+       to 2 and the end, two periods a code), settle12_rise,
+       settle12_fall and wakeup12 at every corner; the step12 bench's
+       carry_peak_mv and carry_back_us (datasheet, section 12.4); the
+       sequencer's 12-bit bench (seq12_failures) checks that every code is
+       held two periods.
+   * - P3
+     - A 4096-code sweep costs at least 16 times the 8-bit's, so ten
+       mismatch samples at three corners would add about 93 CPU minutes
+       to CI, and the plan's budget did not add up.
+     - medium
+     - CI's linearity rows read both sides of every transition of bit 4 or
+       above and the single-bit codes (516 codes), from the network alone
+       composed with the buffer over its input, checked against the whole
+       core. The whole sweep runs in make corners12 and make mc12, and the
+       cost of each bench was measured before it was fixed. The 8-bit's
+       sweep bench takes the same composition, which cut its run from 79
+       to 26 s.
+     - Rows dc12_core and dc_core (composition against the whole core);
+       tests/test_lin.py (the carry-code subset); the bench costs in
+       datasheet section 12.6 and the CI times in doc/failures.rst.
+   * - P4
+     - ATEST's own DC value as the test-mode reference cannot fail for
+       1 LSB12 steps, and the 8-bit mux into the tester's 1 Mohm drops
+       3.3 LSB12 at ss and the top of the range.
+     - medium
+     - The reference is OUT's DC value with the mux open. coeda12_tmux is
+       53 ohm at ss, 1.62 V, -40 C and 0.7625 V (0.29 LSB12 of drop), and
+       the buffer's phase margin into the tester load through it was
+       benched first.
+     - Rows testmode12, tmux12_ron and pm12_tester at every corner.
+   * - P5
+     - At k = 5 DNL12 at the 99.7th percentile is about 0.6 LSB12 under the
+       kit's combined mismatch model but about 1.07 under the per-device
+       one, the reference share is larger at ff than at tt, and switches
+       compensated at tt alone leave 0.26 LSB12 at ss.
+     - medium
+     - The 12-bit covers the combined model that signoff simulates, and
+       the datasheet gives the per-device prediction beside it. H's
+       switches are scaled with their bit's weight from a tenth of the
+       8-bit's resistance, and their residual is shown at every corner.
+     - Row dnl12_mismatch (ten samples at tt); make mc12 (300 samples at
+       tt); datasheet section 12.3 (nodal DNL12 at the 99.7th percentile
+       under both models, switch share at tt, ss and ff);
+       tests/test_network12.py (switch share under 0.10 LSB12 at every
+       corner, and Rs2 one unit off fails).

@@ -865,3 +865,40 @@ layouts and tests built side by side and the shorter configurations at a
 lower priority), so the machine's load moves the eight-core time by two
 minutes, close to the 25-minute limit. The test-mode bench, at 8 to 10
 minutes a corner, is the run to shorten next.
+
+3.22 Nodal solver hung on parallel switches
+-------------------------------------------
+
+The first 12-bit network test never ended. ``network.solve`` merges the two
+ends of every zero-resistance branch into one node, and the second of two
+parallel PMOS parts of one switch joined a node to itself, so the lookup of
+its root looped. A short whose ends already share a root is now skipped, and
+``tests/test_network12.py`` solves the 12-bit network with ideal switches.
+
+3.23 Wide lvt PMOS without a model bin
+--------------------------------------
+
+A scratch run of the 12-bit network outside ngspice's HSPICE compatibility
+mode, which signoff sets, found no model for a pfet_01v8_lvt of 1600 um or
+more (1000 um binned). The 12-bit netlist types a wider PMOS switch as
+parallel devices of 1000 um, which bin in both modes, and the nodal model
+adds their widths.
+
+3.24 Test-mode segments one code short
+--------------------------------------
+
+The first testmode12 run at tt failed its own check: each segment stopped
+before the counter had shown its last code, because the stop time did not
+count the start code's two periods, and code 0 shows until the second
+counting edge in a run without a start code. The stop time now counts
+both, and the bench refuses a segment whose codes on D are not the start
+code and then each code read, every one for exactly two periods.
+
+3.25 Buffer sweep in the compatibility mode
+-------------------------------------------
+
+In the kit's compatibility mode every .dc point is a new operating point,
+so the buffer's sweep in 2 mV steps (291 points) took 27 s of the sweep12
+bench's 33 s at tt. The buffer's error (OUT minus its input) moves by only
+3.6 uV over the span, and linear interpolation between 10 mV points stays
+within 0.0002 LSB12 of the 2 mV sweep, so the bench sweeps in 10 mV steps.

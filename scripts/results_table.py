@@ -1,8 +1,8 @@
 # ------------------------------------------------------------------
 # results_table.py   Types the datasheet's results table from a sign-off run
 #
-# Usage: python3 scripts/results_table.py [--corners A,B] VALUES.csv...
-#        python3 scripts/results_table.py --against SCHEMATIC.csv VALUES.csv
+# Usage: python3 scripts/results_table.py [--configs A,B] [--corners A,B] VALUES.csv...
+#        python3 scripts/results_table.py [--configs A,B] --against SCHEMATIC.csv VALUES.csv
 #
 # Reads the figures of a `signoff run signoff/coeda.toml` (its spec/values.csv)
 # and the rows of signoff/coeda.limits.toml and signoff/coeda.toml, and prints
@@ -13,7 +13,9 @@
 # `signoff sim` (the crossings), only rows with a figure are printed. With
 # --against, the worst figure of each row over every corner and sample is set
 # beside the worst of a `signoff sim --schematic` run of the same benches;
-# rows that only one of the two runs has are left out.
+# rows that only one of the two runs has are left out. --configs reads the
+# rows of other configuration files, such as signoff/coeda12.limits.toml and
+# signoff/coeda12.toml.
 # ------------------------------------------------------------------
 
 import csv
@@ -78,6 +80,12 @@ def against(schematic_csv, extracted_csv):
 
 
 def main(argv):
+    global CONFIGS
+    if argv[1:2] == ["--configs"]:
+        if len(argv) < 4:
+            sys.exit("usage: results_table.py --configs A.toml,B.toml ...")
+        CONFIGS = tuple(Path(name) for name in argv[2].split(","))
+        argv = argv[:1] + argv[3:]
     if argv[1:2] == ["--against"]:
         if len(argv) != 4:
             sys.exit("usage: results_table.py --against SCHEMATIC.csv VALUES.csv")
