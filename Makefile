@@ -27,7 +27,7 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all seq seq12 gds layout core opamp bias drv tmux macro typ function_tt sweep_tt corners mc testmode model noise plots test check clean \
-        typ12 refs12 corners12 mc12 testmode12 noise12
+        typ12 refs12 corners12 mc12 testmode12 noise12 plots12
 
 all: seq seq12 layout
 
@@ -196,6 +196,12 @@ testmode12: seq12 layout
 	  COEDA12_TESTMODE=chunk$$chunk $(SIM12) testmode12 --corner tt | tee out/testmode12_chunk$$chunk.log || exit 1; \
 	  cp $(RUNS)/coeda12.sim.testmode12/spec/testmode12/tt/testmode12.csv out/testmode12_chunk$$chunk.csv || exit 1; \
 	done
+
+# The 12-bit's curves, from the sweep at three corners and the step at tt
+plots12: corners12
+	$(SIM12) step12 --corner tt | tee out/step12_tt.log
+	cp $(RUNS)/coeda12.sim.step12/spec/step12/tt/step12.txt out/step12_tt.txt
+	$(PYTHON) scripts/plots.py --bits 12
 
 # Output noise at codes 0, 2048 and 4095, an estimate from .noise
 noise12: seq12 layout

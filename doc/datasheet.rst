@@ -462,6 +462,16 @@ the form that each bench of the whole macro uses.
      - Icarus
      - wake_glitch
 
+The linearity rows take OUT's DC level at each code from a .dc of the core
+alone over the 256 codes, composed with a .dc of the buffer over its input
+in 10 mV steps, since the buffer's input draws no DC current. At the
+nominal draw a .dc of the whole analog part at eight codes must repeat the
+composed levels within 0.05 LSB (row dc_core). Before revision ac8f1da the
+bench swept the whole analog part, at three times the cost of a run (Coeda
+design failures, section 3.26). In a scratch run at tt the composition read
+0.0002 LSB from the whole part, and DNL and INL moved from 0.13968 and
+0.33296 LSB to 0.13976 and 0.33322 LSB.
+
 The testmode row compares ATEST, read 10 ns before the clock edge that ends
 each code at 1 MHz, with OUT's DC value at the same corner from a .dc sweep
 of the analog part alone. The long run takes all 256 codes with the

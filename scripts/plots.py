@@ -145,8 +145,38 @@ def testmode():
     save(fig, "testmode_tt.png")
 
 
+def linearity12():
+    fig, inl_axes, dnl_axes = panels("coeda12 INL12 and DNL12, endpoint fit, 1 ohm feeds",
+                                     "INL (LSB12)", "DNL (LSB12)", "code")
+    for corner in CORNERS:
+        levels = read_columns(OUT / f"sweep12_{corner}.csv", "code", "out_v", 4096)
+        _, inl, dnl = curves(levels)
+        inl_axes.plot(range(4096), inl, label=corner, linewidth=0.6)
+        dnl_axes.plot(range(4096), dnl, label=corner, linewidth=0.6)
+    inl_axes.legend(fontsize=8, ncol=3)
+    save(fig, "coeda12_linearity.png")
+
+
+def carry12():
+    # The step12 bench registers 2048 after 2047 at 25 us
+    edge = 25e-6
+    times, values = waveform(OUT / "step12_tt.txt")
+    final = settled(times, values, 29e-6, 29.9e-6, "step12_tt.txt")
+    window = [(time, value) for time, value in zip(times, values) if edge - 0.5e-6 <= time <= edge + 2.5e-6]
+    fig, axes = figure("coeda12 carry from 2047 to 2048, tt", "time after the edge (us)", "OUT - final (mV)")
+    axes.plot([(time - edge) * 1e6 for time, _ in window], [(value - final) * 1e3 for _, value in window],
+              linewidth=1)
+    save(fig, "coeda12_carry_tt.png")
+
+
 if __name__ == "__main__":
     PLOTS.mkdir(parents=True, exist_ok=True)
+    if sys.argv[1:] == ["--bits", "12"]:
+        linearity12()
+        carry12()
+        sys.exit()
+    if sys.argv[1:]:
+        sys.exit("usage: plots.py [--bits 12]")
     linearity()
     wakeup()
     step()

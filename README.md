@@ -2,6 +2,8 @@
 
 Coeda is an 8-bit voltage-output DAC hard macro on SKY130. It sets the transmit power ramp and the VGA gain of a duty-cycled 2.4 GHz radio, and its main figure is wake-up: from power-down, OUT holds within 0.5 LSB in under 2 us. A registered code switches a radix-16 resistor network of one res_high_po_5p73 unit (two 4-bit R-2R ladders joined by a 15-unit Rs) between VREFH (0.8 V) and VREFL (0.2 V). A two-stage Miller buffer drives OUT from 0.2 to 0.7625 V (1 LSB = 2.206 mV) into 2 pF. In test mode a sequencer steps all 256 codes on the clock and a transmission gate routes OUT to the test pin ATEST.
 
+A 12-bit version, coeda12, follows in the same project for the radio's finer gain steps. It keeps the pins (CODE widens to 12 bits), references, output span and modes, and reuses the drawn buffer and bias. Its network has three radix-16 ladders of the same unit, joined by Rs1 = 15R and Rs2 = 240R/17 (1 LSB12 = 0.6 V / 4368 = 0.137 mV), with the most significant ladder's units as 5 x 5 arrays and its switches scaled with their bit's weight; its drivers, test mux and the sequencer at WIDTH = 12 are its own (datasheet, section 12). Its blocks are first cuts on transistors, not drawn yet.
+
 ```
   CODE[7:0] CLK RST_N PD TEST
        |     |    |    |   |
@@ -79,9 +81,11 @@ Two commands set up and run everything on a fresh machine:
 | Command | Runs |
 |---|---|
 | `make typ` | the function and sweep benches at tt, writing `out/sweep_tt.csv` |
-| `make check` | the OpenROAD flow of the sequencer and its routed SPICE netlists, the Magic layouts of the five blocks and of the top level with the macro's GDS and LEF, the Python tests and `signoff run` on each configuration in `signoff/` |
+| `make check` | the OpenROAD flow of both sequencers and their routed SPICE netlists, the Magic layouts of the five blocks and of the top level with the macro's GDS and LEF, the Python tests and `signoff run` on each configuration in `signoff/`, the 12-bit's `signoff/coeda12.toml` among them |
 
-Further targets are `make corners` (the sweep at tt, ss and ff), `make mc` (300 fixed-seed mismatch samples of the sweep at tt and 30 each at ss and ff, with worst, mean and sigma of DNL, INL, offset, gain error and total unadjusted error, the total error at mean plus three sigma and the count of samples over 3 LSB in `out/mc_CORNER.txt`), `make testmode` (all 256 codes at 1 MHz, `out/testmode_tt.csv`; the bench runs its reference sweep, all 256 codes with the routed sequencer in Icarus behind ngspice's d_cosim, and five short segments with the routed sequencer on transistors, one after the other) and `make model` (the Verilog-A model's bench at tt: parameters from block runs on transistors, the model's INL against the transistors' and the ENOB of a 1024-point sine, written to `out/sine.csv`). `make seq` runs the OpenROAD flow of the sequencer into `build/flow` (`flow/run.sh`), writes its routed netlist with extracted wire loads to `build/seq/coeda_seq.spice`, and compiles its routed gate-level netlist for d_cosim into `build/seq/coeda_seq.vvp`; `python3 -m coeda.seq` runs the sequencer's Icarus testbench and reset test. `make layout` draws the ladder core, the drivers, the buffer, the bias and the test mux into `build/layout/` (from the Magic scripts in `layout/`), places them with the routed sequencer's GDS in the top level (`layout/coeda.tcl`, with the blocks' outlines and pins read by `scripts/pins.py`), writes the macro's `coeda.gds` and `coeda.lef`, and writes `coeda_ladder_joined.spice`, `coeda_drv_joined.spice`, `coeda_opamp_joined.spice` and `coeda_joined.spice` there, signoff's extractions of the core, the drivers, the buffer and the whole macro with each transistor's fingers joined into one device. Every bench of `signoff/coeda.toml` simulates the five extracted blocks. `make core`, `make opamp`, `make bias`, `make drv` and `make tmux` sign each drawn block off alone with its configuration in `signoff/`, and `make macro` signs off the whole drawn macro with `signoff/macro.toml` (DRC, LVS with the routed sequencer, LEF and the wake-up row on the extraction). `make noise` runs the output-noise bench at tt and ss (`out/noise.log`), an estimate from .noise. The benches of the specification's crossings run outside CI, on the ladder's schematic, with `signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0`. `make plots` redraws the datasheet's curves in `doc/plots/` from the sweep at three corners and tt runs of the testmode, wakeup, wakezero, step and stability benches, and the pictures of the macro and the blocks' layouts with KLayout's Python module. `python3 -m coeda.lin out/sweep_tt.csv` prints INL, DNL, gain and offset of a sweep, and `python3 -m coeda.enob out/sine.csv` prints the ENOB of a coherently sampled sine.
+Further targets are `make corners` (the sweep at tt, ss and ff), `make mc` (300 fixed-seed mismatch samples of the sweep at tt and 30 each at ss and ff, with worst, mean and sigma of DNL, INL, offset, gain error and total unadjusted error, the total error at mean plus three sigma and the count of samples over 3 LSB in `out/mc_CORNER.txt`), `make testmode` (all 256 codes at 1 MHz, `out/testmode_tt.csv`; the bench runs its reference sweep, all 256 codes with the routed sequencer in Icarus behind ngspice's d_cosim, and five short segments with the routed sequencer on transistors, one after the other) and `make model` (the Verilog-A model's bench at tt: parameters from block runs on transistors, the model's INL against the transistors' and the ENOB of a 1024-point sine, written to `out/sine.csv`). `make seq` runs the OpenROAD flow of the sequencer into `build/flow` (`flow/run.sh`), writes its routed netlist with extracted wire loads to `build/seq/coeda_seq.spice`, and compiles its routed gate-level netlist for d_cosim into `build/seq/coeda_seq.vvp`; `python3 -m coeda.seq` runs the sequencer's Icarus testbench and reset test. `make layout` draws the ladder core, the drivers, the buffer, the bias and the test mux into `build/layout/` (from the Magic scripts in `layout/`), places them with the routed sequencer's GDS in the top level (`layout/coeda.tcl`, with the blocks' outlines and pins read by `scripts/pins.py`), writes the macro's `coeda.gds` and `coeda.lef`, and writes `coeda_ladder_joined.spice`, `coeda_drv_joined.spice`, `coeda_opamp_joined.spice` and `coeda_joined.spice` there, signoff's extractions of the core, the drivers, the buffer and the whole macro with each transistor's fingers joined into one device. Every bench of `signoff/coeda.toml` simulates the five extracted blocks. `make core`, `make opamp`, `make bias`, `make drv` and `make tmux` sign each drawn block off alone with its configuration in `signoff/`, and `make macro` signs off the whole drawn macro with `signoff/macro.toml` (DRC, LVS with the routed sequencer, LEF and the wake-up row on the extraction). `make noise` runs the output-noise bench at tt and ss (`out/noise.log`), an estimate from .noise. The benches of the specification's crossings run outside CI, on the ladder's schematic, with `signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0`. `make plots` redraws the datasheet's curves in `doc/plots/` from the sweep at three corners and tt runs of the testmode, wakeup, wakezero, step and stability benches, and the pictures of the macro and the blocks' layouts with KLayout's Python module. `python3 -m coeda.lin out/sweep_tt.csv` prints INL, DNL, gain and offset of a sweep (`--bits 12` for a 4096-code one), and `python3 -m coeda.enob out/sine.csv` prints the ENOB of a coherently sampled sine.
+
+The 12-bit has its own targets. `make seq12` routes the 12-bit sequencer into `build/flow12` and writes its netlists and d_cosim build into `build/seq12`. `make typ12` runs the sweep12 bench at tt and prints DNL12 and INL12 (`out/sweep12_tt.log`), `make refs12` the same with 20 ohm references, `make corners12` the sweep over all 4096 codes at tt, ss and ff (`out/sweep12_CORNER.csv`; CI reads both sides of every transition of bit 4 or above and the single-bit codes), `make mc12` 300 fixed-seed mismatch samples of the whole sweep at tt (`out/mc12_tt.txt`), `make testmode12` all 4096 codes of the test mode at tt in eight stretches of 512 (`out/testmode12_chunkK.csv`; CI runs the codes around each of the 15 carries of the most significant ladder, the first codes and the end) and `make noise12` the output-noise bench at tt and ss. `python3 -m coeda.network cells/coeda12_ladder.spice --sweep` prints the nodal model's DNL12 and INL12 against the reference source from 0.5 to 20 ohm (with `--sigma 0.056` their 99.7th percentiles over mismatch samples), and `make check` runs `signoff/coeda12.toml` beside the 8-bit's configurations.
 
 ## Tools
 
