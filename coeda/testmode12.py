@@ -218,8 +218,10 @@ def main():
         record.write("code,atest_v,dc_v\n")
         for code in sorted(levels):
             record.write(f"{code},{levels[code]:.10g},{reference[code]:.10g}\n")
-    figures = {"code_err_lsb": worst, "worst_code": worst_code, "end_hold_lsb": end_hold,
-               "done_errors": done_errors, "codes_read": len(levels)}
+    figures = {"code_err_lsb": worst, "worst_code": worst_code, "done_errors": done_errors,
+               "codes_read": len(levels)}
+    if end_hold >= 0:
+        figures["end_hold_lsb"] = end_hold
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
