@@ -144,7 +144,7 @@ mc: seq layout
 	  corner=$${run%%:*}; samples=$${run##*:}; \
 	  $(SIM) sweep --corner $$corner --samples $$samples --out build/mc-$$corner \
 	    | tee out/mc_$$corner.log || exit 1; \
-	  $(PYTHON) -m coeda.mcstats build/mc-$$corner/spec/sweep | tee out/mc_$$corner.txt || exit 1; \
+	  $(PYTHON) -m coeda.mcstats build/mc-$$corner/spec/sweep/$${corner}_sample_* | tee out/mc_$$corner.txt || exit 1; \
 	done
 
 testmode: seq layout
@@ -187,7 +187,7 @@ corners12: seq12 layout
 mc12: seq12 layout
 	mkdir -p out
 	COEDA12_CODES=all $(SIM12) sweep12 --corner tt --samples 300 --out build/mc12-tt | tee out/mc12_tt.log
-	$(PYTHON) -m coeda.mcstats --bits 12 build/mc12-tt/spec/sweep12 | tee out/mc12_tt.txt
+	$(PYTHON) -m coeda.mcstats --bits 12 build/mc12-tt/spec/sweep12/tt_sample_* | tee out/mc12_tt.txt
 
 # All 4096 codes of the test at tt, in eight stretches of 512
 testmode12: seq12 layout
