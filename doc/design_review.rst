@@ -421,7 +421,8 @@ run that covers it, named as in the sign-off configuration.
        to 26 s.
      - Rows dc12_core and dc_core (composition against the whole core);
        tests/test_lin.py (the carry-code subset); the bench costs in
-       datasheet section 12.6 and the CI times in doc/failures.rst.
+       the datasheet, section 12.6, and the CI times in Coeda design
+       failures, section 3.26.
    * - P4
      - ATEST's own DC value as the test-mode reference cannot fail for
        1 LSB12 steps, and the 8-bit mux into the tester's 1 Mohm drops
