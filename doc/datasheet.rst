@@ -27,6 +27,9 @@ start-up. In power-down every leg and OUT are parked at VREFL and every
 internal node of the buffer and bias is clamped to a rail, so the macro wakes
 from the same state after a sleep of any length (section 4.4).
 
+A 12-bit version, coeda12, is built from the same unit with three ladders
+and the same buffer and bias (section 12).
+
 2 Pins
 ======
 
@@ -242,6 +245,12 @@ Icarus and the flow's rows from OpenROAD. Each figure is the worst at its
 corner, over the ten fixed-seed mismatch samples for the linearity rows. A
 row judged at one corner only has one figure. The table was typed out from
 the run's ``spec/values.csv`` by ``scripts/results_table.py``.
+
+The later clean-clone ``.ci/run`` of revision 51cba42 (2026-12-27, every
+configuration SIGNOFF PASS) gives every figure of this table exactly, except
+the three linearity rows. Their bench now composes the core and the buffer
+(see below), so each mismatch sample draws the two apart: DNL is 0.195 LSB
+and INL 0.504 LSB at worst (ff), and row dc_core reads 0.0005 LSB at worst.
 
 .. list-table::
    :header-rows: 1
@@ -1990,7 +1999,534 @@ moves the model's slew rate at tt from 1.8 to 4.0 V/us and its pole from 46
 to 9.5 ns (model bench on the faulty copy with the buffer redrawn and
 extracted, ``signoff sim`` at tt).
 
-12 Status
+12 The 12-bit version, coeda12
+===============================
+
+12.1 Design
+-----------
+
+coeda12 is a second macro in this project, for the finer gain steps of the
+same radio. It keeps the 8-bit macro's pins (CODE widens to CODE[11:0]),
+references, output span, loads, supplies and modes, and reuses coeda_opamp
+and coeda_bias unchanged, as drawn. The network, the drivers, the test mux
+and the sequencer's width are its own. Its rows are the project's own, in
+``signoff/coeda12.toml`` with ``signoff/coeda12.limits.toml``, and its
+blocks are first cuts on transistors that are not drawn yet.
+
+The network has three radix-16 R-2R ladders of the 8-bit's unit
+(res_high_po_5p73, L = 240 um): L for bits 3 to 0, M for bits 7 to 4 and H
+for bits 11 to 8, each 2R-terminated through an always-on NMOS. Rs1, 15
+units, joins L's output to M's, as in the 8-bit. Rs2 joins M's output to
+VLAD, H's output. The first two ladders have a Thevenin resistance of
+16R/17 at M's output, so radix 16 at VLAD needs R / (16R/17 + Rs2) = 17/256,
+which makes Rs2 = 240R/17. It is built exactly from 14 units in series with
+two units in series shunted by eight in parallel. The weights are 2048 to
+256 LSB12 for H, 128 to 16 for M and 8 to 1 for L, 1 LSB12 is
+0.6 V / 4368 = 0.1374 mV, full scale is 15/16 of the span (OUT from 0.2 to
+0.7625 V), and the output resistance is 256R/273. Each of H's 13 units is an
+array of five strings of five units, the same R at a fifth of the unit's
+mismatch, so the network holds 390 unit resistors. The netlist,
+``cells/coeda12_ladder.spice``, is typed out by
+``scripts/ladder_netlist.py --bits 12``, and ``python3 -m coeda.network``
+solves it from the same file.
+
+The branch switches are scaled with their bit's weight in H, from a tenth of
+the 8-bit's resistance at bit 11, so that their share of DNL12 stays under
+0.10 LSB12 at every corner. In the nodal model, with each switch at its own
+resistance from the width and the switch resistances that the model bench
+measured on the extracted 8-bit core in the CI run of revision d8f6fd2, that
+share is 0.059, 0.069 and 0.065 LSB12 at tt, ss and ff. The table below
+lists the switches. A PMOS wider than 1000 um is typed out as parallel
+devices of 1000 um. The drivers,
+``cells/coeda12_drv.spice`` (typed out by ``scripts/drv12_netlist.py`` from
+the same switch table), scale each chain's last stage with its bit's gate
+area, so every gate line has an edge of 1.3 ns or less.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - Bits
+     - NMOS to VREFL (nfet_01v8, L 0.15 um)
+     - PMOS to VREFH (pfet_01v8_lvt, L 0.35 um)
+     - Driver chain
+   * - 11
+     - 400 um
+     - 8000 um
+     - 10 times the 8-bit's, five stages
+   * - 10
+     - 200 um
+     - 4000 um
+     - 5 times, five stages
+   * - 9
+     - 100 um
+     - 2000 um
+     - 2.5 times, three stages
+   * - 8
+     - 50 um
+     - 1000 um
+     - 1.25 times, three stages
+   * - 7 to 0
+     - 40 um
+     - 800 um
+     - the 8-bit's size, three stages
+
+The test mux, ``cells/coeda12_tmux.spice``, is a transmission gate of
+53 ohm at ss, 1.62 V, -40 C and 0.7625 V (NMOS nfet_01v8_lvt 120 um, PMOS
+pfet_01v8_lvt 40 um), so the tester's 1 Mohm drops 0.29 LSB12 across it.
+Its enable passes two inverters, so TEN sees about 2 fF. The sequencer is
+``rtl/coeda_seq.sv`` with WIDTH = 12 (``rtl/coeda12_seq.sv``), routed
+a second time by the same flow into ``build/flow12`` (163 cells on a die of
+80.1 by 80.1 um). In test mode it holds each code for two clock periods, so
+that the slower network settles at 1 MHz, counts 0 to 4095 and sets DONE
+after code 4095's two periods.
+
+The 12-bit benches feed VREFH and VREFL through 1 ohm each, since the
+code-dependent reference current (0 to 73 uA) through the 8-bit's 20 ohm
+would cost 3.7 LSB12 of DNL (section 12.3). Until the 12-bit is drawn, the
+only wiring estimated is 100 fF on VLAD and on OUT in
+``cells/coeda12_analog.spice``. The gate lines and the network's own wires
+carry no estimate yet.
+
+12.2 Results
+------------
+
+The table below gives every row of ``signoff/coeda12.toml`` from its run in
+the clean-clone ``.ci/run`` of revision 51cba42 on eight cores (2026-12-27),
+which ended SIGNOFF PASS (25 of 25 rows, both planted faults caught). It was
+typed out from the run's ``spec/values.csv`` by ``scripts/results_table.py
+--configs``. The
+buffer and the bias are their drawn, extracted netlists, the 12-bit's own
+blocks their schematics, and the sequencer the routed block: on transistors
+in the current bench and in Icarus behind d_cosim in the step, wake-up and
+test-mode benches. Each figure is the worst at its corner, over ten
+fixed-seed mismatch samples at tt for the two mismatch rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 14 10
+
+   * - Row
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Unit
+   * - DNL12, largest magnitude, endpoint fit, at every transition of bit 4 or above (dnl12)
+     - 0.239
+     - 0.232
+     - 0.266
+     - at most 1
+     - LSB12
+   * - INL12, largest magnitude, endpoint fit, at both sides of those transitions and the single-bit codes (inl12)
+     - 0.404
+     - 0.295
+     - 1.75
+     - at most 2
+     - LSB12
+   * - DNL12 of every fixed-seed mismatch sample (dnl12_mismatch)
+     - 0.458
+     -
+     -
+     - at most 1
+     - LSB12
+   * - INL12 of every fixed-seed mismatch sample (inl12_mismatch)
+     - 0.498
+     -
+     -
+     - at most 2
+     - LSB12
+   * - network and buffer composed against a .dc of the whole core, at nine codes (dc12_core)
+     - 0.000267
+     - 0.000231
+     - 0.00667
+     - at most 0.05
+     - LSB12
+   * - full-scale rising step to within 0.5 LSB12 into 2 pF (settle12_rise)
+     - 1.46
+     - 1.93
+     - 1.04
+     - at most 2.5
+     - us
+   * - full-scale falling step to within 0.5 LSB12 into 2 pF (settle12_fall)
+     - 1.46
+     - 1.92
+     - 1.05
+     - at most 2.5
+     - us
+   * - OUT settled before and after the steps, against the ideal 0.2 V and 0.7625 V (step12_level)
+     - 1.19
+     - 1.06
+     - 5.69
+     - at most 16
+     - LSB12
+   * - PD release to within 0.5 LSB12 at code 2048, another code registered before PD and 2048 presented in sleep (wakeup12)
+     - 1.19
+     - 1.72
+     - 0.873
+     - at most 3
+     - us
+   * - OUT above its settled level after PD release at code 2048, the 8-bit's 8.8 mV (wake12_overshoot)
+     - 27.8
+     - 38.9
+     - 0
+     - at most 64
+     - LSB12
+   * - OUT settled after wake-up, against the ideal 0.48132 V at code 2048 (wake12_level)
+     - 0.9
+     - 0.966
+     - 3.68
+     - at most 16
+     - LSB12
+   * - ATEST at the end of each code's two periods at 1 MHz against OUT's DC value, around H's 15 carries, the first codes and the end (testmode12)
+     - 0.0846
+     - 0.299
+     - 0.0628
+     - at most 1
+     - LSB12
+   * - ATEST in the two clock periods past the end of code 4095, against its DC value (testmode12_end)
+     - 0.0847
+     - 0.299
+     - 0.0628
+     - at most 1
+     - LSB12
+   * - DONE samples low while a code is presented and high after code 4095's two periods (testmode12_done)
+     - 0
+     - 0
+     - 0
+     - at most 0
+     - count
+   * - active VDD current at a static code, 1 MHz clock running (idd12_active)
+     - 98.4
+     -
+     -
+     - at most 120
+     - uA
+   * - power-down current from VDD, VREFH and VREFL together, 1 MHz clock running, RST_N high or low (idd12_pd)
+     -
+     -
+     - 0.326
+     - at most 1
+     - uA
+   * - buffer phase margin into 2 pF (pm12_load)
+     - 97.9
+     - 104
+     - 89
+     - at least 55
+     - deg
+   * - buffer phase margin into 2 pF and the tester load through coeda12_tmux (pm12_tester)
+     - 66.5
+     - 75.9
+     - 55.9
+     - at least 55
+     - deg
+   * - largest on-resistance of coeda12_tmux from 0.2 to 0.7625 V (tmux12_ron)
+     - 14.6
+     - 52.8
+     - 10.2
+     - at most 70
+     - ohm
+   * - slowest 10 to 90 % edge at a gate line into its own bit's switches (drv12_edge)
+     - 1.13
+     - 1.01
+     - 1.29
+     - at most 2
+     - ns
+   * - failed checks of the self-checking sequencer bench at WIDTH = 12 (seq12_failures)
+     - 0
+     -
+     -
+     - at most 0
+     - count
+   * - unknown output bits after reset at WIDTH = 12 (seq12_reset_x)
+     - 0
+     -
+     -
+     - at most 0
+     - count
+   * - worst setup slack of coeda12_seq over the three libraries (flow12_setup)
+     - 0.956
+     -
+     -
+     - at least 0
+     - ns
+   * - worst hold slack of coeda12_seq over the three libraries (flow12_hold)
+     - 0.0957
+     -
+     -
+     - at least 0
+     - ns
+   * - violations after detailed routing of coeda12_seq (flow12_violations)
+     - 0
+     -
+     -
+     - at most 0
+     - count
+
+Every row is met at every corner. The linearity rows read OUT's DC level at
+both sides of every transition of bit 4 or above and at the single-bit
+codes (516 codes). It is taken from a .dc of the network alone composed with
+a .dc of the buffer over its input, since the buffer's input draws no DC
+current, and a .dc of the whole analog part at nine codes must repeat it
+within 0.05 LSB12 (dc12_core, 0.0002 LSB12 at tt and ss and 0.007 at ff).
+The sweep over all 4096 codes (the commands of ``make corners12`` at
+revision f80547b) gives DNL12 of 0.239, 0.232 and 0.266 LSB12 and INL12 of
+0.457, 0.342 and 1.79 LSB12 at tt, ss and ff. INL12 at ff comes from the buffer. The network's own level at
+VLAD has an INL12 of 0.48 LSB12 there, and the buffer's transfer curve at
+ff and 85 C bends OUT by about 0.24 mV from the line through its ends.
+
+The step bench registers code 0, 4095, 0, 2047 and 2048 at 5 us intervals.
+The network's slowest mode, read as the time to 63 % of the step at VLAD,
+is 194 ns at tt, and a full-scale step settles to 0.5 LSB12 in 1.46 us at
+tt and 1.93 us at ss. The active current at a static code is 98.4 uA at tt.
+Changing every bit on one clock edge costs more than in the 8-bit, because
+H's switches and their drivers are up to ten times the 8-bit's. Codes 2047
+and 2048 alternating at 1 MHz draw 127 uA at tt (``idd_toggle_1mhz_ua`` of
+the current12 bench), so a code rate that moves the upper bits every
+microsecond exceeds 120 uA.
+
+In test mode all 4096 codes at tt (the commands of ``make testmode12`` at
+revision f80547b, eight stretches of 512 codes) read within 0.085 LSB12 of
+OUT's DC value, the worst at code 4095, where the mux's drop into the
+tester's 1 Mohm is largest, and DONE was right at every sample. CI's
+segments read 51 of these codes and give the same worst figure at tt.
+
+INL12 and DNL12 over all 4096 codes at tt, ss and ff, endpoint fit,
+without mismatch (the commands of ``make corners12`` at revision f80547b):
+
+.. image:: plots/coeda12_linearity.png
+   :width: 480
+
+OUT at the carry from 2047 to 2048 at tt (the step12 bench's record in the
+CI run of revision 51cba42, sequencer in Icarus):
+
+.. image:: plots/coeda12_carry_tt.png
+   :width: 480
+
+12.3 Linearity against the reference source
+-------------------------------------------
+
+The nodal model, ``python3 -m coeda.network cells/coeda12_ladder.spice
+--sweep --corner CORNER``, gives DNL12 and INL12 of the ideal network with
+its switches at the corner's resistance, against the source resistance of
+each reference. With ``--sigma`` it gives the 99.7th percentile over
+fixed-seed mismatch samples at tt, here 300 samples under the kit's combined
+model that signoff simulates (0.056 % a unit) and under the per-device
+model (0.100 % a unit).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Feed (ohm)
+     - DNL12 tt
+     - INL12 tt
+     - DNL12 ff
+     - INL12 ff
+     - DNL12 p99.7, combined
+     - DNL12 p99.7, per-device
+   * - 0.5
+     - 0.149
+     - 0.246
+     - 0.166
+     - 0.310
+     - 0.514
+     - 0.908
+   * - 1
+     - 0.239
+     - 0.449
+     - 0.269
+     - 0.541
+     - 0.523
+     - 0.908
+   * - 2
+     - 0.420
+     - 0.861
+     - 0.474
+     - 1.007
+     - 0.588
+     - 0.927
+   * - 5
+     - 0.962
+     - 2.10
+     - 1.09
+     - 2.41
+     - 1.11
+     - 1.26
+   * - 10
+     - 1.87
+     - 4.15
+     - 2.11
+     - 4.74
+     - 2.02
+     - 2.14
+   * - 20
+     - 3.67
+     - 8.26
+     - 4.15
+     - 9.38
+     - 3.82
+     - 3.94
+
+On transistors at tt, the sweep12 bench gives DNL12 of 0.239 LSB12 and
+INL12 of 0.457 LSB12 over all 4096 codes with 1 ohm feeds (the commands of
+``make corners12``), and 3.67 and 8.27 LSB12 with 20 ohm feeds (the command
+of ``make refs12`` with COEDA12_CODES=all), both at revision f80547b and
+within 0.01 LSB12 of the nodal figures.
+Under the kit's combined model the 12-bit's DNL12 holds at the 99.7th
+percentile with 1 ohm feeds. Under the per-device model it comes to
+0.91 LSB12, inside the 1 LSB12 row with little margin. A side of 6 in H's
+arrays gives 0.76 LSB12 under the per-device model and 0.44 under the
+combined one (300 nodal samples at tt each), at 533 units and a 44 % larger
+capacitance in H.
+
+12.4 Carry excursion
+--------------------
+
+At the carry from 2047 to 2048 the H leg of bit 11 reaches VLAD at once,
+while M's side follows only through Rs2, so OUT moves by far more than one
+LSB12 before it settles. The step bench measures the largest distance of OUT
+from its settled level after the edge and the time OUT takes to come back
+within 0.5 LSB12 of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Largest excursion at OUT (mV)
+     - 74.4
+     - 73.1
+     - 74.8
+   * - Back within 0.5 LSB12 (us)
+     - 1.33
+     - 1.76
+     - 0.95
+
+The plan's nodal estimate was about 79 mV for about 0.7 us. A radio that
+ramps its power through mid-scale sees this excursion at each carry of
+bit 11. The carries into the other multiples of 256 were not measured for
+their excursion, and the test-mode bench reads each of them settled at the
+end of its two periods. Unary H bits are the next design step if the
+excursion matters.
+
+12.5 Mismatch and noise
+-----------------------
+
+300 fixed-seed mismatch samples of the whole 4096-code sweep at tt on
+transistors (the commands of ``make mc12`` at revision f80547b, with the
+sweep12 bench's 1 ohm feeds, the 12-bit's own blocks on their schematics
+and the buffer and bias extracted) give the figures below. The kit's combined model draws the
+resistors' mismatch (0.056 % a unit). No sample reaches 1 LSB12 of DNL12 or
+2 LSB12 of INL12. The offset follows the buffer's input offset, as in the
+8-bit (section 7). Its sigma of 7.2 LSB12 is 0.99 mV, and it sets the total
+unadjusted error, which the 12-bit has no row for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Worst
+     - Mean
+     - Sigma
+     - 99.7th percentile
+   * - DNL12 (LSB12)
+     - 0.579
+     - 0.288
+     - 0.065
+     - 0.574
+   * - INL12 (LSB12)
+     - 0.641
+     - 0.485
+     - 0.044
+     - 0.632
+   * - Offset (LSB12)
+     - 21.8
+     - -0.85
+     - 7.21
+     -
+   * - Gain error (%)
+     - -0.020
+     - -0.006
+     - 0.004
+     -
+
+The nodal model of the network alone predicts a DNL12 of 0.52 LSB12 at the
+99.7th percentile under the combined model and 0.91 LSB12 under the
+per-device one (section 12.3), so the transistors add little to the
+network's share, and the per-device model would leave about a tenth of an
+LSB12 of margin to the 1 LSB12 row.
+
+OUT's noise from 100 Hz to 1 MHz is 32.1 uV rms (0.23 LSB12) at code 2048
+at tt and 34.9 uV rms at ss (the command of ``make noise12`` at revision
+f80547b, an estimate from .noise with 1 ohm feeds). The network gives 13.9 uV rms of it at tt and 12.5 uV rms at
+ss, taken at VLAD, and the buffer the rest.
+
+12.6 Bench cost
+---------------
+
+Each bench's cost was measured with ``/usr/bin/time`` around ``signoff sim
+signoff/coeda12.toml BENCH --corner CORNER`` on this machine with little
+else running. The table below gives the CPU seconds of one run, and the
+runs that ``signoff run`` makes of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 14 28
+
+   * - Bench
+     - Circuit
+     - CPU s a run
+     - Runs in CI
+   * - sweep12
+     - network and buffer .dc, whole core at nine codes
+     - 15 to 18
+     - tt, ss, ff and ten samples at tt
+   * - step12
+     - macro, sequencer in Icarus, 30 us
+     - 13 to 14
+     - tt, ss, ff
+   * - wakeup12
+     - macro, sequencer in Icarus, 32 us
+     - 12 to 15
+     - tt, ss, ff
+   * - testmode12
+     - reference .dc and 17 segments, sequencer in Icarus
+     - 135 to 145
+     - tt, ss, ff
+   * - current12
+     - macro with the routed sequencer on transistors, 16 us
+     - 194 to 209
+     - tt, ff
+   * - stability12, tmux12, drv12
+     - buffer and mux, mux, drivers into their switches
+     - 5, 2 and 15 to 20
+     - tt, ss, ff
+   * - seq12
+     - Icarus, RTL and Yosys netlist
+     - 7
+     - once
+   * - flow12
+     - OpenROAD flow of coeda12_seq
+     - about 150
+     - once, and once more in ``make seq12``
+
+A whole ``signoff run signoff/coeda12.toml`` took 4.6 minutes and
+22.2 CPU minutes on eight cores with little else running (in the working
+tree, with 24 of its 25 rows, before the end-hold row testmode12_end was
+added), and ``make seq12`` adds about 2.5 CPU minutes. In the CI run of
+revision 51cba42 it ran beside the other seven configurations at a lower
+priority, and its rows took 18.9 minutes there.
+Under ``taskset -c 0,1`` in the CI run of the same revision its rows took
+13.1 minutes, and its runs 24.5 minutes of single-thread time (current12
+8.7, testmode12 8.2, sweep12 2.6, flow12 2.3 and drv12 1.1 minutes, the
+rest under a minute each).
+
+13 Status
 =========
 
 Every block is designed on transistors and meets its rows at tt, ss and ff.
@@ -2004,3 +2540,9 @@ the wake-up row). The model meets its agreement row at every corner. One
 item is open and listed in ``signoff/pending``: the power-down current with
 CLK at 50 MHz is over 1 uA (section 5), so the datasheet limits CLK in
 power-down to 1 MHz or stopped.
+
+The 12-bit version is built as a whole macro on transistors with its own
+logic and meets every row of its own configuration at tt, ss and ff
+(section 12). Its network, drivers and test mux are first cuts on their
+schematics and are not drawn yet, and its top level is not drawn, which
+``signoff/pending`` lists as open (coeda12_layout).

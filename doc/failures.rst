@@ -902,3 +902,27 @@ so the buffer's sweep in 2 mV steps (291 points) took 27 s of the sweep12
 bench's 33 s at tt. The buffer's error (OUT minus its input) moves by only
 3.6 uV over the span, and linear interpolation between 10 mV points stays
 within 0.0002 LSB12 of the 2 mV sweep, so the bench sweeps in 10 mV steps.
+
+3.26 CI time with the 12-bit version
+------------------------------------
+
+The 8-bit's sweep bench swept the whole analog part, and in the kit's
+compatibility mode every one of its 256 points was a new operating point of
+the drivers, core and buffer together: 79 CPU seconds a run, 30 runs in CI.
+The 12-bit's first cut added about 25 CPU minutes (its configuration and a
+second flow run), so the eight-core run would have passed 25 minutes. The
+sweep bench now composes the core alone with the buffer alone, as the
+12-bit's does (26 s a run at tt, the same DNL and INL within 0.0003 LSB in
+a scratch run). The clean-clone ``.ci/run`` of revision 51cba42 took
+23.7 minutes and 162.0 CPU minutes on eight cores, every one of the eight
+configurations SIGNOFF PASS. signoff/coeda.toml's rows took 20.1 minutes of
+it, the macro's 19.8 and the 12-bit's 18.9, side by side.
+Under ``taskset -c 0,1`` the same revision took 80.1 minutes and
+147.1 CPU minutes, again every configuration SIGNOFF PASS, with
+signoff/coeda.toml's rows at 42.3 minutes, the 12-bit's at 13.1 and the
+macro's at 11.6. The 12-bit's runs took 24.5 minutes of single-thread time
+there: current12 8.7 minutes (tt and ff), testmode12 8.2 (three corners),
+sweep12 2.6 (13 runs), flow12 2.3, drv12 1.1, and step12, wakeup12,
+stability12, tmux12 and seq12 under a minute each in all. The eight-core
+time stays within about a minute of the 25-minute limit, so the next
+addition to CI needs a cut of its own first.

@@ -25,13 +25,13 @@ A 12-bit version, coeda12, follows in the same project for the radio's finer gai
 
 ## Results
 
-The macro is drawn: 340.0 by 599.4 um (203,803 um2), with its GDS and LEF written by `make layout` into `build/layout/` (datasheet, section 9). The first table is the specification table of the whole sign-off run `signoff run signoff/coeda.toml` in the clean-clone `.ci/run` of revision 9bc98f7 on the eight cores of this machine (empty HOME, 2026-12-26, 22.2 minutes and 128.3 CPU minutes with the six other configurations beside it; all seven ended SIGNOFF PASS; on two cores, under `taskset -c 0,1`, revision 80b5b42 took 69.3 minutes and 128.6 CPU minutes with the same verdicts), copied from its `spec/table.md`. The analog figures come from transistors: every drawn block (ladder core, drivers, bias, buffer and test mux) as Magic extracted it from its layout, the core's, the drivers' and the buffer's with each transistor's fingers joined into one device. The sequencer is the block as routed by OpenROAD: on transistors with the extracted capacitance of every net in the function, wake-up and current benches and the five short test-mode segments, and as its gate-level netlist in Icarus, inside ngspice through d_cosim, in the step and wake-glitch benches and the test-mode run through all 256 codes (datasheet, section 5). signoff words the rows that take the sequencer on transistors "on the schematic", because its netlist is OpenROAD's rather than a layout that signoff extracts. The model rows come from the Verilog-A model with parameters from block runs on transistors at the same corner, the sequencer's rows from Icarus, and the flow's rows from OpenSTA at the kit's two slow libraries and its fast one. The linearity rows are the worst of ten fixed-seed mismatch samples at each corner. Items that are still open are listed in `signoff/pending`: the power-down current with CLK at 50 MHz, and the 12-bit version, which is not built yet.
+The macro is drawn: 340.0 by 599.4 um (203,803 um2), with its GDS and LEF written by `make layout` into `build/layout/` (datasheet, section 9). The first table is the specification table of the whole sign-off run `signoff run signoff/coeda.toml` in the clean-clone `.ci/run` of revision 51cba42 on the eight cores of this machine (empty HOME, 2026-12-27, 23.7 minutes and 162.0 CPU minutes with the seven other configurations beside it; all eight ended SIGNOFF PASS; on two cores, under `taskset -c 0,1`, the same revision took 80.1 minutes and 147.1 CPU minutes with the same verdicts), copied from its `spec/table.md`. The analog figures come from transistors: every drawn block (ladder core, drivers, bias, buffer and test mux) as Magic extracted it from its layout, the core's, the drivers' and the buffer's with each transistor's fingers joined into one device. The linearity rows take OUT's DC curve from the extracted core alone composed with the extracted buffer over its input, checked against the whole analog part at eight codes (row dc_core). The sequencer is the block as routed by OpenROAD: on transistors with the extracted capacitance of every net in the function, wake-up and current benches and the five short test-mode segments, and as its gate-level netlist in Icarus, inside ngspice through d_cosim, in the step and wake-glitch benches and the test-mode run through all 256 codes (datasheet, section 5). signoff words the rows that take the sequencer on transistors "on the schematic", because its netlist is OpenROAD's rather than a layout that signoff extracts. The model rows come from the Verilog-A model with parameters from block runs on transistors at the same corner, the sequencer's rows from Icarus, and the flow's rows from OpenSTA at the kit's two slow libraries and its fast one. The linearity rows are the worst of ten fixed-seed mismatch samples at each corner. Every other row gives the same worst, least and greatest figures as the earlier clean-clone run of revision 9bc98f7, which the datasheet's section 5 quotes. Items that are still open are listed in `signoff/pending`: the power-down current with CLK at 50 MHz, and the layout of the 12-bit version.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DNL, largest magnitude, endpoint fit, every corner and mismatch sample | at most 0.5 | 0.23173 | LSB | ff sample 4 | 0.13342 | 0.23173 | met |
-| INL, largest magnitude, endpoint fit, every corner and mismatch sample | at most 1 | 0.55287 | LSB | ff sample 1 | 0.29345 | 0.55287 | met |
-| DNL within 0.25 LSB, extracted core | at most 0.25 | 0.23173 | LSB | ff sample 4 | 0.13342 | 0.23173 | met (stretch) |
+| DNL, largest magnitude, endpoint fit, every corner and mismatch sample | at most 0.5 | 0.19517 | LSB | ff sample 8 | 0.12035 | 0.19517 | met |
+| INL, largest magnitude, endpoint fit, every corner and mismatch sample | at most 1 | 0.50396 | LSB | ff sample 2 | 0.28486 | 0.50396 | met |
+| DNL within 0.25 LSB, extracted core | at most 0.25 | 0.19517 | LSB | ff sample 8 | 0.12035 | 0.19517 | met (stretch) |
 | total unadjusted error over the function codes, typical corner | at most 3 | 0.29662 | LSB | tt | 0.29662 | 0.29662 | met on the schematic |
 | total unadjusted error over the function codes, every corner | at most 3 | 0.4969 | LSB | ff | 0.19406 | 0.4969 | met on the schematic |
 | power-down release to within 0.5 LSB of the final value at code 128 | at most 2 | 1.5826 | us | ss | 0.73284 | 1.5826 | met on the schematic |
@@ -50,6 +50,7 @@ The macro is drawn: 340.0 by 599.4 um (203,803 um2), with its GDS and LEF writte
 | worst setup slack over the slow and fast corners | at least 0 | 1.1474 | ns | tt | 1.1474 | 1.1474 | met on the schematic |
 | worst hold slack over the slow and fast corners | at least 0 | 0.10202 | ns | tt | 0.10202 | 0.10202 | met on the schematic |
 | violations after detailed routing | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
+| network and buffer composed against a .dc of the whole analog core, at eight codes | at most 0.05 | 0.00047208 | LSB | ff | 0.00020996 | 0.00047208 | met |
 | OUT settled after wake-up, against the ideal 0.482 V at code 128 | at most 3 | 0.24704 | LSB | ff | 0.013309 | 0.24704 | met on the schematic |
 | OUT above its settled level after PD release at code 0 | at most 2 | 1.7051 | LSB | ff | 0.78975 | 1.7051 | met |
 | OUT above its settled level after PD release at code 128 | at most 4 | 2.9397 | LSB | ss | 1.9275 | 2.9397 | met on the schematic |
@@ -73,6 +74,36 @@ The second table gives the rows of the drawn blocks' own configurations and of t
 | power-down release to within 0.5 LSB of the final value at code 128, on the whole macro extracted from its top-level layout | at most 2 | 1.5304 | us | ss | 0.74361 | 1.5304 | met |
 
 With mismatch, 300 fixed-seed samples of the sweep at tt on the drawn blocks (`make mc`, revision ce98357, before the drivers and the mux were drawn) give the buffer's offset a sigma of 0.43 LSB and a total unadjusted error of 1.74 LSB at worst and 1.45 LSB at mean plus three sigma (datasheet, section 7). OUT's noise from 100 Hz to 1 MHz is 33 uV rms at tt and 37 uV rms at ss, an estimate from .noise (`make noise`, datasheet, section 5).
+
+The 12-bit's rows come from `signoff run signoff/coeda12.toml` in the same CI run (SIGNOFF PASS, 25 of 25 rows, both planted faults caught), copied from its `spec/table.md`. Its own blocks (network, drivers, test mux) are their schematics, the buffer and the bias the drawn 8-bit blocks as extracted, and the sequencer the routed 12-bit block, on transistors in the current bench and in Icarus behind d_cosim in the step, wake-up and test-mode benches. VREFH and VREFL are fed through 1 ohm each (1 LSB12 = 0.137 mV). The linearity rows read both sides of every transition of bit 4 or above and the single-bit codes, and the two mismatch rows are the worst of ten fixed-seed samples at tt. Over all 4096 codes (`make corners12`, datasheet section 12) DNL12 is 0.239, 0.232 and 0.266 LSB12 and INL12 0.457, 0.342 and 1.79 LSB12 at tt, ss and ff, and the carry from 2047 to 2048 moves OUT by 74 mV for 1.3 us at tt before it is back within 0.5 LSB12.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| DNL12, largest magnitude, endpoint fit, at every transition of bit 4 or above | at most 1 | 0.26631 | LSB12 | ff | 0.23243 | 0.26631 | met on the schematic |
+| INL12, largest magnitude, endpoint fit, at both sides of those transitions and the single-bit codes | at most 2 | 1.7493 | LSB12 | ff | 0.29517 | 1.7493 | met on the schematic |
+| DNL12 of every fixed-seed mismatch sample | at most 1 | 0.45834 | LSB12 | tt sample 6 | 0.25361 | 0.45834 | met on the schematic |
+| INL12 of every fixed-seed mismatch sample | at most 2 | 0.49772 | LSB12 | tt sample 6 | 0.38344 | 0.49772 | met on the schematic |
+| network and buffer composed against a .dc of the whole core, at nine codes | at most 0.05 | 0.0066653 | LSB12 | ff | 0.0002307 | 0.0066653 | met on the schematic |
+| full-scale rising step to within 0.5 LSB12 into 2 pF | at most 2.5 | 1.9312 | us | ss | 1.0412 | 1.9312 | met on the schematic |
+| full-scale falling step to within 0.5 LSB12 into 2 pF | at most 2.5 | 1.9212 | us | ss | 1.0512 | 1.9212 | met on the schematic |
+| OUT settled before and after the steps, against the ideal 0.2 V and 0.7625 V | at most 16 | 5.6922 | LSB12 | ff | 1.0643 | 5.6922 | met on the schematic |
+| PD release to within 0.5 LSB12 at code 2048, another code registered before PD and 2048 presented in sleep | at most 3 | 1.7182 | us | ss | 0.87275 | 1.7182 | met on the schematic |
+| OUT above its settled level after PD release at code 2048, the 8-bit's 8.8 mV | at most 64 | 38.859 | LSB12 | ss | 0 | 38.859 | met on the schematic |
+| OUT settled after wake-up, against the ideal 0.48132 V at code 2048 | at most 16 | 3.6763 | LSB12 | ff | 0.9004 | 3.6763 | met on the schematic |
+| ATEST at the end of each code's two periods at 1 MHz against OUT's DC value, around H's 15 carries, the first codes and the end | at most 1 | 0.29918 | LSB12 | ss | 0.062765 | 0.29918 | met on the schematic |
+| ATEST in the two clock periods past the end of code 4095, against its DC value | at most 1 | 0.29906 | LSB12 | ss | 0.062765 | 0.29906 | met on the schematic |
+| DONE samples low while a code is presented and high after code 4095's two periods | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
+| active VDD current at a static code, 1 MHz clock running | at most 120 | 98.429 | uA | tt | 98.429 | 98.429 | met on the schematic |
+| power-down current from VDD, VREFH and VREFL together, 1 MHz clock running, RST_N high or low | at most 1 | 0.32557 | uA | ff | 0.32557 | 0.32557 | met on the schematic |
+| buffer phase margin into 2 pF | at least 55 | 89.04 | deg | ff | 89.04 | 104 | met on the schematic |
+| buffer phase margin into 2 pF and the tester load through coeda12_tmux | at least 55 | 55.9 | deg | ff | 55.9 | 75.899 | met on the schematic |
+| largest on-resistance of coeda12_tmux from 0.2 to 0.7625 V | at most 70 | 52.761 | ohm | ss | 10.154 | 52.761 | met on the schematic |
+| slowest 10 to 90 % edge at a gate line into its own bit's switches | at most 2 | 1.292 | ns | ff | 1.0138 | 1.292 | met on the schematic |
+| failed checks of the self-checking sequencer bench at WIDTH = 12 | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
+| unknown output bits after reset at WIDTH = 12 | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
+| worst setup slack of coeda12_seq over the three libraries | at least 0 | 0.95589 | ns | tt | 0.95589 | 0.95589 | met on the schematic |
+| worst hold slack of coeda12_seq over the three libraries | at least 0 | 0.095699 | ns | tt | 0.095699 | 0.095699 | met on the schematic |
+| violations after detailed routing of coeda12_seq | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 
 ## Commands
 
