@@ -73,6 +73,25 @@ def ruled(title):
     return [rule, f"* {title}", rule, ""]
 
 
+def chain(net, start, end, units, prefix):
+    """units unit resistors in series from start to end, inner nodes prefix1, prefix2 and on."""
+    nodes = [start] + [f"{prefix}{index}" for index in range(1, units)] + [end]
+    for first, second in zip(nodes, nodes[1:]):
+        net.unit(first, second)
+
+
+def dummies(net):
+    net.lines += ruled("Dummies")
+    for index in range(1, RESISTOR_DUMMIES + 1):
+        net.text(f"XRD{index}   VSS    VSS    VSS {UNIT_MODEL} L={UNIT_LENGTH_UM}")
+    for index in range(1, SWITCH_DUMMIES + 1):
+        net.text(f"XMND{index}  VSS    VSS    VSS    VSS   sky130_fd_pr__nfet_01v8     "
+                 f"W={NMOS_W} L={NMOS_L} nf={NMOS_NF} {junctions(NMOS_W, NMOS_NF)}")
+        net.text(f"XMPD{index}  VREFH  VREFH  VREFH  VREFH sky130_fd_pr__pfet_01v8_lvt "
+                 f"W={PMOS_W} L={PMOS_L} nf={PMOS_NF} {junctions(PMOS_W, PMOS_NF)}")
+    net.text()
+
+
 def ladder(net, prefix, bits, output, side=1, nmos=(NMOS_W, NMOS_NF)):
     """One 4-bit R-2R ladder whose MSB end is the node output."""
     nodes = [f"{prefix}{index}" for index in range(BITS_PER_LADDER - 1)] + [output]
@@ -130,9 +149,7 @@ def build():
     ladder(net, "L", [0, 1, 2, 3], "L3")
 
     net.lines += ruled(f"Rs, {RS_UNITS} units from the LSB output to VLAD")
-    chain = ["L3"] + [f"S{index}" for index in range(1, RS_UNITS)] + ["VLAD"]
-    for first, second in zip(chain, chain[1:]):
-        net.unit(first, second)
+    chain(net, "L3", "VLAD", RS_UNITS, "S")
     net.text()
 
     net.lines += ruled("Branch switches")
@@ -142,15 +159,7 @@ def build():
         switches(net, bit)
     net.text()
 
-    net.lines += ruled("Dummies")
-    for index in range(1, RESISTOR_DUMMIES + 1):
-        net.text(f"XRD{index}   VSS    VSS    VSS {UNIT_MODEL} L={UNIT_LENGTH_UM}")
-    for index in range(1, SWITCH_DUMMIES + 1):
-        net.text(f"XMND{index}  VSS    VSS    VSS    VSS   sky130_fd_pr__nfet_01v8     "
-                 f"W={NMOS_W} L={NMOS_L} nf={NMOS_NF} {junctions(NMOS_W, NMOS_NF)}")
-        net.text(f"XMPD{index}  VREFH  VREFH  VREFH  VREFH sky130_fd_pr__pfet_01v8_lvt "
-                 f"W={PMOS_W} L={PMOS_L} nf={PMOS_NF} {junctions(PMOS_W, PMOS_NF)}")
-    net.text()
+    dummies(net)
     net.text(".ends coeda_ladder")
 
     if net.units != 13 * 2 + RS_UNITS:
@@ -183,25 +192,19 @@ def build12():
     ladder(net, "L", [0, 1, 2, 3], "L3")
 
     net.lines += ruled(f"Rs1, {RS_UNITS} units from L's output to M's")
-    chain = ["L3"] + [f"S{index}" for index in range(1, RS_UNITS)] + ["M3"]
-    for first, second in zip(chain, chain[1:]):
-        net.unit(first, second)
+    chain(net, "L3", "M3", RS_UNITS, "S")
     net.text()
 
     # 14 R + (2 R || R/8) = 240 R/17 sets R / (16 R/17 + Rs2) = 17/256.
     net.lines += ruled(f"Rs2, {RS2_SERIES_UNITS} units, then {RS2_SHUNTED_UNITS} in series "
                        f"shunted by {RS2_SHUNT_UNITS} in parallel")
     shunted = RS2_SHUNTED_UNITS + RS2_SHUNT_UNITS > 0
-    chain = ["M3"] + [f"Q{index}" for index in range(1, RS2_SERIES_UNITS)]
-    chain.append(f"Q{RS2_SERIES_UNITS}" if shunted else "VLAD")
-    for first, second in zip(chain, chain[1:]):
-        net.unit(first, second)
+    middle = f"Q{RS2_SERIES_UNITS}" if shunted else "VLAD"
+    chain(net, "M3", middle, RS2_SERIES_UNITS, "Q")
     if shunted:
-        inner = [chain[-1]] + [f"P{index}" for index in range(1, RS2_SHUNTED_UNITS)] + ["VLAD"]
-        for first, second in zip(inner, inner[1:]):
-            net.unit(first, second)
+        chain(net, middle, "VLAD", RS2_SHUNTED_UNITS, "P")
         for _ in range(RS2_SHUNT_UNITS):
-            net.unit(chain[-1], "VLAD")
+            net.unit(middle, "VLAD")
     net.text()
 
     net.lines += ruled("Branch switches")
@@ -209,15 +212,7 @@ def build12():
         switches(net, bit, *sized(bit))
     net.text()
 
-    net.lines += ruled("Dummies")
-    for index in range(1, RESISTOR_DUMMIES + 1):
-        net.text(f"XRD{index}   VSS    VSS    VSS {UNIT_MODEL} L={UNIT_LENGTH_UM}")
-    for index in range(1, SWITCH_DUMMIES + 1):
-        net.text(f"XMND{index}  VSS    VSS    VSS    VSS   sky130_fd_pr__nfet_01v8     "
-                 f"W={NMOS_W} L={NMOS_L} nf={NMOS_NF} {junctions(NMOS_W, NMOS_NF)}")
-        net.text(f"XMPD{index}  VREFH  VREFH  VREFH  VREFH sky130_fd_pr__pfet_01v8_lvt "
-                 f"W={PMOS_W} L={PMOS_L} nf={PMOS_NF} {junctions(PMOS_W, PMOS_NF)}")
-    net.text()
+    dummies(net)
     net.text(".ends coeda12_ladder")
 
     expected = 13 * 3 + RS_UNITS + RS2_SERIES_UNITS + RS2_SHUNTED_UNITS + RS2_SHUNT_UNITS
