@@ -31,7 +31,7 @@ import numpy
 
 from . import lin
 from .readers import RecordError
-from .testmode import OWN_CELLS, BenchError, read_vectors, simulate
+from .testmode import OWN_CELLS, BenchError, read_vectors, save_decks, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -134,12 +134,7 @@ def write_decks(folder, header, netlist, width, codes, nominal, reference="ladde
                              sweep("buffer.txt", "VIN", *BUFFER_SPAN, BUFFER_STEP, "v(inp) v(out)")))]
     if nominal and "COEDA12_SOURCE_OHMS" not in os.environ:
         decks.append(("core", deck(width.core, header, netlist, width.analog, core_body(width, "core.txt"))))
-    written = []
-    for name, text in decks:
-        path = Path(folder) / f"{name}.sp"
-        path.write_text(text)
-        written.append((name, path))
-    return written
+    return save_decks(folder, decks)
 
 
 def coded(path, codes):

@@ -205,6 +205,11 @@ def write_decks(folder, header, netlist_path):
         body += control(f"{run.name}.txt", f"tran 20n {stop_time(run):.9g}", "v(atest) v(done)")
         upper = cosim if run.template == COSIM_DECK else UPPER_CELLS
         decks.append((run.name, deck(run.template, header, netlist_path, body, upper)))
+    return save_decks(folder, decks)
+
+
+def save_decks(folder, decks):
+    """Write each (name, text) as folder/name.sp. Returns [(name, deck file)]."""
     written = []
     for name, text in decks:
         path = Path(folder) / f"{name}.sp"

@@ -33,7 +33,7 @@ from pathlib import Path
 
 from . import dc
 from .readers import RecordError
-from .testmode import BenchError, deck, level_at, read_vectors, simulate
+from .testmode import BenchError, deck, level_at, read_vectors, save_decks, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN_DECK = ROOT / "benches" / "testmode12.sp"
@@ -124,12 +124,7 @@ def write_decks(folder, header, netlist, runs):
         body = [".control", "set num_threads=1", f"save {vectors}", f"tran 20n {stop_time(segment):.9g}",
                 f"wrdata {segment.name}.txt {vectors}", ".endc"]
         decks.append((segment.name, deck(RUN_DECK, header, netlist, body, upper)))
-    written = []
-    for name, text in decks:
-        path = Path(folder) / f"{name}.sp"
-        path.write_text(text)
-        written.append((name, path))
-    return written
+    return save_decks(folder, decks)
 
 
 def samples(rows, stop, vdd):
