@@ -56,6 +56,16 @@ def sparse_linearity(codes, levels, vrefl=0.2, vrefh=0.8, bits=12):
     dnl = {code: (value - level[code - 1]) / step - 1 for code, value in level.items() if code - 1 in level}
     if not dnl:
         raise RecordError("no two neighbouring codes to take a step from")
+    return summary(level, step, inl, dnl, vrefl, vrefh, bits)
+
+
+def linearity(levels, vrefl=0.2, vrefh=0.8, bits=8):
+    step, inl, dnl = curves(levels)
+    return summary(dict(enumerate(levels)), step, dict(enumerate(inl)), dict(enumerate(dnl)), vrefl, vrefh, bits)
+
+
+def summary(level, step, inl, dnl, vrefl, vrefh, bits):
+    """The printed figures from {code: level}, the fitted step and {code: INL} and {code: DNL}."""
     inl_code = max(inl, key=lambda code: abs(inl[code]))
     dnl_code = max(dnl, key=lambda code: abs(dnl[code]))
     ideal_step = (vrefh - vrefl) / IDEAL_STEPS[bits]
@@ -67,23 +77,6 @@ def sparse_linearity(codes, levels, vrefl=0.2, vrefh=0.8, bits=12):
         "dnl_code": dnl_code,
         "gain": step / ideal_step,
         "offset_lsb": (level[0] - vrefl) / ideal_step,
-        "tue_lsb": max(unadjusted),
-    }
-
-
-def linearity(levels, vrefl=0.2, vrefh=0.8, bits=8):
-    step, inl, dnl = curves(levels)
-    inl_code = max(range(len(inl)), key=lambda code: abs(inl[code]))
-    dnl_code = max(range(len(dnl)), key=lambda code: abs(dnl[code]))
-    ideal_step = (vrefh - vrefl) / IDEAL_STEPS[bits]
-    unadjusted = [abs(level - vrefl - code * ideal_step) / ideal_step for code, level in enumerate(levels)]
-    return {
-        "inl_lsb": abs(inl[inl_code]),
-        "dnl_lsb": abs(dnl[dnl_code]),
-        "inl_code": inl_code,
-        "dnl_code": dnl_code,
-        "gain": step / ideal_step,
-        "offset_lsb": (levels[0] - vrefl) / ideal_step,
         "tue_lsb": max(unadjusted),
     }
 
