@@ -923,6 +923,11 @@ signoff/coeda.toml's rows at 42.3 minutes, the 12-bit's at 13.1 and the
 macro's at 11.6. The 12-bit's runs took 24.5 minutes of single-thread time
 there: current12 8.7 minutes (tt and ff), testmode12 8.2 (three corners),
 sweep12 2.6 (13 runs), flow12 2.3, drv12 1.1, and step12, wakeup12,
-stability12, tmux12 and seq12 under a minute each in all. The eight-core
-time stays within about a minute of the 25-minute limit, so the next
-addition to CI needs a cut of its own first.
+stability12, tmux12 and seq12 under a minute each in all. A second clean-clone
+run on eight cores, of revision 0f3bc4e (two refactors with the same
+netlists and figures), took 24.8 minutes and 170.7 CPU minutes, every
+configuration SIGNOFF PASS. The eight-core time therefore sits within the
+machine's own spread of the 25-minute limit, and the next addition to CI
+needs a cut first. The 8-bit's test-mode and model benches, which still
+sweep the whole analog part for their reference (about 53 s a run more
+than the composition, six runs), are the nearest one.
