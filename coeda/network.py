@@ -8,6 +8,9 @@ switch is a resistance ron when on and open when off: G low turns the PMOS to VR
 the NMOS to VREFL. Gates tied to VDD are always on. Devices whose terminals all sit on one
 node are dummies and are left out. Voltages are fractions of the reference span, VREFL = 0.
 
+Without --sigma the run prints the network's ratios and the largest reference current over the
+codes, with the references fed through --source-ohms.
+
 With --sigma, every unit resistor takes its own normal draw of mismatch and the references
 are fed through a source resistance. The run prints the spread of DNL and INL over the samples.
 
@@ -188,19 +191,30 @@ def legs(factors, ron=0.0, path=LADDER):
     return weights, admittance[:, :len(bits), :len(bits)]
 
 
-def transfer(factors, ron=0.0, source_ohms=SOURCE_OHMS, unit_ohms=UNIT_OHMS, path=LADDER):
-    """VLAD for every code, in units of the span between the ideal sources, one row per sample."""
+def feed(factors, ron=0.0, source_ohms=SOURCE_OHMS, unit_ohms=UNIT_OHMS, path=LADDER):
+    """(weights, drive, current): the legs' weights, every code's bits, and every code's
+    reference current through both source resistances in units of the span over R."""
     if unit_ohms <= 0 or source_ohms < 0 or ron < 0:
         raise ValueError("unit_ohms must be positive, source_ohms and ron not negative")
     weights, admittance = legs(factors, ron, path)
     count = weights.shape[1]
     drive = (numpy.arange(2 ** count)[:, None] >> numpy.arange(count)) & 1
-
-    # reference current through both source resistances
     source = source_ohms / unit_ohms
     load = numpy.einsum("ck,skj,cj->sc", drive, admittance, drive)
-    current = load / (1 + 2 * source * load)
+    return weights, drive, load / (1 + 2 * source * load)
+
+
+def transfer(factors, ron=0.0, source_ohms=SOURCE_OHMS, unit_ohms=UNIT_OHMS, path=LADDER):
+    """VLAD for every code, in units of the span between the ideal sources, one row per sample."""
+    weights, drive, current = feed(factors, ron, source_ohms, unit_ohms, path)
+    source = source_ohms / unit_ohms
     return source * current + (1 - 2 * source * current) * (weights @ drive.T)
+
+
+def reference_current(factors, ron=0.0, source_ohms=SOURCE_OHMS, unit_ohms=UNIT_OHMS, path=LADDER,
+                      span_volts=0.6):
+    """Current from VREFH into VREFL in amperes for every code, one row per sample."""
+    return feed(factors, ron, source_ohms, unit_ohms, path)[2] * span_volts / unit_ohms
 
 
 # ------------------------------------------------------------------
@@ -425,6 +439,11 @@ def main(argv=None):
     if args.sigma is None:
         for name, value in figures(args.netlist, args.ron).items():
             print(f"{name} = {value:.9g}")
+        units = len(read_ladder(args.netlist)[0])
+        current = reference_current(numpy.ones(units), args.ron, args.source_ohms,
+                                    args.unit_ohms, args.netlist)[0]
+        print(f"reference_ua_max = {current.max() * 1e6:.4g}")
+        print(f"reference_ua_max_code = {current.argmax()}")
         return
 
     try:

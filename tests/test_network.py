@@ -66,6 +66,28 @@ def test_reference_resistance_at_code_128():
     assert level == pytest.approx(source * current + (1 - 2 * source * current) * 8 / 17, rel=1e-9)
 
 
+def test_reference_current_at_code_128():
+    current = network.reference_current(numpy.ones(41), source_ohms=20.0, unit_ohms=13.67e3)[0]
+
+    # the bit 7 leg alone draws from VREFH, through 2R + 2R || 16R = 34R/9
+    assert current[0] == pytest.approx(0, abs=1e-15)
+    assert current[128] == pytest.approx(0.6 / (13.67e3 * 34 / 9 + 40.0), rel=1e-9)
+
+
+def test_reference_current_largest_at_alternating_bits():
+    current = network.reference_current(numpy.ones(41), source_ohms=20.0, unit_ohms=13.67e3)[0]
+    assert current.argmax() == 91
+    assert current.max() == pytest.approx(48.55e-6, rel=1e-3)
+    assert current.max() > 2 * current[128]
+
+
+def test_reference_current_prints(capsys):
+    network.main([])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["reference_ua_max"]) == pytest.approx(48.55, rel=1e-3)
+    assert printed["reference_ua_max_code"] == "91"
+
+
 def test_seed_repeats():
     first = network.mismatch(0.001, samples=20, seed=3)
     assert numpy.array_equal(first, network.mismatch(0.001, samples=20, seed=3))
