@@ -98,8 +98,8 @@ The figures of section 5 hold under the following conditions.
    * - Reference source impedance
      - 20 or less
      - ohm
-   * - Reference load, depending on code
-     - 0 to 24
+   * - Reference load, largest over the codes
+     - 48.6 (tt), 44.0 (ss), 55.0 (ff)
      - uA
    * - OUT load
      - 2
@@ -110,17 +110,24 @@ The figures of section 5 hold under the following conditions.
    * - CLK in power-down
      - 1 MHz or less, or stopped
      -
-   * - Code rate for the active current limit at tt, counting ramp
-     - 9.4 or less
-     - MHz
+   * - Clock and code for the active current limit
+     - 1 MHz clock, code held
+     -
 
-The active current of section 5 is given with the code held. A code that
-changes on the clock draws more, as section 5 gives per MHz of code rate.
+The active current limit of section 5 holds with a 1 MHz clock and the
+code held. A faster clock or a changing code draws more (section 5).
 
-The reference current flows in VREFH and VREFL and is not counted in VDD.
-Because it changes with code, the voltage drop across the reference source
-impedance bends the transfer curve, and the linearity figures are given with
-20 ohm in each reference.
+The reference current flows from VREFH into VREFL and is not counted in
+VDD. It is zero at code 0 and largest at code 91, where the bits alternate.
+The table gives the largest from the nodal model of the network with ideal
+switches and 20 ohm in each reference (``python3 -m coeda.network
+--unit-ohms R``, ``reference_ua_max``), at the unit resistance that the
+model bench measures at each corner (13.67, 15.09 and 12.06 kohm, the
+figures in ``coeda/network.py``). The load goes as the inverse of the unit
+resistance, so it is larger where res_high_po is low. Because it changes
+with code, the voltage drop across the reference source impedance bends the
+transfer curve, and the linearity figures are given with 20 ohm in each
+reference.
 
 4 Operation
 ===========
@@ -207,11 +214,14 @@ VREFL. When PD falls the bias restarts, and the buffer wakes in three steps:
    and OUT steps to the code as it would in normal use.
 
 The network follows the latched code from the fall of PD, during the first
-two steps. OUT therefore leaves VREFL only toward the code, with an
-excursion of under 2 LSB at code 0 and under 3 LSB of overshoot at
-mid-scale. The wake-up time to 0.5 LSB, the settled
-level, the overshoot at code 128 and the excursion above VREFL at code 0
-are given in section 5.
+two steps. OUT therefore leaves VREFL only toward the code. At tt, ss and
+ff the excursion at code 0 is under 2 LSB and the overshoot at mid-scale
+under 3 LSB. The overshoot is larger at two conditions outside those
+corners, ss with low resistance and capacitance at 1.62 V and -40 C (one
+of the specification's crossings) and ff at 1.98 V and -40 C, where it
+exceeds the 4 LSB of the wake_overshoot row and so fails it (section 8).
+The wake-up time to 0.5 LSB, the settled level, the overshoot at code 128
+and the excursion above VREFL at code 0 are given in section 5.
 
 OUT after PD release at codes 128 and 0 at tt, against its settled value,
 with the 0.5 LSB band (wakeup and wakezero benches of the CI run of
@@ -496,18 +506,18 @@ periods (testmode_done). Where both forms read a code they agreed to
 which were compared for that; those of this section's run were not. The
 worst code is 255 at every corner in both runs.
 
-The idd_active row holds code 128 with the 1 MHz clock running. The active
-current also grows with the clock rate, through the register and the clock
-tree, and with the rate at which the code changes, since each code bit
-moves its switch gates and driver at VDD. The current bench therefore reads
-it with code 128 held at 1 MHz, with the code held at the 50 MHz awake
-clock, and with CODE counting up one code a clock and codes 127 and 128
-alternating, which changes every bit, at 1 MHz and at 50 MHz. The ramp
-windows move two bits a code, as a whole 256-code ramp does, and read
-within 0.3 % of a whole 256-code ramp at 50 MHz, which was run once at tt
-and at ff outside CI. The table gives the current bench at tt and ff in the
-run of this section, and at ss in a ``signoff sim signoff/coeda.toml
-current --corner ss`` of the same bench and revision.
+The idd_active row holds code 128 with the 1 MHz clock running, and the
+120 uA limit applies under that condition. The active current also grows
+with the clock rate, through the register and the clock tree, and with the
+rate at which the code changes, since each code bit moves its switch gates
+and driver at VDD. The current bench therefore also reads it with the code
+held at the 50 MHz awake clock, and with CODE counting up one code a clock
+and codes 127 and 128 alternating, which changes every bit, at 1 MHz and at
+50 MHz. The ramp windows move two bits a code, as a whole 256-code ramp
+does, and read within 0.3 % of a whole 256-code ramp at 50 MHz, which was
+run once at tt and at ff outside CI. The table gives the current bench at
+tt and ff in the run of this section, and at ss in a ``signoff sim
+signoff/coeda.toml current --corner ss`` of the same bench and revision.
 
 .. list-table::
    :header-rows: 1
@@ -558,32 +568,34 @@ current --corner ss`` of the same bench and revision.
      - 1.93
      - 2.92
      - uA/MHz
-   * - Code rate at which a 50 MHz clock reaches 120 uA
-     - 0.75
-     - 19.9
-     - over 120 uA at any rate
-     - MHz
 
-The active current is therefore the static term, plus the clock term times
-the clock rate above 1 MHz, plus the code term times the code rate. At tt
-the static term and the clock term draw 118.2 uA at 50 MHz, so a counting
-code may change at up to 0.75 MHz with a 50 MHz clock before the active
-current reaches 120 uA. With a 1 MHz clock the counting ramp draws
-100.6 uA. A code that changes every bit on every edge costs 9.6 uA per MHz
-of code rate at tt (alternating codes at 50 MHz against the held code), so
-a power ramp that must stay within the budget with a 50 MHz clock steps its
-code by one or two bits at a time, at those rates or less. The clock term
-was 0.4 uA per MHz from 1 to 50 MHz, which the earlier per-MHz figure
-counted as code activity (design review, case W2).
+The active current is the static term, plus the clock term times the clock
+rate above 1 MHz, plus the code term times the code rate. A code that
+changes every bit on every edge costs 9.6 uA per MHz of code rate at tt
+(alternating codes at 50 MHz against the held code), four times the
+counting ramp's term.
+
+The figures with a 50 MHz clock or a changing code, and the clock and code
+terms, read low. The bench simulates the routed sequencer with the kit's
+standard-cell netlists, which carry no junction areas and no wiring inside
+the cells, and the routed netlist adds only the wires between the cells,
+so the current that grows with the clock and the code is underestimated.
+With a 50 MHz clock and the code held, the macro extracted from its layout
+draws more than 120 uA at tt, so the active current limit fails at 50 MHz
+(listed in ``signoff/pending`` as idd_active_50mhz). The limit is given
+with a 1 MHz clock and the code held (section 3).
 
 In power-down the VDD current rises with the clock rate through the PD
-synchroniser and the clock gate: with CLK at 50 MHz it is 1.41 uA at tt and
-3.10 uA at ff (``idd_pd_50mhz_ua`` of the current bench in the same run,
-and the figures of ``signoff/pending``), which is why CLK is limited to
-1 MHz or stopped in power-down. With RST_N held low in power-down the
-current is 0.1627 uA at ff, against 0.1618 uA with RST_N high. VDD, VREFH
-and VREFL together draw 0.168 uA at ff in power-down. The active VDD
-current at ff is 142.1 uA in the same bench; the limit is set at tt.
+synchroniser and the clock gate. With CLK at 50 MHz the current bench reads
+1.41 uA at tt and 3.10 uA at ff (``idd_pd_50mhz_ua`` in the same run, and
+``signoff/pending``), a lower bound from the same cell netlists, over the
+1 uA limit. CLK is therefore limited to 1 MHz or stopped in power-down.
+With the 1 MHz clock the bench reads 0.163 uA at ff (idd_pd), 0.1627 uA
+with RST_N held low against 0.1618 uA with RST_N high, and 0.168 uA from
+VDD, VREFH and VREFL together (idd_pd_total). These figures come from the
+sequencer's schematic and read lower than the macro extracted from its
+layout draws. The active current limit is set at tt, and the bench reads
+142.1 uA at ff.
 
 OUT's noise is an estimate from .noise, because ngspice has no periodic
 noise analysis and its devices are silent in a transient. The noise bench
@@ -701,9 +713,8 @@ sky130_fd_sc_hd (section 10). Its constraints set the timing that the pins
 need, and the flow meets them at the kit's two slow libraries (ss, 1.60 V,
 100 C and -40 C) and its fast one (ff, 1.95 V, -40 C) with a 5 % derate on
 every delay. At 1.60 V the cells are slower cold than hot, so the cold
-library sets the setup slack. The times
-below count from the rising CLK edge as it reaches the registers, which is
-the mean arrival of the built clock tree.
+library sets the setup slack. The macro ships no timing view, so the times
+below count from the rising edge at the CLK pin.
 
 .. list-table::
    :header-rows: 1
@@ -726,19 +737,53 @@ the mean arrival of the built clock tree.
      - 10
      - ns
    * - CODE hold after the rising CLK edge
-     - 0
+     - 0.95
      -
      - ns
    * - RST_N rising edge after a rising CLK edge (recovery and removal)
-     - 0
-     - 4
+     - 0.95
+     - 4.37
      - ns
    * - PD or TEST to D, PDA and TEN
      -
      - 5
      - ns
 
-CODE therefore has a setup time of 10 ns at 50 MHz. RST_N is released in the
+The constraints count CODE and RST_N from the clock's mean arrival at the
+registers. At the pin the CODE hold and the RST_N window move by the clock
+tree's insertion delay, which the table below gives at each library, while
+the 10 ns CODE valid time holds at the pin as it stands. A code that
+changes together with the CLK edge at the pin can be taken wrongly, so
+CODE must be held past that edge. The insertion delay is the clock's
+arrival at the register nearest the mean arrival, early and late with the
+derate, in the flow's timing reports (``build/flow/timing_LIBRARY.rpt`` of
+``make seq`` at revision cb8760b, whose slacks are those of section 10.2).
+The CODE hold and the start of the RST_N window take the latest early
+arrival, and the end of the RST_N window 4 ns after the earliest late
+arrival.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Library
+     - Early
+     - Late
+     - Unit
+   * - ss_100C_1v60
+     - 0.87
+     - 0.96
+     - ns
+   * - ss_n40C_1v60
+     - 0.95
+     - 1.05
+     - ns
+   * - ff_n40C_1v95
+     - 0.33
+     - 0.37
+     - ns
+
+CODE has a setup time of 10 ns at 50 MHz. RST_N is released in the
 first fifth of the period because it also releases the register that is
 clocked on the falling edge (section 4.2). PD and TEST are asynchronous and
 pass two-flop synchronisers to the registers, so their edges need no
@@ -935,6 +980,8 @@ transistors (ss_rc_low: ss, -40 C, 1.62 V, low R and C, and ff_rc_high: ff,
 85 C, 1.98 V, high R and C). The ss corner itself is slow and cold at low
 supply. The start-up bench also ran with a 1 ms supply ramp at ss and ff
 (ss_ramp_1ms and ff_ramp_1ms). The table gives every row with a figure.
+Its wake-up rows come from the buffer before it was resized and drawn, and
+the wakeup bench has not run at the crossings since.
 
 .. list-table::
    :header-rows: 1
@@ -967,7 +1014,7 @@ supply. The start-up bench also ran with a 1 ms supply ramp at ss and ff
      -
      - at most 3
      - LSB
-   * - power-down release to within 0.5 LSB of the final value at code 128 (wakeup)
+   * - power-down release to within 0.5 LSB of the final value at code 128 (wakeup), earlier buffer
      - 1.02
      - 0.508
      - 0.681
@@ -1021,7 +1068,7 @@ supply. The start-up bench also ran with a 1 ms supply ramp at ss and ff
      -
      - at most 1
      - uA
-   * - OUT settled after wake-up, against the ideal 0.482 V at code 128 (wake_level)
+   * - OUT settled after wake-up, against the ideal 0.482 V at code 128 (wake_level), earlier buffer
      - 0.148
      - 0.092
      - 0.064
@@ -1030,7 +1077,7 @@ supply. The start-up bench also ran with a 1 ms supply ramp at ss and ff
      -
      - at most 3
      - LSB
-   * - OUT above its settled level after PD release at code 0 (wake_glitch)
+   * - OUT above its settled level after PD release at code 0 (wake_glitch), earlier buffer
      - 0.942
      - 1.39
      - 1.14
@@ -1039,7 +1086,7 @@ supply. The start-up bench also ran with a 1 ms supply ramp at ss and ff
      -
      - at most 2
      - LSB
-   * - OUT above its settled level after PD release at code 128 (wake_overshoot)
+   * - OUT above its settled level after PD release at code 128 (wake_overshoot), earlier buffer
      - 0.00131
      - 0
      - 0.00345
@@ -1175,6 +1222,14 @@ section 1.13). The table gives the rows of these runs.
      -
      - at most 3
      - LSB
+
+The wakeup bench was not among these runs. On the present design OUT
+overshoots by more than 4 LSB after PD release at code 128 at ss_rc_low,
+with the whole macro extracted from its layout, and at ff, 1.98 V and
+-40 C, with the analog part's blocks extracted. Both fail the 4 LSB
+wake_overshoot row, which ``signoff/pending`` lists as
+wake_overshoot_crossings. At tt, ss and ff the overshoot stays under 3 LSB
+(section 5).
 
 The bias_level figures of this table are against the bias's own operating
 point, as the bench then took it. The start-up bench now takes its
@@ -1860,6 +1915,9 @@ The sequencer that the whole-macro benches simulate on transistors is
 OpenROAD's CDL netlist of the routed design (write_cdl with the kit's cell
 netlists), with a capacitor on every net that carries the wire capacitance
 of the flow's own extraction (``flow/netlist.tcl``, made by ``make seq``).
+The kit's cell netlists carry no junction areas and no wiring inside the
+cells, so the current that the sequencer draws as it switches reads low in
+the current bench (section 5).
 The same run writes the netlist without the capacitors, which the macro's
 LVS takes as the sequencer's schematic. The benches that take the sequencer
 in Icarus run the flow's routed gate-level netlist, compiled by ``make
@@ -2079,11 +2137,16 @@ Its enable passes two inverters, so TEN sees about 2 fF. The sequencer is
 a second time by the same flow into ``build/flow12`` (163 cells on a die of
 80.1 by 80.1 um). In test mode it holds each code for two clock periods, so
 that the slower network settles at 1 MHz, counts 0 to 4095 and sets DONE
-after code 4095's two periods.
+after code 4095's two periods. Its clock tree reaches the registers 0.36
+to 1.18 ns after the CLK pin (early at ff_n40C_1v95 to late at
+ss_n40C_1v60, ``build/flow12/timing_LIBRARY.rpt`` of ``make seq12`` at
+revision cb8760b), so at the pin CODE must be held 1.07 ns past the rising
+CLK edge and RST_N must rise 1.07 to 4.40 ns after it. The other times of
+section 6 apply as they stand.
 
 The 12-bit benches feed VREFH and VREFL through 1 ohm each, since the
-code-dependent reference current (0 to 73 uA) through the 8-bit's 20 ohm
-would cost 3.7 LSB12 of DNL (section 12.3). Until the 12-bit is drawn, the
+code-dependent reference current (up to 73 uA at tt) through the 8-bit's
+20 ohm would cost 3.7 LSB12 of DNL (section 12.3). Until the 12-bit is drawn, the
 only wiring estimated is 100 fF on VLAD and on OUT in
 ``cells/coeda12_analog.spice``. The gate lines and the network's own wires
 carry no estimate yet.
@@ -2536,10 +2599,15 @@ extracted, and signed off alone as extracted. The sequencer is verified in
 Icarus, placed and routed, timed at three libraries and simulated from its
 routed netlist. The top level is drawn, with its GDS and LEF, and the whole
 macro is signed off extracted (DRC, LVS with the routed sequencer, LEF and
-the wake-up row). The model meets its agreement row at every corner. One
-item is open and listed in ``signoff/pending``: the power-down current with
-CLK at 50 MHz is over 1 uA (section 5), so the datasheet limits CLK in
-power-down to 1 MHz or stopped.
+the wake-up row). The model meets its agreement row at every corner. Three
+items are open and listed in ``signoff/pending``:
+
+- The power-down current with CLK at 50 MHz is over 1 uA (section 5), so
+  CLK is limited to 1 MHz or stopped in power-down.
+- The active current with a 50 MHz clock is over 120 uA at tt on the
+  extracted macro (section 5), so the limit is given with a 1 MHz clock.
+- The overshoot at wake-up exceeds 4 LSB at ss with low resistance and
+  capacitance and at ff with 1.98 V and -40 C (section 8).
 
 The 12-bit version is built as a whole macro on transistors with its own
 logic and meets every row of its own configuration at tt, ss and ff

@@ -448,3 +448,10 @@ run that covers it, named as in the sign-off configuration.
        under both models, switch share at tt, ss and ff);
        tests/test_network12.py (switch share under 0.10 LSB12 at every
        corner, and Rs2 one unit off fails).
+   * - S1
+     - The datasheet understated the reference load and clock-driven
+       currents, quoted crossing overshoot from an earlier buffer, and gave
+       CODE timing at the registers.
+     - medium
+     - Corrected, with failing cases in signoff/pending.
+     - tests/test_network.py and datasheet sections 3 to 8.

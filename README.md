@@ -25,7 +25,7 @@ A 12-bit version, coeda12, follows in the same project for the radio's finer gai
 
 ## Results
 
-The macro is drawn: 340.0 by 599.4 um (203,803 um2), with its GDS and LEF written by `make layout` into `build/layout/` (datasheet, section 9). The first table is the specification table of the whole sign-off run `signoff run signoff/coeda.toml` in the clean-clone `.ci/run` of revision 51cba42 on the eight cores of this machine (empty HOME, 2026-12-27, 23.7 minutes and 162.0 CPU minutes with the seven other configurations beside it; all eight ended SIGNOFF PASS; on two cores, under `taskset -c 0,1`, the same revision took 80.1 minutes and 147.1 CPU minutes with the same verdicts), copied from its `spec/table.md`. The analog figures come from transistors: every drawn block (ladder core, drivers, bias, buffer and test mux) as Magic extracted it from its layout, the core's, the drivers' and the buffer's with each transistor's fingers joined into one device. The linearity rows take OUT's DC curve from the extracted core alone composed with the extracted buffer over its input, checked against the whole analog part at eight codes (row dc_core). The sequencer is the block as routed by OpenROAD: on transistors with the extracted capacitance of every net in the function, wake-up and current benches and the five short test-mode segments, and as its gate-level netlist in Icarus, inside ngspice through d_cosim, in the step and wake-glitch benches and the test-mode run through all 256 codes (datasheet, section 5). signoff words the rows that take the sequencer on transistors "on the schematic", because its netlist is OpenROAD's rather than a layout that signoff extracts. The model rows come from the Verilog-A model with parameters from block runs on transistors at the same corner, the sequencer's rows from Icarus, and the flow's rows from OpenSTA at the kit's two slow libraries and its fast one. The linearity rows are the worst of ten fixed-seed mismatch samples at each corner. Every other row gives the same worst, least and greatest figures as the earlier clean-clone run of revision 9bc98f7, which the datasheet's section 5 quotes. Items that are still open are listed in `signoff/pending`: the power-down current with CLK at 50 MHz, and the layout of the 12-bit version.
+The macro is drawn: 340.0 by 599.4 um (203,803 um2), with its GDS and LEF written by `make layout` into `build/layout/` (datasheet, section 9). The first table is the specification table of the whole sign-off run `signoff run signoff/coeda.toml` in the clean-clone `.ci/run` of revision 51cba42 on the eight cores of this machine (empty HOME, 2026-12-27, 23.7 minutes and 162.0 CPU minutes with the seven other configurations beside it; all eight ended SIGNOFF PASS; on two cores, under `taskset -c 0,1`, the same revision took 80.1 minutes and 147.1 CPU minutes with the same verdicts), copied from its `spec/table.md`. The analog figures come from transistors: every drawn block (ladder core, drivers, bias, buffer and test mux) as Magic extracted it from its layout, the core's, the drivers' and the buffer's with each transistor's fingers joined into one device. The linearity rows take OUT's DC curve from the extracted core alone composed with the extracted buffer over its input, checked against the whole analog part at eight codes (row dc_core). The sequencer is the block as routed by OpenROAD: on transistors with the extracted capacitance of every net in the function, wake-up and current benches and the five short test-mode segments, and as its gate-level netlist in Icarus, inside ngspice through d_cosim, in the step and wake-glitch benches and the test-mode run through all 256 codes (datasheet, section 5). signoff words the rows that take the sequencer on transistors "on the schematic", because its netlist is OpenROAD's rather than a layout that signoff extracts. The model rows come from the Verilog-A model with parameters from block runs on transistors at the same corner, the sequencer's rows from Icarus, and the flow's rows from OpenSTA at the kit's two slow libraries and its fast one. The linearity rows are the worst of ten fixed-seed mismatch samples at each corner. Every other row gives the same worst, least and greatest figures as the earlier clean-clone run of revision 9bc98f7, which the datasheet's section 5 quotes. Items that are still open are listed in `signoff/pending`: the power-down current with CLK at 50 MHz, the active current with a 50 MHz clock (the 120 uA limit is met with a 1 MHz clock and the code held), the overshoot at wake-up at two conditions outside tt, ss and ff, and the layout of the 12-bit version.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
