@@ -239,6 +239,28 @@ which gives the tail time to settle. The glitch at the four crossings is
 then 1.38 LSB at most, and the wake-up time at ss grows from 1.45 to
 1.58 us (whole macro, extracted blocks).
 
+1.14 Wake-up overshoot outside the corners
+------------------------------------------
+
+At ss with low R and C (1.62 V, -40 C) the whole macro extracted from its
+layout overshoots by more than 4 LSB after PD release at code 128, and so
+does the analog part with its extracted blocks at ff, 1.98 V and -40 C.
+Both fail the 4 LSB wake_overshoot row, which CI judges at tt, ss and ff
+only, where the overshoot stays under 3 LSB. The wakeup bench had not run
+at the crossings since the buffer was resized and drawn. The cause is not
+yet found, and the case is listed in ``signoff/pending``
+(wake_overshoot_crossings).
+
+1.15 Active current with a 50 MHz clock
+---------------------------------------
+
+With a 50 MHz clock and the code held, the macro extracted from its layout
+draws more than the 120 uA active limit at tt. The current bench read
+118.2 uA, because its sequencer netlist carries too little switched
+capacitance (section 3.27). The 120 uA limit is now given with a 1 MHz
+clock and the code held, and the case is listed in ``signoff/pending``
+(idd_active_50mhz).
+
 2 Logic
 =======
 
@@ -931,3 +953,14 @@ machine's own spread of the 25-minute limit, and the next addition to CI
 needs a cut first. The 8-bit's test-mode and model benches, which still
 sweep the whole analog part for their reference (about 53 s a run more
 than the composition, six runs), are the nearest one.
+
+3.27 Sequencer current from cell netlists without parasitics
+-------------------------------------------------------------
+
+The benches simulate the routed sequencer from OpenROAD's CDL netlist,
+which takes the kit's standard-cell netlists. These carry no junction
+areas and no wiring inside the cells, and the routed netlist adds only the
+wires between the cells, so every current that grows with the clock or the
+code read low, the 50 MHz power-down figure among them. The datasheet now
+gives those figures as lower bounds. A bench with the cells as extracted
+from their layout is not built yet.
